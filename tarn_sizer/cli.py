@@ -1,0 +1,49 @@
+# ==============================================================================
+# cli.py    tarn-sizer command
+# ==============================================================================
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tarn-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="write design/sizing.toml from design/dlsar.toml")
+    size.add_argument("--spec", default="design/dlsar.toml")
+    size.add_argument("--out", default="design/sizing.toml")
+    size.add_argument("--work", default="build/size")
+
+    netlists = commands.add_parser("netlists", help="render netlist/ from templates/ and the sizing")
+    netlists.add_argument("--sizing", default="design/sizing.toml")
+    netlists.add_argument("--out", default="netlist")
+
+    layout = commands.add_parser("layout", help="draw every cell into build/gds")
+    layout.add_argument("--sizing", default="design/sizing.toml")
+    layout.add_argument("--out", default="build/gds")
+    layout.add_argument("cells", nargs="*")
+
+    commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "size":
+            from . import sizing
+            sizing.main(arguments.spec, arguments.out, arguments.work)
+        elif arguments.command == "netlists":
+            from . import render
+            render.main(arguments.sizing, arguments.out)
+        elif arguments.command == "layout":
+            from .layout import cells
+            cells.main(arguments.sizing, arguments.out, arguments.cells)
+        elif arguments.command == "prediction":
+            from . import prediction
+            prediction.main()
+    except (KeyError, ValueError, OSError, RuntimeError) as error:
+        print(f"tarn-sizer {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+# ==============================================================================
+# kit.py    process kit paths, corners and model sections
+# ==============================================================================
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+SUPPORTED   = ("ihp-sg13g2",)
+PROCESSES   = ("tt", "ff", "ss")
+CAP_CORNERS = ("typ", "bcs", "wcs")
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str = "typ"
+    res: str = "typ"
+
+    def at(self, temp=None, vdd=None):
+        return Corner(self.name, self.process, self.vdd if vdd is None else vdd,
+                      self.temp if temp is None else temp, self.cap, self.res)
+
+    def __str__(self):
+        return f"{self.name} {self.vdd:g} V {self.temp:g} C"
+
+
+class Kit:
+    def __init__(self, name, root=None):
+        if name not in SUPPORTED:
+            raise KitError(f"kit {name!r} is not one this flow supports ({', '.join(SUPPORTED)})")
+        root = Path(root or os.environ.get("PDK_ROOT") or "/opt/pdk")
+        self.name   = name
+        self.root   = root
+        self.folder = root / name
+        if not self.folder.is_dir():
+            raise KitError(f"kit {name!r} is not installed under PDK_ROOT={root}")
+        self.models    = self.folder / "libs.tech" / "ngspice" / "models"
+        self.spiceinit = self.folder / "libs.tech" / "ngspice" / ".spiceinit"
+        for path in (self.models / "cornerMOSlv.lib", self.models / "cornerCAP.lib", self.spiceinit):
+            if not path.is_file():
+                raise KitError(f"kit {name!r} lacks {path}")
+
+    def environment(self):
+        return {"PDK_ROOT": str(self.root), "PDK": self.name}
+
+    def sections(self, library):
+        text = (self.models / library).read_text()
+        return {name.lower() for name in re.findall(r"(?im)^\.lib\s+(\w+)\s*$", text)}
+
+    def section(self, library, name):
+        if name.lower() not in self.sections(library):
+            raise KitError(f"section {name!r} is not in the kit's {library}")
+        return f".lib {self.models / library} {name}"
+
+    def model_lines(self, corner, mismatch=False):
+        if corner.process not in PROCESSES:
+            raise KitError(f"corner {corner.name}: process {corner.process!r} is not one of {', '.join(PROCESSES)}")
+        if corner.cap not in CAP_CORNERS:
+            raise KitError(f"corner {corner.name}: capacitor corner {corner.cap!r} is not one of {', '.join(CAP_CORNERS)}")
+        end = "_mismatch" if mismatch else ""
+        return [self.section("cornerMOSlv.lib", f"mos_{corner.process}{end}"),
+                self.section("cornerCAP.lib", f"cap_{corner.cap}{end}")]
+
+
+def read_corners(path):
+    """The corners of a limits TOML, each with its capacitor section."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not readable: {error}") from None
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  entry.get("cap", "typ"), entry.get("res", "typ")))
+        except KeyError as missing:
+            raise KitError(f"{path}: a corner lacks {missing}") from None
+    if not corners:
+        raise KitError(f"{path}: no [[corner]]")
+    return table.get("kit"), corners

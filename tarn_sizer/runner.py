@@ -1,0 +1,76 @@
+# ==============================================================================
+# runner.py    ngspice batch runs, one folder and one thread each
+# ==============================================================================
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT  = re.compile(rf"^tarn (\w+) = ({NUMBER})\s*$")
+ERRORS  = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                     r"could not find a valid modelname|unable to open|unknown subckt|too (few|many) parameters|"
+                     r"measure .* failed|is not a valid .* line|undefined parameter|singular matrix")
+SPARE_CORES = 0
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit(kit):
+    """The kit's start-up file with one solver thread added."""
+    return kit.spiceinit.read_text() + "\nset num_threads=1\n"
+
+
+def run(kit, deck, folder, expect=(), minutes=20.0):
+    """Run a deck in its own folder and return {name: value} of its 'tarn NAME = VALUE' lines."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = os.environ | kit.environment() | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice did not finish within {minutes:g} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / "deck.out").write_text(text)
+    return parse(text, expect, path, done.returncode)
+
+
+def parse(text, expect=(), where="ngspice", returncode=0):
+    errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    if errors:
+        raise SimulationError(f"{where}: {errors[0]}")
+    if returncode:
+        raise SimulationError(f"{where}: ngspice exited with {returncode}")
+    values = {}
+    for line in text.splitlines():
+        if not line.startswith("tarn"):
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise SimulationError(f"{where}: unparsed result line {line.strip()!r}")
+        value = float(match[2])
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: {match[1]} is not a number")
+        values[match[1]] = value
+    missing = [name for name in expect if name not in values]
+    if missing:
+        raise SimulationError(f"{where}: no value for {', '.join(missing)}")
+    return values
+
+
+def run_many(kit, jobs, workers=None):
+    """Run (deck, folder, expect) jobs side by side, one ngspice process a core."""
+    workers = workers or max(1, (os.cpu_count() or 1) - SPARE_CORES)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, kit, deck, folder, expect) for deck, folder, expect in jobs]
+        return [future.result() for future in futures]

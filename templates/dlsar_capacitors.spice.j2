@@ -1,0 +1,17 @@
+{{ banner }}
+* ==============================================================================
+* dlsar_capacitors    Cin, Cra, Crb, Cix with shields and edge dummies
+* ==============================================================================
+* Shield planes are wiring: Metal3 under Crb on vrbt, poly over NWell under it
+* on vcix, and under Cra and Cin a Metal3 plate on the top plate over grounded
+* poly. They carry no device and appear here only through extraction.
+.subckt dlsar_capacitors vcin vra vrbt vrbb vcix avss
+* array
+xcin   vcin  avss  cap_cmim w={{ cap.w }} l={{ cap.l }}
+xcra   vra   avss  cap_cmim w={{ cap.w }} l={{ cap.l }}
+xcrb   vrbt  vrbb  cap_cmim w={{ cap.w }} l={{ cap.l }}
+xcix   vcix  avss  cap_cmim w={{ cap.w }} l={{ cap.l }}
+* edge dummies
+xdum0  avss  avss  cap_cmim w={{ cap.w }} l={{ cap.l }}
+xdum1  avss  avss  cap_cmim w={{ cap.w }} l={{ cap.l }}
+.ends dlsar_capacitors

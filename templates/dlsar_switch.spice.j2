@@ -1,0 +1,18 @@
+{{ banner }}
+* ==============================================================================
+* dlsar_switch    sampling switch S0 and halving switch S1 with dummies
+* ==============================================================================
+.subckt dlsar_switch vin vcin vra vrbt phi0 phi0_b phi1 phi1_b avdd avss
+{%- for sw in switches %}
+* {{ sw.name }} {{ sw.about }}
+{%- for i in range(sw.n_fingers) %}
+x{{ sw.name }}n{{ i }}  {{ sw.a }} {{ sw.gate }} {{ sw.b }} avss  sg13_lv_nmos w={{ sw.finger }} l={{ sw.l }} ng=1
+{%- endfor %}
+{%- for i in range(sw.p_fingers) %}
+x{{ sw.name }}p{{ i }}  {{ sw.a }} {{ sw.gate_b }} {{ sw.b }} avdd  sg13_lv_pmos w={{ sw.finger }} l={{ sw.l }} ng=1
+{%- endfor %}
+* {{ sw.name }} half-size dummies on {{ sw.b }}
+xd{{ sw.name }}n  {{ sw.b }} {{ sw.gate_b }} {{ sw.b }} avss  sg13_lv_nmos w={{ sw.dummy_n }} l={{ sw.l }} ng=1
+xd{{ sw.name }}p  {{ sw.b }} {{ sw.gate }} {{ sw.b }} avdd  sg13_lv_pmos w={{ sw.dummy_p }} l={{ sw.l }} ng=1
+{%- endfor %}
+.ends dlsar_switch
