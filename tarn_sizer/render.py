@@ -32,7 +32,7 @@ def switch_view(name, about, sizing, a, b, gate, gate_b):
         "name": name, "about": about, "a": a, "b": b, "gate": gate, "gate_b": gate_b,
         "n_fingers": int(entry["nmos_fingers"]), "p_fingers": int(entry["pmos_fingers"]),
         "finger": um(entry["finger_um"]), "l": um(entry["l_um"]),
-        "dummy_n": um(entry["dummy_nmos_w_um"]), "dummy_p": um(entry["dummy_pmos_w_um"]),
+        "dummy": um(entry["dummy_finger_um"]),
     }
 
 
