@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -27,22 +28,44 @@ def spiceinit(kit):
 
 def run(kit, deck, folder, expect=(), minutes=20.0):
     """Run a deck in its own folder and return {name: value} of its 'tarn NAME = VALUE' lines."""
+    return run_timed(kit, deck, folder, expect, minutes)[0]
+
+
+def run_timed(kit, deck, folder, expect=(), minutes=20.0):
+    """As run, and the CPU seconds that the ngspice process used."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     path = folder / "deck.sp"
     path.write_text(deck)
     environment = os.environ | kit.environment() | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    output = folder / "deck.out"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        with output.open("w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                       stdout=stream, stderr=subprocess.STDOUT, text=True)
+            returncode, cpu = wait(process, minutes * 60)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path}: ngspice did not finish within {minutes:g} minutes") from None
-    text = done.stdout + done.stderr
-    (folder / "deck.out").write_text(text)
-    return parse(text, expect, path, done.returncode)
+    if returncode is None:
+        raise SimulationError(f"{path}: ngspice did not finish within {minutes:g} minutes")
+    return parse(output.read_text(), expect, path, returncode), cpu
+
+
+def wait(process, seconds):
+    """Exit code and CPU seconds of a child, or None after killing it at the time-out."""
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None, 0.0
+        time.sleep(0.02)
 
 
 def parse(text, expect=(), where="ngspice", returncode=0):
