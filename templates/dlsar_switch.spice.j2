@@ -11,12 +11,14 @@ x{{ sw.name }}n{{ i }}  {{ sw.a }} {{ sw.gate }} {{ sw.b }} avss  sg13_lv_nmos w
 {%- for i in range(sw.p_fingers) %}
 x{{ sw.name }}p{{ i }}  {{ sw.a }} {{ sw.gate_b }} {{ sw.b }} avdd  sg13_lv_pmos w={{ sw.finger }} l={{ sw.l }} ng=1
 {%- endfor %}
-* {{ sw.name }} half-size dummies on {{ sw.b }}
+{%- for side in sw.dummies %}
+* {{ sw.name }} half-size dummies on {{ side }}
 {%- for i in range(sw.n_fingers) %}
-xd{{ sw.name }}n{{ i }}  {{ sw.b }} {{ sw.gate_b }} {{ sw.b }} avss  sg13_lv_nmos w={{ sw.dummy }} l={{ sw.l }} ng=1
+xd{{ sw.name }}{{ side }}n{{ i }}  {{ side }} {{ sw.gate_b }} {{ side }} avss  sg13_lv_nmos w={{ sw.dummy }} l={{ sw.l }} ng=1
 {%- endfor %}
 {%- for i in range(sw.p_fingers) %}
-xd{{ sw.name }}p{{ i }}  {{ sw.b }} {{ sw.gate }} {{ sw.b }} avdd  sg13_lv_pmos w={{ sw.dummy }} l={{ sw.l }} ng=1
+xd{{ sw.name }}{{ side }}p{{ i }}  {{ side }} {{ sw.gate }} {{ side }} avdd  sg13_lv_pmos w={{ sw.dummy }} l={{ sw.l }} ng=1
+{%- endfor %}
 {%- endfor %}
 {%- endfor %}
 .ends dlsar_switch

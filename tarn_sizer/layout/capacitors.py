@@ -25,7 +25,7 @@ UNITS = (
     ("dummy_left",  "avss", "avss", None),
     ("cra",         "vra",  "avss", "replica"),
     ("crb",         "vrbt", "vrbb", "shield"),
-    ("cin",         "vcin", "avss", "plate"),
+    ("cin",         "vcin", "avss", None),
     ("cix",         "vcix", "avss", None),
     ("dummy_right", "avss", "avss", None),
 )
@@ -41,8 +41,6 @@ def draw(sizing):
     edge   = t.MIM_METAL5 + SHIELD_MARGIN + 1000
     bus_y0 = BUS_TOP - BUS_HEIGHT
     width  = 2 * edge + (len(UNITS) - 1) * pitch + side
-    _, vmim_offset = p.mim_offset(side)
-    inset  = vmim_offset - 420
 
     shield_y0 = -t.MIM_METAL5 - SHIELD_MARGIN
     shield_y1 = side + t.MIM_METAL5 + SHIELD_MARGIN
@@ -59,9 +57,15 @@ def draw(sizing):
     stacks = {}
     for index, (name, top, bottom, plane) in enumerate(UNITS):
         x = edge + index * pitch
-        canvas.place(p.MIM, dict(side=side), x, 0, name)
-        plate_x0, plate_x1 = x - t.MIM_METAL5, x + side + t.MIM_METAL5
-        middle = x + side // 2
+        unit = side
+        if name == "cin":
+            unit = t.snap(sizing["capacitor"]["cin_w_um"] * 1000)
+            if unit != t.snap(sizing["capacitor"]["cin_l_um"] * 1000) or unit > side:
+                raise ValueError("dlsar_capacitors: Cin is drawn square and no larger than the unit")
+        canvas.place(p.MIM, dict(side=unit), x, 0, name)
+        plate_x0, plate_x1 = x - t.MIM_METAL5, x + unit + t.MIM_METAL5
+        middle = x + unit // 2
+        inset  = p.mim_offset(unit)[1] - 420
 
         # bottom plate to the bus, with a tie down to the substrate tap
         if bottom == "avss":
@@ -76,7 +80,7 @@ def draw(sizing):
             canvas.stack("Metal5", "TopMetal1", x + inset, bus_y0, x + side - inset, BUS_TOP)
         else:
             tab_x0, tab_x1 = middle - TAB_WIDTH // 2, middle + TAB_WIDTH // 2
-            canvas.rect("TopMetal1", tab_x0, side - inset - 1, tab_x1, stack_y1)
+            canvas.rect("TopMetal1", tab_x0, unit - inset - 1, tab_x1, stack_y1)
             lowest = "Metal2" if top == "vcix" else "Metal3"
             canvas.stack(lowest, "TopMetal1", tab_x0, stack_y0, tab_x1, stack_y1)
             canvas.label("TopMetal1", tab_x0, stack_y0, tab_x1, stack_y1, top)
@@ -87,7 +91,7 @@ def draw(sizing):
             continue
         shield = (plate_x0 - SHIELD_MARGIN, shield_y0, plate_x1 + SHIELD_MARGIN, shield_y1)
         canvas.rect("Metal3", *shield)
-        canvas.rect("Metal3", middle - NECK_WIDTH // 2, shield_y1 - 1, middle + NECK_WIDTH // 2, stack_y0 + 1)
+        canvas.rect("Metal3", middle - NECK_WIDTH // 2, shield[3] - 1, middle + NECK_WIDTH // 2, stack_y0 + 1)
         if plane == "shield":
             poly = (shield[0], shield[1], shield[2], strip_y1)
             canvas.rect("GatPoly", *poly)

@@ -33,40 +33,51 @@ def nm(value_um):
     return t.snap(value_um * 1000)
 
 
-def device_params(entry):
+def device_params(entry, a, b):
     length  = nm(entry["l_um"])
     finger  = nm(entry["finger_um"])
     dummy   = nm(entry["dummy_finger_um"])
     nmos    = int(entry["nmos_fingers"])
     pmos    = int(entry["pmos_fingers"])
-    return {
-        "nmos":       dict(kind="n", w=finger, fingers=nmos, l=length, gate_side="low"),
-        "nmos_dummy": dict(kind="n", w=dummy,  fingers=nmos, l=length, gate_side="low"),
-        "pmos":       dict(kind="p", w=finger, fingers=pmos, l=length, gate_side="high"),
-        "pmos_dummy": dict(kind="p", w=dummy,  fingers=pmos, l=length, gate_side="high"),
+    devices = {
+        "nmos": dict(kind="n", w=finger, fingers=nmos, l=length, gate_side="low"),
+        "pmos": dict(kind="p", w=finger, fingers=pmos, l=length, gate_side="high"),
     }
+    # a dummy on the a side is aligned to the top of its row, to reach the a bar
+    for side, net in (("b", b), ("a", a)):
+        if net in entry["dummies_on"]:
+            devices[f"nmos_{side}"] = dict(kind="n", w=dummy, fingers=nmos, l=length, gate_side="low",
+                                           offset=finger - dummy)
+            devices[f"pmos_{side}"] = dict(kind="p", w=dummy, fingers=pmos, l=length, gate_side="high",
+                                           offset=finger - dummy)
+            if side == "b":
+                devices[f"nmos_{side}"]["offset"] = devices[f"pmos_{side}"]["offset"] = 0
+    return devices
+
+
+def row_order(devices, kind):
+    order = ["nmos", "nmos_b", "nmos_a"] if kind == "n" else ["pmos_b", "pmos_a", "pmos"]
+    return [name for name in order if name in devices]
 
 
 def column_width(devices):
-    width = lambda name: p.mos_size(devices[name])[0]
-    rows  = max(width("nmos") + DEVICE_GAP + width("nmos_dummy"),
-                width("pmos_dummy") + DEVICE_GAP + width("pmos"))
-    return 2 * STRAP + 2 * STRAP_GAP + rows
+    rows = []
+    for kind in ("n", "p"):
+        names = row_order(devices, kind)
+        rows.append(sum(p.mos_size(devices[name])[0] for name in names) + DEVICE_GAP * (len(names) - 1))
+    return 2 * STRAP + 2 * STRAP_GAP + max(rows)
 
 
 def gate_pad(canvas, instance, params, strap_x0):
     """M1 from the gate bar to a gate strap, with a via to the strap's Metal2."""
     gate = canvas.pin(instance, "gate")
-    low, high = p.gate_bar_extent(params)
-    y0 = instance.xy[1] + low
-    y1 = instance.xy[1] + high
     middle = (gate[0][1] + gate[1][1]) // 2
     if strap_x0 < gate[0][0]:
         canvas.rect("Metal1", strap_x0, gate[0][1], gate[0][0] + 1, gate[1][1])
     else:
         canvas.rect("Metal1", gate[1][0] - 1, gate[0][1], strap_x0 + STRAP, gate[1][1])
     canvas.stack("Metal1", "Metal2", strap_x0, middle - BAR // 2, strap_x0 + STRAP, middle + BAR // 2)
-    return y0, y1
+    return middle
 
 
 def strip_vias(canvas, instance, strips, bar_y0):
@@ -79,29 +90,31 @@ def strip_vias(canvas, instance, strips, bar_y0):
 
 def column(canvas, x0, entry, nets):
     name, a, b, gate, gate_b = nets
-    devices = device_params(entry)
+    devices = device_params(entry, a, b)
     width   = column_width(devices)
-    size    = lambda key: p.mos_size(devices[key])[0]
     left    = x0 + STRAP + STRAP_GAP
     right   = x0 + width - STRAP - STRAP_GAP
     strap_gate, strap_gate_b = x0, x0 + width - STRAP
 
-    # devices
-    nmos       = canvas.place(p.MOS, devices["nmos"], left, NMOS_Y, f"{name}_n")
-    nmos_dummy = canvas.place(p.MOS, devices["nmos_dummy"], left + size("nmos") + DEVICE_GAP, NMOS_Y, f"{name}_nd")
-    pmos_dummy = canvas.place(p.MOS, devices["pmos_dummy"], left, PMOS_Y, f"{name}_pd")
-    pmos       = canvas.place(p.MOS, devices["pmos"], left + size("pmos_dummy") + DEVICE_GAP, PMOS_Y, f"{name}_p")
+    # devices, switch first in the NMOS row and last in the PMOS row
+    placed = {}
+    for kind, row_y in (("n", NMOS_Y), ("p", PMOS_Y)):
+        x = left
+        for device in row_order(devices, kind):
+            params = devices[device]
+            placed[device] = canvas.place(p.MOS, params, x, row_y + params.get("offset", 0), f"{name}_{device}")
+            x += p.mos_size(params)[0] + DEVICE_GAP
 
-    # gates to their straps
-    low_n, _ = gate_pad(canvas, nmos, devices["nmos"], strap_gate)
-    gate_pad(canvas, nmos_dummy, devices["nmos_dummy"], strap_gate_b)
-    _, high_pd = gate_pad(canvas, pmos_dummy, devices["pmos_dummy"], strap_gate)
-    _, high_p  = gate_pad(canvas, pmos, devices["pmos"], strap_gate_b)
-    gate_middle = lambda instance: (canvas.pin(instance, "gate")[0][1] + canvas.pin(instance, "gate")[1][1]) // 2
-    canvas.rect("Metal2", strap_gate, gate_middle(nmos) - BAR // 2, strap_gate + STRAP, gate_middle(pmos_dummy) + BAR // 2)
-    canvas.rect("Metal2", strap_gate_b, gate_middle(nmos_dummy) - BAR // 2, strap_gate_b + STRAP, gate_middle(pmos) + BAR // 2)
-    canvas.label("Metal2", strap_gate, gate_middle(nmos) + BAR, strap_gate + STRAP, gate_middle(nmos) + 2 * BAR, gate)
-    canvas.label("Metal2", strap_gate_b, gate_middle(nmos_dummy) + BAR, strap_gate_b + STRAP, gate_middle(nmos_dummy) + 2 * BAR, gate_b)
+    # gates to their straps: the switch device on its own phase, dummies on the other
+    strap_of = {"nmos": strap_gate, "pmos": strap_gate_b}
+    for device in placed:
+        if device not in strap_of:
+            strap_of[device] = strap_gate_b if device.startswith("nmos") else strap_gate
+    middles = {device: gate_pad(canvas, placed[device], devices[device], strap_of[device]) for device in placed}
+    for strap, net in ((strap_gate, gate), (strap_gate_b, gate_b)):
+        ys = [middles[device] for device in placed if strap_of[device] == strap]
+        canvas.rect("Metal2", strap, min(ys) - BAR // 2, strap + STRAP, max(ys) + BAR // 2)
+        canvas.label("Metal2", strap, min(ys) + BAR, strap + STRAP, min(ys) + 2 * BAR, net)
 
     # source and drain bars on Metal2
     bar_x0, bar_x1 = left - STRAP_GAP + 300, right + STRAP_GAP - 300
@@ -110,14 +123,14 @@ def column(canvas, x0, entry, nets):
         rows[row_y] = {"b": row_y + BAR_LOW, "a": row_y + BAR_HIGH}
         for net in ("a", "b"):
             canvas.rect("Metal2", bar_x0, rows[row_y][net], bar_x1, rows[row_y][net] + BAR)
-    n_strips = devices["nmos"]["fingers"] + 1
-    p_strips = devices["pmos"]["fingers"] + 1
-    strip_vias(canvas, nmos, range(0, n_strips, 2), rows[NMOS_Y]["a"])
-    strip_vias(canvas, nmos, range(1, n_strips, 2), rows[NMOS_Y]["b"])
-    strip_vias(canvas, nmos_dummy, range(n_strips), rows[NMOS_Y]["b"])
-    strip_vias(canvas, pmos, range(0, p_strips, 2), rows[PMOS_Y]["a"])
-    strip_vias(canvas, pmos, range(1, p_strips, 2), rows[PMOS_Y]["b"])
-    strip_vias(canvas, pmos_dummy, range(p_strips), rows[PMOS_Y]["b"])
+    for device, instance in placed.items():
+        row_y   = NMOS_Y if device.startswith("nmos") else PMOS_Y
+        strips  = devices[device]["fingers"] + 1
+        if device in ("nmos", "pmos"):
+            strip_vias(canvas, instance, range(0, strips, 2), rows[row_y]["a"])
+            strip_vias(canvas, instance, range(1, strips, 2), rows[row_y]["b"])
+        else:
+            strip_vias(canvas, instance, range(strips), rows[row_y][device[-1]])
 
     # Metal3 straps joining the rows
     for net, port, x in (("a", a, bar_x0 + 200), ("b", b, bar_x1 - 200 - M3_STRAP)):
@@ -130,10 +143,11 @@ def column(canvas, x0, entry, nets):
             canvas.rect("Via2", via_x, via_y, via_x + t.VIA, via_y + t.VIA)
         canvas.label("Metal3", x, y0 + BAR, x + M3_STRAP, y0 + 2 * BAR, port)
 
-    # one implant over both PMOS devices, to avoid a pSD notch between them
-    psd_top = max(high_p, high_pd) + t.CONT_POLY
-    canvas.rect("pSD", left - t.PSD_ACTIV, PMOS_Y - t.PSD_GATE_END, right + t.PSD_ACTIV, psd_top)
-    return width, max(high_p, high_pd)
+    # one implant over the PMOS row, to avoid pSD notches between devices
+    high = max(PMOS_Y + p.gate_bar_extent(devices[device])[1] + devices[device].get("offset", 0)
+               for device in placed if device.startswith("pmos"))
+    canvas.rect("pSD", left - t.PSD_ACTIV, PMOS_Y - t.PSD_GATE_END, right + t.PSD_ACTIV, high + t.CONT_POLY)
+    return width, high
 
 
 def draw(sizing):

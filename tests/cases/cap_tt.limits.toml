@@ -1,0 +1,11 @@
+# ==============================================================================
+# cap_tt.limits.toml    corner naming a capacitor section the kit lacks
+# ==============================================================================
+kit = "ihp-sg13g2"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.2
+temp    = 27
+cap     = "tt"

@@ -1,0 +1,6 @@
+# ==============================================================================
+# garbled.toml    text that is not TOML
+# ==============================================================================
+[[corner]
+name = "tt
+vdd  =
