@@ -9,11 +9,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tarn-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="write design/sizing.toml from design/dlsar.toml")
-    size.add_argument("--spec", default="design/dlsar.toml")
-    size.add_argument("--out", default="design/sizing.toml")
-    size.add_argument("--work", default="build/size")
-
     netlists = commands.add_parser("netlists", help="render netlist/ from templates/ and the sizing")
     netlists.add_argument("--sizing", default="design/sizing.toml")
     netlists.add_argument("--out", default="netlist")
@@ -23,19 +18,24 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.add_argument("cells", nargs="*")
 
+    hold = commands.add_parser("hold", help="hold-leakage window of S0 on the extracted cells")
+    hold.add_argument("--corner", default="ff")
+    hold.add_argument("--temp", type=float, default=85.0)
+    hold.add_argument("--work", default="build/hold")
+
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "size":
-            from . import sizing
-            sizing.main(arguments.spec, arguments.out, arguments.work)
-        elif arguments.command == "netlists":
+        if arguments.command == "netlists":
             from . import render
             render.main(arguments.sizing, arguments.out)
         elif arguments.command == "layout":
             from .layout import cells
             cells.main(arguments.sizing, arguments.out, arguments.cells)
+        elif arguments.command == "hold":
+            from . import hold
+            hold.main(arguments.corner, arguments.temp, arguments.work)
         elif arguments.command == "prediction":
             from . import prediction
             prediction.main()

@@ -48,6 +48,7 @@ def halving_time(current, vr0, cra, crb, tolerance):
     voltages of halving_nodes. The difference falls as I (1/Cra + 1/Crb), so the time
     is the integral of d(difference) / (I (1/Cra + 1/Crb)). With I = difference / R
     it reduces to halving_tau * ln(start / end)."""
+    _positive(cra=cra, crb=crb)
     start, end = halving_span(vr0, cra, crb, tolerance)
     if end >= start:
         raise ValueError(f"tolerance {tolerance} V is not below the halving step")
@@ -76,6 +77,8 @@ def vcin_passive_general(vi, vr, cin, crb, cix, cp):
 
     Node vcin-vrbb holds Cin Vi - Crb Vr, node vrbt-vcix holds Crb Vr."""
     _positive(cin=cin, crb=crb, cix=cix)
+    if cp < 0:
+        raise ValueError(f"cp must not be negative, not {cp!r}")
     matrix = np.array([[cin + cp + crb, -crb], [-crb, cix + crb]])
     charge = np.array([cin * vi - crb * vr, crb * vr])
     return float(np.linalg.solve(matrix, charge)[0])

@@ -158,7 +158,10 @@ def read_columns(path, columns):
 
 
 def settling_time(times, values, start, tolerance):
-    """Time from start until values stay within tolerance of their last value."""
+    """Time from start until values stay within tolerance of their last value.
+
+    The last value stands for the final one only where the waveform has stayed in the
+    band for at least as long as it took to get there; otherwise it is still moving."""
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     if len(times) != len(values) or len(times) < 10:
         raise ValueError("settling needs a waveform of ten points or more")
@@ -174,6 +177,8 @@ def settling_time(times, values, start, tolerance):
     # interpolate the exit from the band between the last point out and the next in
     before, after = abs(values[last] - final) - tolerance, abs(values[last + 1] - final) - tolerance
     crossing = times[last] + (times[last + 1] - times[last]) * before / (before - after)
+    if times[-1] - crossing < crossing - start:
+        raise ValueError("the waveform has not settled by the end of the window")
     return crossing - start, final
 
 

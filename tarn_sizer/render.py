@@ -11,15 +11,46 @@ from . import ROOT
 TEMPLATES = ROOT / "templates"
 CELLS     = ("dlsar_capacitors", "dlsar_switch")
 
+# keys of each sizing table and the type of their values
+CAPACITOR_KEYS = {"w_um": float, "l_um": float, "cin_w_um": float, "cin_l_um": float,
+                  "replica_margin_um": float}
+SWITCH_KEYS    = {"finger_um": float, "l_um": float, "nmos_fingers": int, "pmos_fingers": int,
+                  "dummy_finger_um": float, "dummies_on": list}
+SWITCHES       = ("s0", "s1")
+
+
+def check_table(path, name, table, keys):
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: no [{name}] table")
+    for key, kind in keys.items():
+        if key not in table:
+            raise ValueError(f"{path}: [{name}] lacks {key}")
+        value = table[key]
+        if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0):
+            raise ValueError(f"{path}: [{name}] {key} must be a positive number, not {value!r}")
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+            raise ValueError(f"{path}: [{name}] {key} must be a whole number of 1 or more, not {value!r}")
+        if kind is list and not isinstance(value, list):
+            raise ValueError(f"{path}: [{name}] {key} must be a list, not {value!r}")
+
+
+def check_sizing(sizing, path="sizing"):
+    check_table(path, "capacitor", sizing.get("capacitor"), CAPACITOR_KEYS)
+    switches = sizing.get("switch")
+    for name in SWITCHES:
+        check_table(path, f"switch.{name}", (switches or {}).get(name), SWITCH_KEYS)
+    return sizing
+
 
 def read_sizing(path):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        sizing = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise ValueError(f"{path}: no sizing; run 'tarn-sizer size' first") from None
+        raise ValueError(f"{path}: no sizing file") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: not a readable sizing: {error}") from None
+    return check_sizing(sizing, path)
 
 
 def um(value):
@@ -57,6 +88,7 @@ def context(sizing, cell, generator):
 
 
 def render(cell, sizing, generator="tarn-sizer netlists"):
+    check_sizing(sizing)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(f"{cell}.spice.j2").render(context(sizing, cell, generator))

@@ -90,6 +90,9 @@ def draw(sizing):
         if plane is None:
             continue
         shield = (plate_x0 - SHIELD_MARGIN, shield_y0, plate_x1 + SHIELD_MARGIN, shield_y1)
+        if plane == "replica":
+            trim = SHIELD_MARGIN - t.snap(sizing["capacitor"]["replica_margin_um"] * 1000)
+            shield = (shield[0] + trim, shield[1] + trim, shield[2] - trim, shield[3] - trim)
         canvas.rect("Metal3", *shield)
         canvas.rect("Metal3", middle - NECK_WIDTH // 2, shield[3] - 1, middle + NECK_WIDTH // 2, stack_y0 + 1)
         if plane == "shield":

@@ -1,0 +1,212 @@
+# ==============================================================================
+# test_prediction.py    settling, errors and pair capacitances of the bench
+# ==============================================================================
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from tarn_sizer import prediction
+
+NS = 1e-9
+FF = 1e-15
+
+
+def step_response(amplitude, tau=1 * NS, start=1 * NS, stop=30 * NS, rising=True):
+    """An RC step on a 1 ps grid: flat until start, then exponential towards amplitude."""
+    times = np.arange(0, round(stop / 1e-12) + 1) * 1e-12
+    values = np.where(times < start, 0.0, amplitude * (1 - np.exp(-(times - start) / tau)))
+    return times, values if rising else amplitude - values
+
+
+# ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+def test_settling_of_exponential_equals_tau_log(rising):
+    tolerance = 0.6 / 1024
+    times, values = step_response(0.6, rising=rising)
+    settled, final = prediction.settling_time(times, values, 1 * NS, tolerance)
+    assert settled == pytest.approx(1 * NS * math.log(0.6 / tolerance), rel=0.01)
+    assert final == pytest.approx(0.6 if rising else 0.0, abs=1e-9)
+
+
+def test_slower_exponential_settles_later():
+    fast = prediction.settling_time(*step_response(0.6, tau=1 * NS), 1 * NS, 1e-3)[0]
+    slow = prediction.settling_time(*step_response(0.6, tau=2 * NS), 1 * NS, 1e-3)[0]
+    assert slow == pytest.approx(2 * fast, rel=0.01)
+
+
+@pytest.mark.parametrize("waveform", [
+    lambda times: times / times[-1],
+    lambda times: np.where(times < NS, 0.0, 0.6 * (1 - np.exp(-(times - NS) / (10 * NS)))),
+], ids=["ramp", "slow_exponential"])
+def test_waveform_that_never_settles_fails(waveform):
+    times = np.arange(0, 20001) * 1e-12
+    with pytest.raises(ValueError):
+        prediction.settling_time(times, waveform(times), 1 * NS, 1e-3)
+
+
+@pytest.mark.parametrize("stop_ns, settles", [(14.0, True), (13.6, False)], ids=["stretch_longer", "stretch_shorter"])
+def test_settled_stretch_just_past_settling_time(stop_ns, settles):
+    # tau 1 ns, band 1 mV on 0.6 V: settled 6.4 ns after the 1 ns start, so 13.8 ns is the shortest window
+    times, values = step_response(0.6, stop=stop_ns * NS)
+    if settles:
+        assert prediction.settling_time(times, values, 1 * NS, 1e-3)[0] == pytest.approx(6.397 * NS, rel=1e-3)
+    else:
+        with pytest.raises(ValueError, match="not settled"):
+            prediction.settling_time(times, values, 1 * NS, 1e-3)
+
+
+def test_waveform_that_never_leaves_band_fails():
+    times = np.arange(100) * 1e-10
+    with pytest.raises(ValueError, match="never leaves"):
+        prediction.settling_time(times, np.full(100, 0.6), 1 * NS, 1e-3)
+
+
+def test_waveform_leaving_band_only_before_start_fails():
+    times, values = step_response(0.6, start=1 * NS)
+    assert prediction.settling_time(times, values, 7 * NS, 1e-3)[0] > 0
+    with pytest.raises(ValueError, match="never leaves"):
+        prediction.settling_time(times, values, 9 * NS, 1e-3)
+
+
+def test_falling_times_fail():
+    times, values = step_response(0.6)
+    with pytest.raises(ValueError, match="times must rise"):
+        prediction.settling_time(times[::-1], values, 1 * NS, 1e-3)
+
+
+def test_repeated_time_fails():
+    times, values = step_response(0.6)
+    times[500] = times[499]
+    with pytest.raises(ValueError, match="times must rise"):
+        prediction.settling_time(times, values, 1 * NS, 1e-3)
+
+
+def test_too_short_waveform_fails():
+    times  = np.arange(10) * NS
+    values = np.array([0.0, 0.0] + [1.0] * 8)
+    assert prediction.settling_time(times, values, 0.5 * NS, 0.1)[0] == pytest.approx(1.4 * NS)
+    with pytest.raises(ValueError, match="ten points"):
+        prediction.settling_time(times[1:], values[1:], 0.5 * NS, 0.1)
+
+
+def test_unequal_lengths_fail():
+    times, values = step_response(0.6)
+    with pytest.raises(ValueError, match="ten points"):
+        prediction.settling_time(times, values[:-1], 1 * NS, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Errors and mismatch
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("predicted", [110.0, 90.0])
+def test_error_pct_is_symmetric(predicted):
+    assert prediction.error_pct(predicted, 100.0) == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0)])
+def test_error_pct_without_comparison_fails(predicted, simulated):
+    with pytest.raises(ValueError, match="cannot compare"):
+        prediction.error_pct(predicted, simulated)
+
+
+def test_mismatch_pct_changes_sign_with_order():
+    assert prediction.mismatch_pct(1.1, 0.9) == pytest.approx(20.0, rel=1e-12)
+    assert prediction.mismatch_pct(0.9, 1.1) == pytest.approx(-20.0, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Pair capacitances on hand-written Maxwell matrices
+# ------------------------------------------------------------------------------
+def maxwell(nodes, rows):
+    return pd.DataFrame(np.array(rows) * FF, index=nodes, columns=nodes)
+
+
+@pytest.mark.parametrize("to_ground_vra, to_ground_vrbt", [(1000, 2000), (2000, 1000)])
+def test_pair_halving(to_ground_vra, to_ground_vrbt):
+    # 100 fF between vra and vrbt, the rest to avss
+    table = maxwell(["vra", "vrbt", "avss"], [
+        [to_ground_vra + 100, -100,                 -to_ground_vra],
+        [-100,                to_ground_vrbt + 100, -to_ground_vrbt],
+        [-to_ground_vra,      -to_ground_vrbt,      to_ground_vra + to_ground_vrbt],
+    ])
+    cra, crb = prediction.pair_halving(table)
+    assert cra == pytest.approx(to_ground_vra * FF, rel=1e-12)
+    assert crb == pytest.approx(to_ground_vrbt * FF, rel=1e-12)
+
+
+def test_pair_subtraction():
+    # Crb 1000 fF vrbb-vrbt, 200 fF vcin-vcix; Cin 1000 fF and Cix 800 fF to avss, 100 fF vrbb-avss
+    table = maxwell(["vcin", "vrbb", "vrbt", "vcix", "avss"], [
+        [1200,  0,     0,     -200,  -1000],
+        [0,     1100,  -1000, 0,     -100],
+        [0,     -1000, 1000,  0,     0],
+        [-200,  0,     0,     1000,  -800],
+        [-1000, -100,  0,     -800,  1900],
+    ])
+    cin, crb, cix = prediction.pair_subtraction(table)
+    assert cin == pytest.approx(1100 * FF, rel=1e-12)
+    assert crb == pytest.approx(1200 * FF, rel=1e-12)
+    assert cix == pytest.approx(800 * FF, rel=1e-12)
+
+
+def test_pair_halving_without_node_fails():
+    table = maxwell(["vra", "avss"], [[1000, -1000], [-1000, 1000]])
+    with pytest.raises(KeyError):
+        prediction.pair_halving(table)
+
+
+# ------------------------------------------------------------------------------
+# Setup and specification
+# ------------------------------------------------------------------------------
+def signoff_environment(folder):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    return {"SIGNOFF_HEADER":  str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_DIR":     str(folder),
+            "SIGNOFF_VDD":     "1.2"}
+
+
+def test_setup_with_empty_environment_fails():
+    with pytest.raises(RuntimeError, match="SIGNOFF_"):
+        prediction.Setup({})
+
+
+def test_setup_lacking_supply_fails(tmp_path):
+    environment = signoff_environment(tmp_path)
+    del environment["SIGNOFF_VDD"]
+    with pytest.raises(RuntimeError, match="SIGNOFF_VDD"):
+        prediction.Setup(environment)
+
+
+def test_setup_with_missing_netlist_fails(tmp_path):
+    environment = signoff_environment(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(RuntimeError, match="does not exist"):
+        prediction.Setup(environment)
+
+
+def test_setup_with_garbled_supply_fails(tmp_path):
+    environment = signoff_environment(tmp_path) | {"SIGNOFF_VDD": "1.2 V"}
+    with pytest.raises(ValueError):
+        prediction.Setup(environment)
+
+
+def test_setup_includes_header_and_netlist(tmp_path):
+    setup = prediction.Setup(signoff_environment(tmp_path))
+    assert setup.vdd == 1.2
+    assert setup.preamble == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
+
+
+def test_read_spec_gives_converter_figures(cases):
+    assert prediction.read_spec(cases / "spec.toml") == {"bits": 8, "vref": 1.2, "settle": 0.25}
+
+
+@pytest.mark.parametrize("name", ["garbled.toml", "no_budget.spec.toml", "missing.spec.toml"])
+def test_read_spec_unreadable_fails(cases, name):
+    with pytest.raises(ValueError, match="not a readable specification"):
+        prediction.read_spec(cases / name)
