@@ -6,7 +6,7 @@ VENV   := .venv
 SIZER  := $(VENV)/bin/tarn-sizer
 CONFIG := signoff/dlsar.toml
 
-.PHONY: all venv netlists layout signoff test clean
+.PHONY: all venv tables size netlists layout signoff test benchmark clean
 
 all: signoff
 
@@ -22,6 +22,18 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Tables and sizing
+# ------------------------------------------------------------------------------
+tables: build/tables/built
+
+build/tables/built: $(VENV)/installed tarn_sizer/tables.py signoff/dlsar.limits.toml
+	$(SIZER) tables
+	touch $@
+
+size: tables
+	$(SIZER) size
+
+# ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 netlists: venv
@@ -33,11 +45,14 @@ layout: venv
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
-signoff: netlists layout
+signoff: tables netlists layout
 	signoff run $(CONFIG)
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
+
+benchmark: venv
+	$(VENV)/bin/python benchmarks/tables.py
 
 clean:
 	rm -rf build

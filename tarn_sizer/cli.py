@@ -23,6 +23,14 @@ def main(argv=None):
     hold.add_argument("--temp", type=float, default=85.0)
     hold.add_argument("--work", default="build/hold")
 
+    tables = commands.add_parser("tables", help="sweep the gm/ID tables of every corner into build/tables")
+    tables.add_argument("--out", default="build/tables")
+
+    size = commands.add_parser("size", help="write design/sizing.toml from design/dlsar.toml and the tables")
+    size.add_argument("--spec", default="design/dlsar.toml")
+    size.add_argument("--out", default="design/sizing.toml")
+    size.add_argument("--tables", default="build/tables")
+
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
     arguments = parser.parse_args(argv)
@@ -36,6 +44,12 @@ def main(argv=None):
         elif arguments.command == "hold":
             from . import hold
             hold.main(arguments.corner, arguments.temp, arguments.work)
+        elif arguments.command == "tables":
+            from . import tables
+            tables.main(arguments.out)
+        elif arguments.command == "size":
+            from . import size
+            size.main(arguments.spec, arguments.out, arguments.tables)
         elif arguments.command == "prediction":
             from . import prediction
             prediction.main()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, capacitance, equations, runner
+from . import ROOT, capacitance, equations, runner, tables
 from .kit import Kit
 
 SPEC = ROOT / "design" / "dlsar.toml"
@@ -23,6 +23,17 @@ HALVING_SWITCH = "xswitch vin vcin vra vrbt phi0 phi0_b phi1 phi1_b avdd avss dl
 # for S2 on vrbt to vcix; vra and the switch gates are held by sources
 SUBTRACTION_PORTS  = ["vcin", "vrbb", "vrbt", "vcix", "vra", "phi0", "phi0_b", "phi1", "phi1_b", "avdd", "avss"]
 SUBTRACTION_SWITCH = "xswitch vrbb vcin vcix vrbt phi0 phi0_b phi1 phi1_b avdd avss dlsar_switch"
+
+# device, L and W (um), VGS, VDS and VSB magnitudes (V), each off the table grid
+DEVICE_POINTS = (
+    ("sg13_lv_nmos", 0.16, 1.4, 0.437, 0.62, 0.13),
+    ("sg13_lv_nmos", 0.55, 3.3, 0.712, 0.33, 0.45),
+    ("sg13_lv_nmos", 1.20, 0.7, 0.930, 0.97, 0.07),
+    ("sg13_lv_pmos", 0.22, 2.6, 0.520, 0.44, 0.21),
+    ("sg13_lv_pmos", 0.46, 7.2, 0.810, 0.16, 0.72),
+    ("sg13_lv_pmos", 1.70, 0.8, 1.070, 1.13, 0.05),
+)
+GATE_STEP = 1e-3
 
 EDGE_NS   = 1.0
 RISE_PS   = 20.0
@@ -40,6 +51,8 @@ class Setup:
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
             self.folder  = Path(environment["SIGNOFF_DIR"])
             self.vdd     = float(environment["SIGNOFF_VDD"])
+            self.process = environment["SIGNOFF_PROCESS"]
+            self.temp    = float(environment["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise RuntimeError(f"prediction runs under signoff; {missing} is not set") from None
         for path in (self.header, self.netlist):
@@ -262,6 +275,62 @@ def subtraction(kit, setup, spec, folder):
     }
 
 
+# ------------------------------------------------------------------------------
+# Single devices
+# ------------------------------------------------------------------------------
+def device_nodes(device, vgs, vds, vsb, vdd):
+    """Gate, drain, source and bulk voltages; a PMOS hangs from the supply."""
+    if device.endswith("nmos"):
+        return vsb + vgs, vsb + vds, vsb, 0.0
+    source = vdd - vsb
+    return source - vgs, source - vds, source, vdd
+
+
+def device_deck(setup, points=DEVICE_POINTS):
+    """Drain current of each device at its bias and with the gate one step either side."""
+    lines = ["* single devices off the table grid", f".include {setup.header}"]
+    for index, (device, length, width, vgs, vds, vsb) in enumerate(points):
+        gate, drain, source, bulk = device_nodes(device, vgs, vds, vsb, setup.vdd)
+        lines += [f"xm{index} d{index} g{index} s{index} b{index} {device} w={width:g}u l={length:g}u ng=1",
+                  f"vd{index} d{index} 0 {drain:.6g}", f"vg{index} g{index} 0 {gate:.6g}",
+                  f"vs{index} s{index} 0 {source:.6g}", f"vb{index} b{index} 0 {bulk:.6g}"]
+    lines.append(".control")
+    for step, name in ((0.0, "id"), (GATE_STEP, "up"), (-GATE_STEP, "down")):
+        for index, (device, *_, vgs, vds, vsb) in enumerate(points):
+            gate = device_nodes(device, vgs, vds, vsb, setup.vdd)[0]
+            sign = 1 if device.endswith("nmos") else -1
+            lines.append(f"alter vg{index} dc = {gate + sign * step:.9g}")
+        lines.append("op")
+        lines += [f"echo \"tarn {name}{index} = $&i(vd{index})\"" for index in range(len(points))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def worst(values):
+    """The value of greatest magnitude."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS):
+    """gm and ID from the tables against ngspice operating points of the same devices."""
+    names = [f"{name}{index}" for name in ("id", "up", "down") for index in range(len(points))]
+    values = runner.run(kit, device_deck(setup, points), folder / "devices", names)
+    lookups = {}
+    gm_errors, id_errors = [], []
+    for index, (device, length, width, vgs, vds, vsb) in enumerate(points):
+        if device not in lookups:
+            lookups[device] = tables.Lookup(tables.load(device, setup.process, setup.temp, table_folder))
+        lookup = lookups[device]
+        simulated_id = abs(values[f"id{index}"])
+        simulated_gm = abs(values[f"up{index}"] - values[f"down{index}"]) / (2 * GATE_STEP)
+        id_errors.append(error_pct(lookup("id", length, width, vgs, vds, vsb), simulated_id))
+        gm_errors.append(error_pct(lookup("gm", length, width, vgs, vds, vsb), simulated_gm))
+    return {"gm_error_pct": abs(worst(gm_errors)), "id_error_pct": abs(worst(id_errors))}
+
+
 def cells_subckt(name, cells, ports):
     """A wrapper subcircuit that joins the cells of one phase."""
     return [f".subckt {name} {' '.join(ports)}", *cells, f".ends {name}"]
@@ -273,7 +342,8 @@ def main(environment=None):
     kit = Kit("ihp-sg13g2")
     folder = setup.folder / "prediction"
     folder.mkdir(parents=True, exist_ok=True)
-    figures = halving(kit, setup, spec, folder) | subtraction(kit, setup, spec, folder)
+    figures = (devices(kit, setup, folder) | halving(kit, setup, spec, folder)
+               | subtraction(kit, setup, spec, folder))
     width = max(len(name) for name in figures)
     for name, value in figures.items():
         print(f"{name:<{width}} = {value:.6g}")

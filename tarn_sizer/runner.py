@@ -91,9 +91,20 @@ def parse(text, expect=(), where="ngspice", returncode=0):
     return values
 
 
-def run_many(kit, jobs, workers=None):
-    """Run (deck, folder, expect) jobs side by side, one ngspice process a core."""
-    workers = workers or max(1, (os.cpu_count() or 1) - SPARE_CORES)
+def run_many(kit, jobs, workers=None, progress=None, timed=False):
+    """Run (deck, folder, expect) jobs side by side, one ngspice process a core.
+
+    progress(done, total) is called as runs end; with timed, the CPU seconds of all
+    runs are returned beside the results."""
+    workers = workers or max(1, len(os.sched_getaffinity(0)) - SPARE_CORES)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, kit, deck, folder, expect) for deck, folder, expect in jobs]
-        return [future.result() for future in futures]
+        futures = [pool.submit(run_timed, kit, deck, folder, expect) for deck, folder, expect in jobs]
+        if progress is not None:
+            progress(0, len(futures))
+            for done, _ in enumerate(concurrent.futures.as_completed(futures), 1):
+                progress(done, len(futures))
+        outcomes = [future.result() for future in futures]
+    results = [values for values, _ in outcomes]
+    if timed:
+        return results, sum(cpu for _, cpu in outcomes)
+    return results

@@ -168,7 +168,9 @@ def signoff_environment(folder):
     return {"SIGNOFF_HEADER":  str(folder / "header.spice"),
             "SIGNOFF_NETLIST": str(folder / "cells.spice"),
             "SIGNOFF_DIR":     str(folder),
-            "SIGNOFF_VDD":     "1.2"}
+            "SIGNOFF_VDD":     "1.2",
+            "SIGNOFF_PROCESS": "tt",
+            "SIGNOFF_TEMP":    "27"}
 
 
 def test_setup_with_empty_environment_fails():
@@ -180,6 +182,13 @@ def test_setup_lacking_supply_fails(tmp_path):
     environment = signoff_environment(tmp_path)
     del environment["SIGNOFF_VDD"]
     with pytest.raises(RuntimeError, match="SIGNOFF_VDD"):
+        prediction.Setup(environment)
+
+
+def test_setup_lacking_process_fails(tmp_path):
+    environment = signoff_environment(tmp_path)
+    del environment["SIGNOFF_PROCESS"]
+    with pytest.raises(RuntimeError, match="SIGNOFF_PROCESS"):
         prediction.Setup(environment)
 
 
@@ -210,3 +219,58 @@ def test_read_spec_gives_converter_figures(cases):
 def test_read_spec_unreadable_fails(cases, name):
     with pytest.raises(ValueError, match="not a readable specification"):
         prediction.read_spec(cases / name)
+
+
+# ------------------------------------------------------------------------------
+# Single devices
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("values", [[-3.0, 2.0, 1.0], [1.0, 2.0, -3.0], [2.0, -3.0, 1.0]])
+def test_device_worst_is_the_greatest_magnitude_in_any_order(values):
+    assert prediction.worst(values) == -3.0
+
+
+def test_device_worst_of_nothing_fails():
+    with pytest.raises(ValueError, match="no values"):
+        prediction.worst([])
+
+
+def test_device_nodes_of_nmos_sit_on_the_source():
+    assert prediction.device_nodes("sg13_lv_nmos", 0.5, 0.6, 0.2, 1.2) == (0.7, 0.8, 0.2, 0.0)
+
+
+def test_device_nodes_of_pmos_hang_from_the_supply():
+    gate, drain, source, bulk = prediction.device_nodes("sg13_lv_pmos", 0.5, 0.6, 0.2, 1.2)
+    assert (gate, drain, source, bulk) == (pytest.approx(0.5), pytest.approx(0.4), pytest.approx(1.0), 1.2)
+
+
+def test_device_points_lie_off_the_table_grid():
+    from tarn_sizer import tables
+    for device, length, width, vgs, vds, vsb in prediction.DEVICE_POINTS:
+        assert length not in tables.LENGTHS and width not in tables.WIDTHS
+        assert not any(abs(vgs - value) < 1e-6 for value in tables.VGS)
+        assert not any(abs(vds - value) < 1e-6 for value in tables.VDS)
+        assert not any(abs(vsb - value) < 1e-6 for value in tables.VSB)
+
+
+def test_device_prediction_on_the_slice(kit, tmp_path, cases):
+    """gm and ID from the committed tt 27 C slice against ngspice operating points, at a
+    point inside the slice and off its grid; tables are built at the same corner."""
+    import shutil
+
+    from tarn_sizer import tables
+    from tarn_sizer.kit import Corner
+    corner = Corner("tt", "tt", 1.2, 27.0)
+    header = tmp_path / "models.spice"
+    header.write_text("\n".join([*kit.model_lines(corner), ".temp 27", ""]))
+    environment = signoff_environment(tmp_path) | {"SIGNOFF_HEADER": str(header)}
+    setup = prediction.Setup(environment)
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for device in tables.DEVICES:
+        tables.read_csv(cases / f"{device}_tt_27C.slice.csv").to_pickle(
+            folder / f"{tables.table_name(device, 'tt', 27.0)}.pkl.gz")
+    points = (("sg13_lv_nmos", 0.14, 1.4, 0.462, 0.52, 0.13), ("sg13_lv_pmos", 0.14, 1.4, 0.462, 0.52, 0.13))
+    figures = prediction.devices(kit, setup, tmp_path, folder, points)
+    assert figures["gm_error_pct"] < 5.0
+    assert figures["id_error_pct"] < 5.0
+    shutil.rmtree(folder)

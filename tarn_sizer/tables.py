@@ -1,0 +1,255 @@
+# ==============================================================================
+# tables.py    gm/ID tables swept in ngspice, and their lookup
+# ==============================================================================
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.interpolate import RegularGridInterpolator
+
+from . import runner
+from .kit import Kit, read_corners
+
+LIMITS  = "signoff/dlsar.limits.toml"
+FOLDER  = Path("build/tables")
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+TEMPS   = (-40.0, 27.0, 85.0)
+
+# swept axes (um and V)
+LENGTHS = (0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
+WIDTHS  = (0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
+VGS     = tuple(np.round(np.arange(-0.7, 1.2001, 0.025), 4))
+VDS     = (0.001, 0.003, 0.01, 0.03) + tuple(np.round(np.arange(0.05, 1.2001, 0.05), 4))
+VSB     = (0.0, 0.3, 0.6, 0.9, 1.2)
+AXES    = ("l", "w", "vgs", "vds", "vsb")
+
+# width and drain voltage are interpolated on a log scale, because ID is nearly
+# proportional to both in the triode region
+LOG_AXES = ("w", "vds")
+
+# device quantities as ngspice names them, and how each is interpolated
+QUANTITIES = {"id": "ids", "gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth", "ft": "fug"}
+LOGARITHMIC = ("id", "gm", "gds", "cgg", "ft")
+
+# PSP gives a drain current of exactly zero far below threshold in narrow devices;
+# such points are raised to this floor so that log(ID) can be interpolated
+CURRENT_FLOOR = 1e-21
+
+
+class TableError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sweep decks
+# ------------------------------------------------------------------------------
+def instance(device, index, length, width):
+    return f"xm{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1"
+
+
+def probe(device, index, quantity):
+    return f"@n.xm{index}.n{device}[{QUANTITIES[quantity]}]"
+
+
+def sweep_deck(kit, device, corner, temp, vsb):
+    """One deck a bulk bias: every L and W side by side on shared nodes, VGS swept in each VDS."""
+    sign = 1 if device.endswith("nmos") else -1
+    devices = [(length, width) for length in LENGTHS for width in WIDTHS]
+    probes = [probe(device, index, quantity) for index in range(len(devices)) for quantity in QUANTITIES]
+    drains = " ".join(f"{sign * value:g}" for value in VDS)
+    first, stop = sign * VGS[0], sign * VGS[-1]
+    step = sign * (VGS[1] - VGS[0])
+    lines = [f"* {device} {corner.process} {temp:g} C, VSB {vsb:g} V",
+             *kit.model_lines(corner), f".temp {temp:g}",
+             *[instance(device, index, length, width) for index, (length, width) in enumerate(devices)],
+             "vd d 0 0", "vg g 0 0", f"vb b 0 {-sign * vsb:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8",
+             f"save {' '.join(probes)}",
+             f"foreach drain {drains}",
+             "  alter vd dc = $drain",
+             f"  dc vg {first:g} {stop:g} {step:g}",
+             f"  wrdata sweep.txt {' '.join(probes)}",
+             "  destroy all",
+             "end",
+             "echo \"tarn done = 1\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path, device, vsb):
+    """Frame of one deck's sweep, every block checked against the axes."""
+    sign = 1 if device.endswith("nmos") else -1
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: no sweep output: {error}") from None
+    blocks, block = [], None
+    for line in lines:
+        if line.lstrip().startswith("v-sweep"):
+            block = []
+            blocks.append(block)
+        elif line.strip():
+            if block is None:
+                raise TableError(f"{path}: values before the first header")
+            block.append(line)
+    if len(blocks) != len(VDS):
+        raise TableError(f"{path}: {len(blocks)} VDS blocks, not {len(VDS)}")
+
+    devices = len(LENGTHS) * len(WIDTHS)
+    columns = 1 + devices * len(QUANTITIES)
+    stack = []
+    for drain, block in zip(VDS, blocks):
+        try:
+            values = np.loadtxt(block, ndmin=2)
+        except ValueError as error:
+            raise TableError(f"{path}: unreadable values at VDS {drain:g} V: {error}") from None
+        if values.shape != (len(VGS), columns):
+            raise TableError(f"{path}: VDS {drain:g} V block is {values.shape}, not {(len(VGS), columns)}")
+        if not np.allclose(sign * values[:, 0], VGS, atol=1e-6):
+            raise TableError(f"{path}: VGS points at VDS {drain:g} V are not the swept axis")
+        stack.append(values[:, 1:].reshape(len(VGS), devices, len(QUANTITIES)))
+
+    # rows ordered by l, w, vgs, vds
+    quantities = np.abs(np.array(stack)).transpose(2, 1, 0, 3).reshape(-1, len(QUANTITIES))
+    grid = np.meshgrid(LENGTHS, WIDTHS, VGS, VDS, indexing="ij")
+    frame = pd.DataFrame({name: axis.ravel() for name, axis in zip(AXES, grid)} | {"vsb": vsb})
+    frame[list(QUANTITIES)] = quantities
+    if not np.all(np.isfinite(frame[list(QUANTITIES)].values)):
+        raise TableError(f"{path}: a swept value is not a number")
+    return frame
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+def table_name(device, process, temp):
+    return f"{device}_{process}_{temp:g}C"
+
+
+def build(kit, corners, folder=FOLDER, temps=TEMPS, devices=DEVICES, progress=sys.stderr):
+    """Sweep every device at every corner and temperature; write one frame each."""
+    folder = Path(folder)
+    jobs, keys = [], []
+    for device in devices:
+        for corner in corners:
+            for temp in temps:
+                for vsb in VSB:
+                    name = table_name(device, corner.process, temp)
+                    work = folder / "runs" / f"{name}_vsb{vsb:g}"
+                    (work / "sweep.txt").unlink(missing_ok=True)
+                    jobs.append((sweep_deck(kit, device, corner, temp, vsb), work, ["done"]))
+                    keys.append((device, corner.process, temp, vsb, work))
+
+    start = time.monotonic()
+
+    def report(done, total):
+        if progress is not None:
+            print(f"\rtables: {done}/{total} sweeps, {time.monotonic() - start:5.0f} s", end="", file=progress,
+                  flush=True)
+
+    _, cpu = runner.run_many(kit, jobs, progress=report, timed=True)
+    if progress is not None:
+        print(file=progress)
+
+    written = []
+    for device in devices:
+        for corner in corners:
+            for temp in temps:
+                parts = [read_sweep(work / "sweep.txt", device, vsb) for key_device, process, key_temp, vsb, work in keys
+                         if (key_device, process, key_temp) == (device, corner.process, temp)]
+                frame = pd.concat(parts, ignore_index=True)
+                path = folder / f"{table_name(device, corner.process, temp)}.pkl.gz"
+                frame.to_pickle(path, compression={"method": "gzip", "compresslevel": 1})
+                written.append(path)
+
+    # raw sweeps are ten times the tables
+    for *_, work in keys:
+        (work / "sweep.txt").unlink()
+    return written, cpu
+
+
+# ------------------------------------------------------------------------------
+# Lookup
+# ------------------------------------------------------------------------------
+def load(device, process, temp, folder=FOLDER):
+    path = Path(folder) / f"{table_name(device, process, float(temp))}.pkl.gz"
+    if not path.is_file():
+        raise TableError(f"no table {path}; run tarn-sizer tables first")
+    return pd.read_pickle(path)
+
+
+def read_csv(path):
+    try:
+        return pd.read_csv(path, comment="#")
+    except (OSError, ValueError) as error:
+        raise TableError(f"{path}: not a readable table: {error}") from None
+
+
+class Lookup:
+    """Interpolation of one frame over its swept axes; never past their ends."""
+
+    def __init__(self, frame):
+        missing = [name for name in (*AXES, *QUANTITIES) if name not in frame.columns]
+        if missing:
+            raise TableError(f"table lacks {', '.join(missing)}")
+        try:
+            self.axes = [np.unique(frame[name].values.astype(float)) for name in AXES]
+        except ValueError:
+            raise TableError("table axis holds a value that is not a number") from None
+        shape = tuple(len(axis) for axis in self.axes)
+        if len(frame) != int(np.prod(shape)):
+            raise TableError(f"table holds {len(frame)} points, not the full grid of {shape}")
+        if frame.duplicated(list(AXES)).any():
+            raise TableError("table holds a grid point twice")
+        ordered = frame.sort_values(list(AXES))
+        self.points = [np.log(axis) if name in LOG_AXES else axis for name, axis in zip(AXES, self.axes)]
+        self.interpolators = {}
+        for quantity in QUANTITIES:
+            try:
+                values = ordered[quantity].values.astype(float).reshape(shape)
+            except ValueError:
+                raise TableError(f"table {quantity} holds a value that is not a number") from None
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"table {quantity} holds a value that is not a number")
+            if quantity == "id":
+                values = np.maximum(values, CURRENT_FLOOR)
+            if quantity in LOGARITHMIC:
+                if np.any(values <= 0):
+                    raise TableError(f"table {quantity} holds a value that is not positive")
+                values = np.log(values)
+            self.interpolators[quantity] = RegularGridInterpolator(self.points, values, bounds_error=True)
+
+    def __call__(self, quantity, l, w, vgs, vds, vsb=0.0):
+        if quantity == "gm_id":
+            return self("gm", l, w, vgs, vds, vsb) / self("id", l, w, vgs, vds, vsb)
+        if quantity not in self.interpolators:
+            raise TableError(f"no quantity {quantity!r} in the table")
+        point = {"l": l, "w": w, "vgs": vgs, "vds": vds, "vsb": vsb}
+        for name, axis in zip(AXES, self.axes):
+            if not axis[0] - 1e-12 <= point[name] <= axis[-1] + 1e-12:
+                raise TableError(f"{name} = {point[name]:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        # a point on an end, within rounding, is taken as on it
+        coordinates = [np.log(point[name]) if name in LOG_AXES else point[name] for name in AXES]
+        coordinates = [min(max(value, axis[0]), axis[-1]) for value, axis in zip(coordinates, self.points)]
+        value = float(self.interpolators[quantity](coordinates)[0])
+        return float(np.exp(value)) if quantity in LOGARITHMIC else value
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def main(folder=FOLDER, limits=LIMITS):
+    kit = Kit("ihp-sg13g2")
+    _, corners = read_corners(limits)
+    processes, chosen = set(), []
+    for corner in corners:
+        if corner.process not in processes:
+            processes.add(corner.process)
+            chosen.append(corner)
+    start = time.monotonic()
+    written, cpu = build(kit, chosen, folder)
+    wall = time.monotonic() - start
+    print(f"tables: {len(written)} tables in {folder}, ngspice CPU {cpu:.1f} s, wall {wall:.1f} s")
+    return cpu, wall

@@ -1,0 +1,219 @@
+# ==============================================================================
+# test_tables.py    gm/ID sweep decks, sweep reader and lookups
+# ==============================================================================
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from tarn_sizer import tables
+from tarn_sizer.kit import Corner, KitError
+
+NMOS  = "sg13_lv_nmos"
+PMOS  = "sg13_lv_pmos"
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def nmos_frame():
+    return tables.read_csv(CASES / f"{NMOS}_tt_27C.slice.csv")
+
+
+@pytest.fixture(scope="module")
+def pmos_frame():
+    return tables.read_csv(CASES / f"{PMOS}_tt_27C.slice.csv")
+
+
+@pytest.fixture(scope="module")
+def nmos(nmos_frame):
+    return tables.Lookup(nmos_frame)
+
+
+# ------------------------------------------------------------------------------
+# Lookup on the committed slice
+# ------------------------------------------------------------------------------
+def test_slice_is_a_full_grid(nmos_frame, pmos_frame):
+    for frame in (nmos_frame, pmos_frame):
+        assert len(frame) == 2 * 2 * 5 * 2 * 2
+        assert list(frame.columns[:5]) == list(tables.AXES)
+
+
+def test_lookup_on_a_grid_point_gives_the_table(nmos, nmos_frame):
+    row = nmos_frame[(nmos_frame.l == 0.15) & (nmos_frame.w == 2.0) & np.isclose(nmos_frame.vgs, 0.45)
+                     & (nmos_frame.vds == 0.5) & (nmos_frame.vsb == 0.3)].iloc[0]
+    for quantity in tables.QUANTITIES:
+        assert nmos(quantity, 0.15, 2.0, 0.45, 0.5, 0.3) == pytest.approx(row[quantity], rel=1e-9)
+
+
+def test_current_between_gate_points_is_their_geometric_mean(nmos):
+    low, high = nmos("id", 0.13, 1.0, 0.4, 0.5, 0.0), nmos("id", 0.13, 1.0, 0.425, 0.5, 0.0)
+    assert nmos("id", 0.13, 1.0, 0.4125, 0.5, 0.0) == pytest.approx(np.sqrt(low * high), rel=1e-9)
+    assert low < high
+
+
+def test_gm_over_id_is_the_ratio(nmos):
+    point = (0.14, 1.5, 0.44, 0.52, 0.1)
+    assert nmos("gm_id", *point) == pytest.approx(nmos("gm", *point) / nmos("id", *point))
+
+
+def test_subthreshold_gm_over_id_lies_below_the_thermal_limit(nmos):
+    # gm/ID can never pass q/kT = 38.7 /V at 27 C; 0.4 V on 0.13 um sits near threshold
+    assert 5.0 < nmos("gm_id", 0.13, 1.0, 0.4, 0.5, 0.0) < 38.7
+
+
+def test_body_bias_lowers_the_current(nmos):
+    assert nmos("id", 0.13, 1.0, 0.45, 0.5, 0.3) < nmos("id", 0.13, 1.0, 0.45, 0.5, 0.0)
+
+
+def test_pmos_magnitudes_are_positive(pmos_frame):
+    pmos = tables.Lookup(pmos_frame)
+    assert pmos("id", 0.13, 1.0, 0.5, 0.5, 0.0) > pmos("id", 0.13, 1.0, 0.4, 0.5, 0.0) > 0
+
+
+@pytest.mark.parametrize("axis, point", [
+    ("l",   (0.1299, 1.0, 0.45, 0.5, 0.0)),
+    ("l",   (0.1501, 1.0, 0.45, 0.5, 0.0)),
+    ("w",   (0.14, 0.999, 0.45, 0.5, 0.0)),
+    ("w",   (0.14, 2.001, 0.45, 0.5, 0.0)),
+    ("vgs", (0.14, 1.0, 0.3999, 0.5, 0.0)),
+    ("vgs", (0.14, 1.0, 0.5001, 0.5, 0.0)),
+    ("vds", (0.14, 1.0, 0.45, 0.4999, 0.0)),
+    ("vds", (0.14, 1.0, 0.45, 0.5501, 0.0)),
+    ("vsb", (0.14, 1.0, 0.45, 0.5, -0.0001)),
+    ("vsb", (0.14, 1.0, 0.45, 0.5, 0.3001)),
+])
+def test_lookup_just_past_the_edge_fails(nmos, axis, point):
+    with pytest.raises(tables.TableError, match=f"{axis} = .* is outside the table"):
+        nmos("gm", *point)
+
+
+def test_lookup_on_the_edge_passes(nmos):
+    assert nmos("gm", 0.13, 1.0, 0.4, 0.5, 0.0) > 0
+    assert nmos("gm", 0.15, 2.0, 0.5, 0.55, 0.3) > 0
+
+
+def test_unknown_quantity_fails(nmos):
+    with pytest.raises(tables.TableError, match="no quantity 'gmid'"):
+        nmos("gmid", 0.14, 1.0, 0.45, 0.5, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Garbled tables
+# ------------------------------------------------------------------------------
+def test_table_lacking_a_column_fails(nmos_frame):
+    with pytest.raises(tables.TableError, match="lacks ft"):
+        tables.Lookup(nmos_frame.drop(columns="ft"))
+
+
+def test_table_lacking_a_point_fails(nmos_frame):
+    with pytest.raises(tables.TableError, match="not the full grid"):
+        tables.Lookup(nmos_frame.iloc[1:])
+
+
+def test_table_holding_a_point_twice_fails(nmos_frame):
+    frame = pd.concat([nmos_frame.iloc[1:], nmos_frame.iloc[1:2]], ignore_index=True)
+    with pytest.raises(tables.TableError, match="twice"):
+        tables.Lookup(frame)
+
+
+def test_table_with_a_word_for_a_value_fails(nmos_frame):
+    frame = nmos_frame.astype({"gm": object})
+    frame.loc[3, "gm"] = "nan?"
+    with pytest.raises(tables.TableError, match="gm holds a value that is not a number"):
+        tables.Lookup(frame)
+
+
+def test_table_with_a_negative_current_fails(nmos_frame):
+    frame = nmos_frame.copy()
+    frame.loc[3, "gds"] = -1e-6
+    with pytest.raises(tables.TableError, match="gds holds a value that is not positive"):
+        tables.Lookup(frame)
+
+
+def test_garbled_csv_fails(tmp_path):
+    path = tmp_path / "garbled.csv"
+    path.write_text("l,w,vgs\n0.13,\"1.0\n")
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.read_csv(path)
+
+
+def test_missing_csv_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="not a readable table"):
+        tables.read_csv(tmp_path / "none.csv")
+
+
+def test_missing_built_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="run tarn-sizer tables first"):
+        tables.load(NMOS, "tt", 27.0, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Sweep decks and their output
+# ------------------------------------------------------------------------------
+def test_sweep_deck_names_the_corner_and_every_device(kit):
+    deck = tables.sweep_deck(kit, PMOS, Corner("ss", "ss", 1.2, -40.0, cap="wcs"), -40.0, 0.3)
+    assert "cornerMOSlv.lib\" mos_ss" in deck or "cornerMOSlv.lib mos_ss" in deck
+    assert ".temp -40" in deck
+    instances = [line for line in deck.splitlines() if line.startswith("xm")]
+    assert len(instances) == len(tables.LENGTHS) * len(tables.WIDTHS)
+    assert all(f" {PMOS} " in line for line in instances)
+    # a pmos hangs below ground: bulk at +VSB, drain and gate swept negative
+    assert "vb b 0 0.3" in deck
+    assert "dc vg 0.7 -1.2 -0.025" in deck
+
+
+def test_sweep_deck_of_a_process_the_kit_lacks_fails(kit):
+    with pytest.raises(KitError, match="process 'sf'"):
+        tables.sweep_deck(kit, NMOS, Corner("sf", "sf", 1.2, 27.0), 27.0, 0.0)
+
+
+def sweep_text(device, blocks=None, gate_shift=0.0, word=None):
+    sign = 1 if device.endswith("nmos") else -1
+    devices = len(tables.LENGTHS) * len(tables.WIDTHS)
+    columns = devices * len(tables.QUANTITIES)
+    lines = []
+    for block in range(len(tables.VDS) if blocks is None else blocks):
+        lines.append("v-sweep " + " ".join(f"q{index}" for index in range(columns)))
+        for row, gate in enumerate(tables.VGS):
+            values = [f"{sign * (gate + gate_shift):.6g}"]
+            values += [f"{sign * (1 + block + row * 1e-3 + index * 1e-6):.9g}" for index in range(columns)]
+            lines.append(" ".join(values))
+    if word is not None:
+        lines[2] = lines[2].replace(lines[2].split()[5], word)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_sweep_reader_orders_rows_by_axes(tmp_path, device):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text(device))
+    frame = tables.read_sweep(path, device, 0.6)
+    devices = len(tables.LENGTHS) * len(tables.WIDTHS)
+    assert len(frame) == devices * len(tables.VGS) * len(tables.VDS)
+    assert set(frame.vsb) == {0.6}
+    # second length, first width, third gate point, fourth drain point: device 6, quantity gm (1)
+    row = frame[(frame.l == tables.LENGTHS[1]) & (frame.w == tables.WIDTHS[0])
+                & np.isclose(frame.vgs, tables.VGS[2]) & (frame.vds == tables.VDS[3])].iloc[0]
+    index = (1 * len(tables.WIDTHS) + 0) * len(tables.QUANTITIES) + 1
+    assert row["gm"] == pytest.approx(1 + 3 + 2e-3 + index * 1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda: sweep_text(NMOS, blocks=len(tables.VDS) - 1), "VDS blocks"),
+    (lambda: sweep_text(NMOS, gate_shift=0.01), "not the swept axis"),
+    (lambda: sweep_text(NMOS, word="garbage"), "unreadable values"),
+    (lambda: sweep_text(NMOS, word="nan"), "not a number"),
+    (lambda: sweep_text(NMOS).replace("v-sweep", "x-sweep", 1), "before the first header"),
+    (lambda: "\n".join(sweep_text(NMOS).splitlines()[:-1]) + "\n", "block is"),
+])
+def test_garbled_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text())
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_sweep(path, NMOS, 0.0)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no sweep output"):
+        tables.read_sweep(tmp_path / "sweep.txt", NMOS, 0.0)

@@ -12,11 +12,21 @@ Both commands build the Python environment they need in `.venv` on a fresh machi
 
 | command | does |
 |---|---|
-| `make` | renders the netlists, draws every layout into build/gds and runs `signoff run signoff/dlsar.toml` |
+| `make` | builds the gm/ID tables, renders the netlists, draws every layout into build/gds and runs `signoff run signoff/dlsar.toml` |
 | `make test` | runs the unit tests |
 
-`tarn-sizer netlists` and `tarn-sizer layout [CELL ...]` run the two build steps alone.
+The steps of the main job can be run alone, each through make or the `tarn-sizer` command.
+
+| step | does |
+|---|---|
+| `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
+| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables |
+| `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
+| `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
+| `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
+
 `tarn-sizer prediction` is a bench that signoff starts; it needs signoff's environment.
+`tarn-sizer hold` runs the hold-leakage window of S0 on the extracted cells.
 
 ## 2 Tools
 
@@ -38,5 +48,6 @@ apt-get and the Python packages with pip.
 | netlist/ | rendered schematic netlists, committed with their generator named |
 | tarn_sizer/ | kit interface, ngspice runner, equations, prediction bench, layout generators |
 | signoff/ | sign-off configuration, the specification table and the pending list |
-| doc/ | design notes and the review table |
+| doc/ | design notes, the sizing note and the review table |
 | tests/ | unit tests; own inputs in tests/cases/ |
+| benchmarks/ | run times of the flow's steps, printed, never judged |
