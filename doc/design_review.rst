@@ -78,10 +78,13 @@ that covers it.
      - serious
      - Switches are sized at both ends of the range, and the model carries a leakage term from a
        900 ns hold window at each corner. Residues run at tt 27 C, ss -40 C and ff 85 C.
-     - ``tarn-sizer hold`` runs the 900 ns hold window on the extracted cells, and
-       ``test_hold.py`` holds its droop against two operating points of S0. The sizing of S0 at
-       ff 85 C, the model and the residues rows are not yet built. Case 2 of Section 3 shows the
-       window failing.
+     - ``tarn-sizer size`` sizes S0 and S1 for settling at ss -40 C with cap_wcs and predicts
+       their droop at ff 85 C with cap_bcs from the gm/ID tables; ``test_switch_sizing.py``
+       (``test_benches_agree_with_the_recorded_prediction``) holds both figures against ngspice
+       transients of the same switches. ``tarn-sizer hold`` runs the 900 ns hold window on the
+       extracted cells, and ``test_hold.py`` holds its droop against two operating points of S0.
+       The droop of both switches is over budget (``tarn:miss:hold_opposite_rail``,
+       ``tarn:miss:hold_s1_leakage``). The model and the residues rows are not yet built.
    * - R6
      - A codes bench that checks only 0.25 LSB either side of each model transition passes a model
        that reports DNL 0.45 LSB while the circuit has 0.93 LSB.
@@ -107,17 +110,25 @@ that covers it.
        ``_mismatch`` for samples).
      - ``test_kit.py``: ``test_unknown_capacitor_section_fails``,
        ``test_capacitor_corner_tt_fails_in_model_lines`` and
-       ``test_limits_corner_with_cap_tt_fails_in_model_lines``.
+       ``test_limits_corner_with_cap_tt_fails_in_model_lines``; ``test_tables.py``:
+       ``test_sweep_deck_of_a_process_the_kit_lacks_fails``.
    * - R9
      - The capacitor-ratio line counted a single split-charge halving (3 sigma 0.15 LSB). The
        chained halvings and the Cin to Crb ratio give 0.29 LSB at 0.5 pF.
      - minor
      - The line is 0.3 LSB from the chained model, and C starts at 1 pF.
-     - Not yet built (capacitor equation and its 40-seed Monte Carlo bench).
+     - ``tarn-sizer size`` takes the least side from the chained line (17.76 um) and keeps the
+       drawn 25.77 um unit, 0.21 LSB at 3 sigma. ``test_capacitor_sizing.py`` holds the
+       equation against hand calculations (``test_msb_transition_dnl_sensitivity``,
+       ``test_chained_dnl_of_drawn_unit``) and against a 40-seed Monte Carlo of a two-capacitor
+       charge share with the kit's mismatch section
+       (``test_monte_carlo_of_charge_share_matches_prediction``).
 
 The review also found these parts sound: the crb_large fault is caught with margin, the
 shield-coverage check catches shield_deleted, the unit capacitor agrees with the kit's cap_cmim
-mismatch, and kT/C noise and area close. None of these parts is built yet.
+mismatch, and kT/C noise and area close. Of these, the unit capacitor's mismatch and its kT/C
+noise are now built (``test_capacitor_sizing.py``); the fault, the shield check and the area are
+not.
 
 3 Cases of the second review
 ============================
@@ -150,7 +161,8 @@ gives the outcome and the rule that the missing parts must follow.
        0.001 LSB. Listed as ``tarn:miss:hold_opposite_rail``.
      - After sampling, the hold window drives the input to the opposite rail, once with 0 V held
        and once with 1.2 V held, and the model takes its leakage as a function of the input during
-       the hold. S0 is sized against that window at ff 85 C.
+       the hold. S0 is sized against that window at ff 85 C: ``tarn-sizer size`` predicts 3.24 LSB
+       for the drawn S0, and no plain sg13_lv gate in the tables comes below 0.41 LSB.
    * - 3
      - The conversion-time row reads one deck that converts one input, and an easy input passes
        it. The slowest inputs run only at ss, so a design slow at ss -40 C passes both rows. The

@@ -31,6 +31,11 @@ def main(argv=None):
     size.add_argument("--out", default="design/sizing.toml")
     size.add_argument("--tables", default="build/tables")
 
+    benches = commands.add_parser("benches", help="the sizing's predictions against their own ngspice benches")
+    benches.add_argument("--spec", default="design/dlsar.toml")
+    benches.add_argument("--sizing", default="design/sizing.toml")
+    benches.add_argument("--work", default="build/benches")
+
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
     arguments = parser.parse_args(argv)
@@ -50,6 +55,9 @@ def main(argv=None):
         elif arguments.command == "size":
             from . import size
             size.main(arguments.spec, arguments.out, arguments.tables)
+        elif arguments.command == "benches":
+            from . import size
+            size.benches(arguments.spec, arguments.sizing, arguments.work)
         elif arguments.command == "prediction":
             from . import prediction
             prediction.main()

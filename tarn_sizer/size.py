@@ -174,3 +174,31 @@ def main(spec_path, out, table_folder):
               f"settles in {figures['settle_ns']:g} ns of {figures['settle_budget_ns']:g}, "
               f"droops {figures['droop_lsb']:g} LSB of {figures['droop_budget_lsb']:g}")
     print(f"size: wrote {out}")
+
+
+# ------------------------------------------------------------------------------
+# Own benches against the recorded predictions
+# ------------------------------------------------------------------------------
+def benches(spec_path, sizing_path, work):
+    """The predictions in the sizing file against ngspice: the switch transients of
+    switch_sizing.benches and the 40-seed Monte Carlo of a charge share."""
+    from .kit import Kit
+    spec = read_spec(spec_path)
+    targets = switch_sizing.read_targets(spec)
+    sizing_table = render.read_sizing(sizing_path)
+    prediction = sizing_table.get("prediction")
+    if not isinstance(prediction, dict) or any(name not in prediction for name in render.SWITCHES):
+        raise ValueError(f"{sizing_path}: no [prediction.s0] and [prediction.s1] tables")
+    kit = Kit(spec.get("kit", "ihp-sg13g2"))
+    side = sizing_table["capacitor"]["w_um"]
+    measured = switch_sizing.benches(kit, targets, side, sizing_table["switch"], Path(work) / "switch")
+    rows = []
+    for name in render.SWITCHES:
+        for key in ("settle_ns", "droop_lsb"):
+            rows.append((f"{name} {key}", prediction[name][key], measured[name][key]))
+    share = capacitor_sizing.monte_carlo(kit, Path(work) / "share", side, side)
+    rows.append(("share sigma", share["predicted_sigma"], share["measured_sigma"]))
+    print(f"{'figure':<16} {'predicted':>12} {'simulated':>12} {'ratio':>8}")
+    for name, predicted, simulated in rows:
+        print(f"{name:<16} {predicted:12.5g} {simulated:12.5g} {simulated / predicted:8.3f}")
+    return rows

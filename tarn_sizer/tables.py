@@ -1,6 +1,8 @@
 # ==============================================================================
 # tables.py    gm/ID tables swept in ngspice, and their lookup
 # ==============================================================================
+import concurrent.futures
+import os
 import sys
 import time
 from pathlib import Path
@@ -128,6 +130,13 @@ def table_name(device, process, temp):
     return f"{device}_{process}_{temp:g}C"
 
 
+def write_table(device, parts, path):
+    """Join the sweeps of one device, process and temperature into one frame on disk."""
+    frame = pd.concat([read_sweep(sweep, device, vsb) for sweep, vsb in parts], ignore_index=True)
+    frame.to_pickle(path, compression={"method": "gzip", "compresslevel": 1})
+    return path
+
+
 def build(kit, corners, folder=FOLDER, temps=TEMPS, devices=DEVICES, progress=sys.stderr):
     """Sweep every device at every corner and temperature; write one frame each."""
     folder = Path(folder)
@@ -153,16 +162,17 @@ def build(kit, corners, folder=FOLDER, temps=TEMPS, devices=DEVICES, progress=sy
     if progress is not None:
         print(file=progress)
 
-    written = []
+    # one process a table to read its sweeps and write it
+    groups = []
     for device in devices:
         for corner in corners:
             for temp in temps:
-                parts = [read_sweep(work / "sweep.txt", device, vsb) for key_device, process, key_temp, vsb, work in keys
+                parts = [(work / "sweep.txt", vsb) for key_device, process, key_temp, vsb, work in keys
                          if (key_device, process, key_temp) == (device, corner.process, temp)]
-                frame = pd.concat(parts, ignore_index=True)
-                path = folder / f"{table_name(device, corner.process, temp)}.pkl.gz"
-                frame.to_pickle(path, compression={"method": "gzip", "compresslevel": 1})
-                written.append(path)
+                groups.append((device, parts, folder / f"{table_name(device, corner.process, temp)}.pkl.gz"))
+    workers = max(1, min(len(groups), len(os.sched_getaffinity(0))))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        written = list(pool.map(write_table, *zip(*groups)))
 
     # raw sweeps are ten times the tables
     for *_, work in keys:

@@ -125,3 +125,8 @@ def test_size_without_tables_fails(tmp_path):
     with pytest.raises(ValueError, match="run tarn-sizer tables first"):
         size.main(ROOT / "design" / "dlsar.toml", tmp_path / "sizing.toml", tmp_path)
     assert not (tmp_path / "sizing.toml").exists()
+
+
+def test_benches_without_predictions_fail(cases, tmp_path):
+    with pytest.raises(ValueError, match=r"no \[prediction.s0\]"):
+        size.benches(ROOT / "design" / "dlsar.toml", cases / "sizing.toml", tmp_path)

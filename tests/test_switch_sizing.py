@@ -195,6 +195,12 @@ def test_fingers_is_the_least_count_meeting_the_budget(targets):
     assert ss.fingers(targets, lambda nmos, pmos: 10e-9 / nmos, 3.3e-9)[0] == 4
 
 
+@pytest.mark.parametrize("times, expected", [({1: 5e-9, 2: 3e-9, 3: 4e-9}, 2), ({1: 3e-9, 2: 5e-9, 3: 4e-9}, 1),
+                                             ({1: 5e-9, 2: 4e-9, 3: 3e-9}, 3)])
+def test_fingers_takes_the_least_count_in_any_order(targets, times, expected):
+    assert ss.fingers(targets, lambda nmos, pmos: times.get(nmos, 1.0), 3.5e-9)[0] == expected
+
+
 def test_fingers_that_never_meet_the_budget_fail(targets):
     with pytest.raises(ValueError, match="no switch of up to 64 fingers"):
         ss.fingers(targets, lambda nmos, pmos: 1.0, 1e-9)
