@@ -21,6 +21,7 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 |---|---|
 | `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
 | `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables |
+| `tarn-sizer benches` | runs the sizing's own ngspice benches and prints each prediction beside its simulation |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
