@@ -1,5 +1,5 @@
 # ==============================================================================
-# sizing.toml    copy of design/sizing.toml for the tests
+# sizing.toml    cell sizes for the tests, without predictions
 # ==============================================================================
 [capacitor]
 w_um              = 25.77
