@@ -13,7 +13,7 @@ This note gives how ``tarn-sizer size`` turns the converter's specification (des
 into the sizes of the first cells (design/sizing.toml), and the figures that stand behind each
 choice. Each figure names the run that made it. LSB is 4.69 mV (1.2 V over 256 codes). The runs
 were made on an 8-core machine of this project on 2026-12-24, on the working tree of commit
-f989d3d and the commit that adds this note.
+f989d3d, on commit aa161d2 that adds this note, and in ``.ci/run`` on a clean clone of 233f309.
 
 2 gm/ID tables
 ==============
@@ -54,8 +54,9 @@ prints the build's ngspice CPU and wall time; Section 6 gives its figures.
 The prediction bench (``tarn-sizer prediction``, started by ``signoff run signoff/dlsar.toml``)
 holds the tables against ngspice operating points of six devices whose L, W, VGS, VDS and VSB
 all lie off the grid, at each of the nine corners and temperatures. gm is taken from a 1 mV step
-of the gate either side. The signoff run on the working tree of commit f989d3d gave the figures
-below, against a limit of 15 % for both.
+of the gate either side. The signoff run in ``.ci/run`` on a clean clone of commit 233f309 gave
+the figures below, against a limit of 15 % for both; a run on the working tree of f989d3d gave the
+same.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,6 @@ chained ratio error and its mapping to DNL and INL are the project's own
 derivation from those equations."""
 
 import math
-import resource
 import time
 from pathlib import Path
 
@@ -31,7 +30,6 @@ MATCHING_UM     = 0.01
 GRID_UM         = 0.01
 
 SIGMAS          = 3.0
-HOTTEST_C       = 85.0
 SHARE_VOLTS     = 1.2
 SHARE_OHMS      = 1e3
 
@@ -248,16 +246,13 @@ def least_side(bits, budget_lsb, sigmas=SIGMAS):
 # ------------------------------------------------------------------------------
 # Sizing from the specification
 # ------------------------------------------------------------------------------
-def _number(spec, table, key, integer=False, default=None):
+def spec_number(spec, table, key, integer=False):
+    """A number of the converter specification; missing or not a number is an error."""
     name = f"[{table}] {key}"
     section = spec.get(table) if isinstance(spec, dict) else None
     if not isinstance(section, dict):
-        if default is not None:
-            return default
         raise ValueError(f"specification: table [{table}] is missing")
     if key not in section:
-        if default is not None:
-            return default
         raise ValueError(f"specification: {name} is missing")
     value = section[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -271,13 +266,12 @@ def size(spec):
     """Unit size from a parsed converter specification, with the predictions beside it.
 
     The least side is what the DNL line needs; the chosen side never falls below the
-    drawn unit_pf. Noise is taken at [converter] temp_max_c where it is given, and
-    otherwise at the hottest sign-off row."""
-    bits    = _number(spec, "converter", "bits", integer=True)
-    vref    = _number(spec, "converter", "vref_v")
-    unit    = _number(spec, "capacitor", "unit_pf")
-    budget  = _number(spec, "budget", "dnl_ratio_lsb")
-    hottest = _number(spec, "converter", "temp_max_c", default=HOTTEST_C)
+    drawn unit_pf. Noise is taken at [converter] temp_max_c."""
+    bits    = spec_number(spec, "converter", "bits", integer=True)
+    vref    = spec_number(spec, "converter", "vref_v")
+    unit    = spec_number(spec, "capacitor", "unit_pf")
+    budget  = spec_number(spec, "budget", "dnl_ratio_lsb")
+    hottest = spec_number(spec, "converter", "temp_max_c")
     for name, value in (("[converter] bits", bits), ("[converter] vref_v", vref),
                         ("[capacitor] unit_pf", unit), ("[budget] dnl_ratio_lsb", budget)):
         if value <= 0:
@@ -359,12 +353,9 @@ def monte_carlo(kit, folder, w_um, l_um, seeds=40):
     jobs.append((share_deck(kit, w_um, l_um, 1), folder / "seed_001_repeat", expect))
 
     # timed runs
-    start_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     start_wall = time.perf_counter()
-    results = runner.run_many(kit, jobs)
+    results, cpu = runner.run_many(kit, jobs, timed=True)
     wall = time.perf_counter() - start_wall
-    end_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (end_cpu.ru_utime - start_cpu.ru_utime) + (end_cpu.ru_stime - start_cpu.ru_stime)
 
     # seed checks
     repeat, samples = results[-1], results[:-1]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, capacitance, equations, runner, tables
+from . import ROOT, capacitance, capacitor_sizing, equations, runner, tables
 from .kit import Kit
 
 SPEC = ROOT / "design" / "dlsar.toml"
@@ -306,14 +306,6 @@ def device_deck(setup, points=DEVICE_POINTS):
     return "\n".join(lines)
 
 
-def worst(values):
-    """The value of greatest magnitude."""
-    values = list(values)
-    if not values:
-        raise ValueError("no values to pick the worst of")
-    return max(values, key=abs)
-
-
 def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS):
     """gm and ID from the tables against ngspice operating points of the same devices."""
     names = [f"{name}{index}" for name in ("id", "up", "down") for index in range(len(points))]
@@ -328,7 +320,8 @@ def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS
         simulated_gm = abs(values[f"up{index}"] - values[f"down{index}"]) / (2 * GATE_STEP)
         id_errors.append(error_pct(lookup("id", length, width, vgs, vds, vsb), simulated_id))
         gm_errors.append(error_pct(lookup("gm", length, width, vgs, vds, vsb), simulated_gm))
-    return {"gm_error_pct": abs(worst(gm_errors)), "id_error_pct": abs(worst(id_errors))}
+    return {"gm_error_pct": abs(capacitor_sizing.worst(gm_errors)[1]),
+            "id_error_pct": abs(capacitor_sizing.worst(id_errors)[1])}
 
 
 def cells_subckt(name, cells, ports):

@@ -5,7 +5,6 @@
 settling and hold leakage at the ends of the corner range, and the trims of the
 extracted cells, written with each figure the sizer predicts beside its choice."""
 
-import math
 import tomllib
 from pathlib import Path
 
@@ -26,13 +25,10 @@ def read_spec(path):
 
 
 def _length(spec, table, key):
-    try:
-        value = spec[table][key]
-    except (KeyError, TypeError):
-        raise ValueError(f"specification: [{table}] {key} is missing") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    value = capacitor_sizing.spec_number(spec, table, key)
+    if value < 0:
         raise ValueError(f"specification: [{table}] {key} must be a length of 0 or more, not {value!r}")
-    return float(value)
+    return value
 
 
 def read_layout(spec):

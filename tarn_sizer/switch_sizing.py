@@ -7,7 +7,6 @@ the hottest temperature with the bcs capacitors. The halving follows "Versatile
 DAC-less successive approximation ADC architecture for medium speed data acquisition",
 Section 4.2 (eqs. 9 and 10); the switch current comes from the gm/ID tables."""
 
-import math
 from pathlib import Path
 
 import numpy as np
@@ -22,42 +21,34 @@ STEP_PS     = 5.0
 DROOP_SPAN  = 0.1
 
 
-def _number(spec, table, key):
-    try:
-        value = spec[table][key]
-    except (KeyError, TypeError):
-        raise ValueError(f"specification: [{table}] {key} is missing") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= -273:
-        raise ValueError(f"specification: [{table}] {key} must be a number, not {value!r}")
-    return float(value)
-
-
 def read_targets(spec):
     """Timing, range and corner temperatures that the switches are sized to."""
     targets = {
-        "bits":          _number(spec, "converter", "bits"),
-        "vref":          _number(spec, "converter", "vref_v"),
-        "vdd":           _number(spec, "converter", "vdd_v"),
-        "input_min":     _number(spec, "converter", "input_min_v"),
-        "input_max":     _number(spec, "converter", "input_max_v"),
-        "sample_ns":     _number(spec, "converter", "sample_ns"),
-        "conversion_ns": _number(spec, "converter", "conversion_ns"),
-        "clock_mhz":     _number(spec, "converter", "fast_clock_mhz"),
-        "cold":          _number(spec, "converter", "temp_min_c"),
-        "hot":           _number(spec, "converter", "temp_max_c"),
-        "counts":        _number(spec, "budget", "phase_one_counts"),
-        "halving_share": _number(spec, "budget", "halving_share"),
-        "settle_lsb":    _number(spec, "budget", "settle_lsb"),
-        "leakage_lsb":   _number(spec, "budget", "dnl_leakage_lsb"),
-        "l_um":          _number(spec, "switch", "l_um"),
-        "finger_um":     _number(spec, "switch", "finger_um"),
-        "pmos_ratio":    _number(spec, "switch", "pmos_ratio"),
-        "sample_share":  _number(spec, "switch", "sample_share"),
+        "bits":          capacitor_sizing.spec_number(spec, "converter", "bits"),
+        "vref":          capacitor_sizing.spec_number(spec, "converter", "vref_v"),
+        "vdd":           capacitor_sizing.spec_number(spec, "converter", "vdd_v"),
+        "input_min":     capacitor_sizing.spec_number(spec, "converter", "input_min_v"),
+        "input_max":     capacitor_sizing.spec_number(spec, "converter", "input_max_v"),
+        "sample_ns":     capacitor_sizing.spec_number(spec, "converter", "sample_ns"),
+        "conversion_ns": capacitor_sizing.spec_number(spec, "converter", "conversion_ns"),
+        "clock_mhz":     capacitor_sizing.spec_number(spec, "converter", "fast_clock_mhz"),
+        "cold":          capacitor_sizing.spec_number(spec, "converter", "temp_min_c"),
+        "hot":           capacitor_sizing.spec_number(spec, "converter", "temp_max_c"),
+        "counts":        capacitor_sizing.spec_number(spec, "budget", "phase_one_counts"),
+        "halving_share": capacitor_sizing.spec_number(spec, "budget", "halving_share"),
+        "settle_lsb":    capacitor_sizing.spec_number(spec, "budget", "settle_lsb"),
+        "leakage_lsb":   capacitor_sizing.spec_number(spec, "budget", "dnl_leakage_lsb"),
+        "l_um":          capacitor_sizing.spec_number(spec, "switch", "l_um"),
+        "finger_um":     capacitor_sizing.spec_number(spec, "switch", "finger_um"),
+        "pmos_ratio":    capacitor_sizing.spec_number(spec, "switch", "pmos_ratio"),
+        "sample_share":  capacitor_sizing.spec_number(spec, "switch", "sample_share"),
     }
     for name in ("bits", "vref", "vdd", "sample_ns", "conversion_ns", "clock_mhz", "counts", "halving_share",
                  "settle_lsb", "leakage_lsb", "l_um", "finger_um", "pmos_ratio", "sample_share"):
         if targets[name] <= 0:
             raise ValueError(f"specification: {name} must be positive, not {targets[name]!r}")
+    if targets["cold"] + capacitor_sizing.KELVIN <= 0:
+        raise ValueError(f"specification: temp_min_c lies below absolute zero, {targets['cold']!r}")
     if targets["cold"] >= targets["hot"]:
         raise ValueError("specification: temp_min_c must lie below temp_max_c")
     if not targets["input_min"] < targets["input_max"] <= targets["vdd"]:

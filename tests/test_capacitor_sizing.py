@@ -158,6 +158,7 @@ def test_size_takes_least_when_it_is_larger(spec, table, key, value, side):
     ("converter", "bits", "eight", r"\[converter\] bits must be a number"),
     ("converter", "bits", 8.5, r"\[converter\] bits must be a whole number"),
     ("converter", "vref_v", -1.2, r"\[converter\] vref_v must be positive"),
+    ("converter", "temp_max_c", None, r"\[converter\] temp_max_c is missing"),
     ("converter", "temp_max_c", "hot", r"\[converter\] temp_max_c must be a number"),
     ("converter", "temp_max_c", -300.0, r"\[converter\] temp_max_c lies below absolute zero"),
 ])

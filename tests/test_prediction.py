@@ -224,16 +224,6 @@ def test_read_spec_unreadable_fails(cases, name):
 # ------------------------------------------------------------------------------
 # Single devices
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("values", [[-3.0, 2.0, 1.0], [1.0, 2.0, -3.0], [2.0, -3.0, 1.0]])
-def test_device_worst_is_the_greatest_magnitude_in_any_order(values):
-    assert prediction.worst(values) == -3.0
-
-
-def test_device_worst_of_nothing_fails():
-    with pytest.raises(ValueError, match="no values"):
-        prediction.worst([])
-
-
 def test_device_nodes_of_nmos_sit_on_the_source():
     assert prediction.device_nodes("sg13_lv_nmos", 0.5, 0.6, 0.2, 1.2) == (0.7, 0.8, 0.2, 0.0)
 

@@ -80,6 +80,12 @@ def test_target_that_is_zero_fails(spec):
         ss.read_targets(spec)
 
 
+def test_cold_end_below_absolute_zero_fails(spec):
+    spec["converter"]["temp_min_c"] = -300.0
+    with pytest.raises(ValueError, match="temp_min_c lies below absolute zero"):
+        ss.read_targets(spec)
+
+
 def test_cold_end_above_hot_end_fails(spec):
     spec["converter"]["temp_min_c"], spec["converter"]["temp_max_c"] = 85.0, -40.0
     with pytest.raises(ValueError, match="temp_min_c must lie below"):
