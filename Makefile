@@ -26,7 +26,7 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 tables: build/tables/built
 
-build/tables/built: $(VENV)/installed tarn_sizer/tables.py signoff/dlsar.limits.toml
+build/tables/built: $(VENV)/installed tarn_sizer/sizing/tables.py templates/decks/table_sweep.sp.j2 signoff/dlsar.limits.toml
 	$(SIZER) tables
 	touch $@
 

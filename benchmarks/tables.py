@@ -9,7 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from tarn_sizer import tables
+from tarn_sizer.sizing import tables
 
 SCRATCH = Path("build/benchmark/tables")
 

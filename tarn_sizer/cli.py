@@ -38,6 +38,14 @@ def main(argv=None):
 
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
+    deck = commands.add_parser("deck", help="write one rendered deck and its run folder for a hand run")
+    deck.add_argument("name")
+    deck.add_argument("--corner", required=True)
+    deck.add_argument("--temp", type=float, required=True)
+    deck.add_argument("--spec", default="design/dlsar.toml")
+    deck.add_argument("--sizing", default="design/sizing.toml")
+    deck.add_argument("--out", default="build/decks")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlists":
@@ -47,20 +55,27 @@ def main(argv=None):
             from .layout import cells
             cells.main(arguments.sizing, arguments.out, arguments.cells)
         elif arguments.command == "hold":
-            from . import hold
+            from .benches import hold
             hold.main(arguments.corner, arguments.temp, arguments.work)
         elif arguments.command == "tables":
-            from . import tables
+            from .sizing import tables
             tables.main(arguments.out)
         elif arguments.command == "size":
-            from . import size
-            size.main(arguments.spec, arguments.out, arguments.tables)
+            from . import spec
+            from .sizing import size
+            size.main(spec.read(arguments.spec), arguments.out, arguments.tables)
         elif arguments.command == "benches":
-            from . import size
-            size.benches(arguments.spec, arguments.sizing, arguments.work)
+            from . import spec
+            from .benches import sizing
+            sizing.main(spec.read(arguments.spec), arguments.sizing, arguments.work)
         elif arguments.command == "prediction":
-            from . import prediction
+            from .benches import prediction
             prediction.main()
+        elif arguments.command == "deck":
+            from . import spec
+            from .benches import deck
+            deck.main(arguments.name, spec.read(arguments.spec), arguments.sizing, arguments.corner, arguments.temp,
+                      arguments.out)
     except (KeyError, ValueError, OSError, RuntimeError) as error:
         print(f"tarn-sizer {arguments.command}: error: {error}", file=sys.stderr)
         return 1

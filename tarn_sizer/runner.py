@@ -9,6 +9,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from . import decks
+
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT  = re.compile(rf"^tarn (\w+) = ({NUMBER})\s*$")
 ERRORS  = re.compile(r"(?i)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -21,11 +23,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def spiceinit(kit):
-    """The kit's start-up file with one solver thread added."""
-    return kit.spiceinit.read_text() + "\nset num_threads=1\n"
-
-
 def run(kit, deck, folder, expect=(), minutes=20.0):
     """Run a deck in its own folder and return {name: value} of its 'tarn NAME = VALUE' lines."""
     return run_timed(kit, deck, folder, expect, minutes)[0]
@@ -35,7 +32,7 @@ def run_timed(kit, deck, folder, expect=(), minutes=20.0):
     """As run, and the CPU seconds that the ngspice process used."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
+    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
     path = folder / "deck.sp"
     path.write_text(deck)
     environment = os.environ | kit.environment() | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}

@@ -10,7 +10,9 @@ import pytest
 from scipy.stats import chi2
 
 from tarn_sizer import ROOT
-from tarn_sizer import capacitor_sizing as cs
+from tarn_sizer.benches import share
+from tarn_sizer.sizing import capacitor as cs
+from tarn_sizer.spec import Specification
 
 PF   = 1e-12
 LSB  = 1.2 / 256
@@ -18,8 +20,13 @@ SIDE = 25.77
 
 
 @pytest.fixture()
-def spec():
+def table():
     return tomllib.loads((ROOT / "design" / "dlsar.toml").read_text())
+
+
+@pytest.fixture()
+def spec(table):
+    return Specification.from_table(table)
 
 
 # ------------------------------------------------------------------------------
@@ -140,19 +147,19 @@ def test_size_keeps_drawn_unit_when_budget_allows_less(spec):
 
 
 # the side for 0.3 LSB is 17.7503 um before rounding, so half the budget needs 35.5006 um
-@pytest.mark.parametrize("table, key, value, side", [
+@pytest.mark.parametrize("section, key, value, side", [
     ("budget", "dnl_ratio_lsb", 0.15, 35.51),
     ("capacitor", "unit_pf", 0.25, 17.76),
 ])
-def test_size_takes_least_when_it_is_larger(spec, table, key, value, side):
-    spec[table][key] = value
-    sized = cs.size(spec)
+def test_size_takes_least_when_it_is_larger(table, section, key, value, side):
+    table[section][key] = value
+    sized = cs.size(Specification.from_table(table))
     assert sized["side_um"] == pytest.approx(side)
     assert sized["side_um"] == sized["least_side_um"]
     assert sized["side_um"] > sized["drawn_side_um"]
 
 
-@pytest.mark.parametrize("table, key, value, message", [
+@pytest.mark.parametrize("section, key, value, message", [
     ("budget", "dnl_ratio_lsb", None, r"\[budget\] dnl_ratio_lsb is missing"),
     ("capacitor", "unit_pf", None, r"\[capacitor\] unit_pf is missing"),
     ("converter", "bits", "eight", r"\[converter\] bits must be a number"),
@@ -162,27 +169,27 @@ def test_size_takes_least_when_it_is_larger(spec, table, key, value, side):
     ("converter", "temp_max_c", "hot", r"\[converter\] temp_max_c must be a number"),
     ("converter", "temp_max_c", -300.0, r"\[converter\] temp_max_c lies below absolute zero"),
 ])
-def test_size_names_missing_or_garbled_key(spec, table, key, value, message):
-    spec = copy.deepcopy(spec)
+def test_size_names_missing_or_garbled_key(table, section, key, value, message):
+    table = copy.deepcopy(table)
     if value is None:
-        del spec[table][key]
+        del table[section][key]
     else:
-        spec[table][key] = value
+        table[section][key] = value
     with pytest.raises(ValueError, match=message):
-        cs.size(spec)
+        cs.size(Specification.from_table(table))
 
 
-def test_size_without_budget_table_fails(spec):
-    del spec["budget"]
+def test_size_without_budget_table_fails(table):
+    del table["budget"]
     with pytest.raises(ValueError, match=r"table \[budget\] is missing"):
-        cs.size(spec)
+        cs.size(Specification.from_table(table))
 
 
 # ------------------------------------------------------------------------------
 # Monte Carlo against the kit
 # ------------------------------------------------------------------------------
 def test_monte_carlo_of_charge_share_matches_prediction(kit, tmp_path):
-    result = cs.monte_carlo(kit, tmp_path, SIDE, SIDE, seeds=40)
+    result = share.monte_carlo(kit, tmp_path, SIDE, SIDE, seeds=40)
 
     # two-sided 0.1 % band of a sample sigma: (n - 1) s^2 / sigma^2 is chi-square with n - 1 degrees
     low, high = (math.sqrt(chi2.ppf(p, 39) / 39) for p in (0.0005, 0.9995))

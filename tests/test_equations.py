@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from tarn_sizer import equations as eq
+from tarn_sizer.sizing import equations as eq
 
 PF        = 1e-12
 OHM       = 1e3

@@ -7,7 +7,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from tarn_sizer import prediction
+from tarn_sizer.benches import prediction
+from tarn_sizer.benches.waveform import error_pct, settling_time
+from tarn_sizer.sizing import tables
 
 NS = 1e-9
 FF = 1e-15
@@ -27,14 +29,14 @@ def step_response(amplitude, tau=1 * NS, start=1 * NS, stop=30 * NS, rising=True
 def test_settling_of_exponential_equals_tau_log(rising):
     tolerance = 0.6 / 1024
     times, values = step_response(0.6, rising=rising)
-    settled, final = prediction.settling_time(times, values, 1 * NS, tolerance)
+    settled, final = settling_time(times, values, 1 * NS, tolerance)
     assert settled == pytest.approx(1 * NS * math.log(0.6 / tolerance), rel=0.01)
     assert final == pytest.approx(0.6 if rising else 0.0, abs=1e-9)
 
 
 def test_slower_exponential_settles_later():
-    fast = prediction.settling_time(*step_response(0.6, tau=1 * NS), 1 * NS, 1e-3)[0]
-    slow = prediction.settling_time(*step_response(0.6, tau=2 * NS), 1 * NS, 1e-3)[0]
+    fast = settling_time(*step_response(0.6, tau=1 * NS), 1 * NS, 1e-3)[0]
+    slow = settling_time(*step_response(0.6, tau=2 * NS), 1 * NS, 1e-3)[0]
     assert slow == pytest.approx(2 * fast, rel=0.01)
 
 
@@ -45,7 +47,7 @@ def test_slower_exponential_settles_later():
 def test_waveform_that_never_settles_fails(waveform):
     times = np.arange(0, 20001) * 1e-12
     with pytest.raises(ValueError):
-        prediction.settling_time(times, waveform(times), 1 * NS, 1e-3)
+        settling_time(times, waveform(times), 1 * NS, 1e-3)
 
 
 @pytest.mark.parametrize("stop_ns, settles", [(14.0, True), (13.6, False)], ids=["stretch_longer", "stretch_shorter"])
@@ -53,50 +55,50 @@ def test_settled_stretch_just_past_settling_time(stop_ns, settles):
     # tau 1 ns, band 1 mV on 0.6 V: settled 6.4 ns after the 1 ns start, so 13.8 ns is the shortest window
     times, values = step_response(0.6, stop=stop_ns * NS)
     if settles:
-        assert prediction.settling_time(times, values, 1 * NS, 1e-3)[0] == pytest.approx(6.397 * NS, rel=1e-3)
+        assert settling_time(times, values, 1 * NS, 1e-3)[0] == pytest.approx(6.397 * NS, rel=1e-3)
     else:
         with pytest.raises(ValueError, match="not settled"):
-            prediction.settling_time(times, values, 1 * NS, 1e-3)
+            settling_time(times, values, 1 * NS, 1e-3)
 
 
 def test_waveform_that_never_leaves_band_fails():
     times = np.arange(100) * 1e-10
     with pytest.raises(ValueError, match="never leaves"):
-        prediction.settling_time(times, np.full(100, 0.6), 1 * NS, 1e-3)
+        settling_time(times, np.full(100, 0.6), 1 * NS, 1e-3)
 
 
 def test_waveform_leaving_band_only_before_start_fails():
     times, values = step_response(0.6, start=1 * NS)
-    assert prediction.settling_time(times, values, 7 * NS, 1e-3)[0] > 0
+    assert settling_time(times, values, 7 * NS, 1e-3)[0] > 0
     with pytest.raises(ValueError, match="never leaves"):
-        prediction.settling_time(times, values, 9 * NS, 1e-3)
+        settling_time(times, values, 9 * NS, 1e-3)
 
 
 def test_falling_times_fail():
     times, values = step_response(0.6)
     with pytest.raises(ValueError, match="times must rise"):
-        prediction.settling_time(times[::-1], values, 1 * NS, 1e-3)
+        settling_time(times[::-1], values, 1 * NS, 1e-3)
 
 
 def test_repeated_time_fails():
     times, values = step_response(0.6)
     times[500] = times[499]
     with pytest.raises(ValueError, match="times must rise"):
-        prediction.settling_time(times, values, 1 * NS, 1e-3)
+        settling_time(times, values, 1 * NS, 1e-3)
 
 
 def test_too_short_waveform_fails():
     times  = np.arange(10) * NS
     values = np.array([0.0, 0.0] + [1.0] * 8)
-    assert prediction.settling_time(times, values, 0.5 * NS, 0.1)[0] == pytest.approx(1.4 * NS)
+    assert settling_time(times, values, 0.5 * NS, 0.1)[0] == pytest.approx(1.4 * NS)
     with pytest.raises(ValueError, match="ten points"):
-        prediction.settling_time(times[1:], values[1:], 0.5 * NS, 0.1)
+        settling_time(times[1:], values[1:], 0.5 * NS, 0.1)
 
 
 def test_unequal_lengths_fail():
     times, values = step_response(0.6)
     with pytest.raises(ValueError, match="ten points"):
-        prediction.settling_time(times, values[:-1], 1 * NS, 1e-3)
+        settling_time(times, values[:-1], 1 * NS, 1e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -104,13 +106,13 @@ def test_unequal_lengths_fail():
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("predicted", [110.0, 90.0])
 def test_error_pct_is_symmetric(predicted):
-    assert prediction.error_pct(predicted, 100.0) == pytest.approx(10.0, rel=1e-12)
+    assert error_pct(predicted, 100.0) == pytest.approx(10.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("predicted, simulated", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0)])
 def test_error_pct_without_comparison_fails(predicted, simulated):
     with pytest.raises(ValueError, match="cannot compare"):
-        prediction.error_pct(predicted, simulated)
+        error_pct(predicted, simulated)
 
 
 def test_mismatch_pct_changes_sign_with_order():
@@ -205,20 +207,9 @@ def test_setup_with_garbled_supply_fails(tmp_path):
         prediction.Setup(environment)
 
 
-def test_setup_includes_header_and_netlist(tmp_path):
+def test_setup_gives_header_netlist_and_supply(tmp_path):
     setup = prediction.Setup(signoff_environment(tmp_path))
-    assert setup.vdd == 1.2
-    assert setup.preamble == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
-
-
-def test_read_spec_gives_converter_figures(cases):
-    assert prediction.read_spec(cases / "spec.toml") == {"bits": 8, "vref": 1.2, "settle": 0.25}
-
-
-@pytest.mark.parametrize("name", ["garbled.toml", "no_budget.spec.toml", "missing.spec.toml"])
-def test_read_spec_unreadable_fails(cases, name):
-    with pytest.raises(ValueError, match="not a readable specification"):
-        prediction.read_spec(cases / name)
+    assert setup.context() == {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.2}
 
 
 # ------------------------------------------------------------------------------
@@ -234,7 +225,6 @@ def test_device_nodes_of_pmos_hang_from_the_supply():
 
 
 def test_device_points_lie_off_the_table_grid():
-    from tarn_sizer import tables
     for device, length, width, vgs, vds, vsb in prediction.DEVICE_POINTS:
         assert length not in tables.LENGTHS and width not in tables.WIDTHS
         assert not any(abs(vgs - value) < 1e-6 for value in tables.VGS)
@@ -247,7 +237,6 @@ def test_device_prediction_on_the_slice(kit, tmp_path, cases):
     point inside the slice and off its grid; tables are built at the same corner."""
     import shutil
 
-    from tarn_sizer import tables
     from tarn_sizer.kit import Corner
     corner = Corner("tt", "tt", 1.2, 27.0)
     header = tmp_path / "models.spice"

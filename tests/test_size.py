@@ -6,12 +6,21 @@ import tomllib
 
 import pytest
 
-from tarn_sizer import ROOT, render, size
+from tarn_sizer import ROOT, render
+from tarn_sizer import spec as specification
+from tarn_sizer.benches import sizing as own_benches
+from tarn_sizer.sizing import size
+from tarn_sizer.spec import Specification
 
 
 @pytest.fixture()
-def spec():
+def table():
     return tomllib.loads((ROOT / "design" / "dlsar.toml").read_text())
+
+
+@pytest.fixture()
+def spec(table):
+    return Specification.from_table(table)
 
 
 class SquareLaw:
@@ -35,51 +44,50 @@ def lookups():
 # ------------------------------------------------------------------------------
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(ValueError, match="no specification file"):
-        size.read_spec(tmp_path / "dlsar.toml")
+        specification.read(tmp_path / "dlsar.toml")
 
 
 def test_garbled_specification_fails(cases):
     with pytest.raises(ValueError, match="not a readable specification"):
-        size.read_spec(cases / "garbled.toml")
+        specification.read(cases / "garbled.toml")
 
 
 def test_layout_of_the_design(spec):
-    layout = size.read_layout(spec)
-    assert layout["dummies_on"] == {"s0": ["vcin"], "s1": ["vra", "vrbt"]}
-    assert (layout["dummy_ratio"], layout["cin_shrink_um"], layout["replica_margin_um"]) == (0.5, 0.02, 0.8)
+    assert spec.dummies_on == {"s0": ["vcin"], "s1": ["vra", "vrbt"]}
+    assert (spec.dummy_ratio, spec.cin_shrink_um, spec.replica_margin_um) == (0.5, 0.02, 0.8)
 
 
-@pytest.mark.parametrize("table, key", [("trim", "cin_shrink_um"), ("trim", "replica_margin_um"),
-                                        ("switch", "dummy_ratio")])
-def test_missing_layout_figure_fails(spec, table, key):
-    del spec[table][key]
-    with pytest.raises(ValueError, match=f"\\[{table}\\] {key} is missing"):
-        size.read_layout(spec)
+@pytest.mark.parametrize("section, key", [("trim", "cin_shrink_um"), ("trim", "replica_margin_um"),
+                                          ("switch", "dummy_ratio")])
+def test_missing_layout_figure_fails(table, section, key):
+    del table[section][key]
+    with pytest.raises(ValueError, match=f"\\[{section}\\] {key} is missing"):
+        Specification.from_table(table)
 
 
-def test_missing_dummy_sides_fail(spec):
-    del spec["switch"]["s1"]["dummies_on"]
+def test_missing_dummy_sides_fail(table):
+    del table["switch"]["s1"]["dummies_on"]
     with pytest.raises(ValueError, match=r"\[switch.s1\] dummies_on is missing"):
-        size.read_layout(spec)
+        Specification.from_table(table)
 
 
 @pytest.mark.parametrize("ratio", [0.0, 1.01])
-def test_dummy_ratio_outside_its_range_fails(spec, ratio):
-    spec["switch"]["dummy_ratio"] = ratio
+def test_dummy_ratio_outside_its_range_fails(table, ratio):
+    table["switch"]["dummy_ratio"] = ratio
     with pytest.raises(ValueError, match="dummy_ratio must lie in"):
-        size.read_layout(spec)
+        Specification.from_table(table)
 
 
-def test_negative_trim_fails(spec):
-    spec["trim"]["cin_shrink_um"] = -0.01
+def test_negative_trim_fails(table):
+    table["trim"]["cin_shrink_um"] = -0.01
     with pytest.raises(ValueError, match="cin_shrink_um must be a length"):
-        size.read_layout(spec)
+        Specification.from_table(table)
 
 
-def test_spec_with_a_word_for_a_number_fails(spec, lookups):
-    spec["converter"]["bits"] = "eight"
+def test_spec_with_a_word_for_a_number_fails(table):
+    table["converter"]["bits"] = "eight"
     with pytest.raises(ValueError, match="bits"):
-        size.sizing(spec, lookups)
+        Specification.from_table(table)
 
 
 # ------------------------------------------------------------------------------
@@ -121,12 +129,12 @@ def test_figures_keep_four_places():
     assert size.figure(0.000123456) == 0.0001235
 
 
-def test_size_without_tables_fails(tmp_path):
+def test_size_without_tables_fails(spec, tmp_path):
     with pytest.raises(ValueError, match="run tarn-sizer tables first"):
-        size.main(ROOT / "design" / "dlsar.toml", tmp_path / "sizing.toml", tmp_path)
+        size.main(spec, tmp_path / "sizing.toml", tmp_path)
     assert not (tmp_path / "sizing.toml").exists()
 
 
-def test_benches_without_predictions_fail(cases, tmp_path):
+def test_benches_without_predictions_fail(spec, cases, tmp_path):
     with pytest.raises(ValueError, match=r"no \[prediction.s0\]"):
-        size.benches(ROOT / "design" / "dlsar.toml", cases / "sizing.toml", tmp_path)
+        own_benches.main(spec, cases / "sizing.toml", tmp_path)

@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from tarn_sizer import tables
+from tarn_sizer.sizing import tables
 from tarn_sizer.kit import Corner, KitError
 
 NMOS  = "sg13_lv_nmos"

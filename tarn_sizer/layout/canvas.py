@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, Rect
 
 from . import primitives as p
 from . import tech as t

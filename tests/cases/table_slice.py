@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tarn_sizer import tables
+from tarn_sizer.sizing import tables
 
 CASES  = Path(__file__).parent
 SLICE  = {"l": (0.13, 0.15), "w": (1.0, 2.0), "vgs": (0.4, 0.425, 0.45, 0.475, 0.5),

@@ -1,11 +1,3 @@
 # ==============================================================================
-# spec.toml    converter targets read by the prediction bench
+# sizing/__init__.py    sizing equations, tables and the size command
 # ==============================================================================
-kit = "ihp-sg13g2"
-
-[converter]
-bits   = 8
-vref_v = 1.2
-
-[budget]
-settle_lsb = 0.25

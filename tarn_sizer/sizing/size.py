@@ -8,56 +8,18 @@ extracted cells, written with each figure the sizer predicts beside its choice."
 import tomllib
 from pathlib import Path
 
-from . import capacitor_sizing, render, switch_sizing, tables
+from .. import render
+from . import capacitor, switch, tables
 
 GENERATOR = "tarn-sizer size"
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-def read_spec(path):
-    path = Path(path)
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no specification file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not a readable specification: {error}") from None
-
-
-def _length(spec, table, key):
-    value = capacitor_sizing.spec_number(spec, table, key)
-    if value < 0:
-        raise ValueError(f"specification: [{table}] {key} must be a length of 0 or more, not {value!r}")
-    return value
-
-
-def read_layout(spec):
-    """Dummies and trims that the sizer carries over to the cells."""
-    switch = spec.get("switch")
-    if not isinstance(switch, dict):
-        raise ValueError("specification: no [switch] table")
-    ratio = _length(spec, "switch", "dummy_ratio")
-    if not 0 < ratio <= 1:
-        raise ValueError(f"specification: [switch] dummy_ratio must lie in (0, 1], not {ratio!r}")
-    sides = {}
-    for name in render.SWITCHES:
-        entry = switch.get(name)
-        if not isinstance(entry, dict) or not isinstance(entry.get("dummies_on"), list):
-            raise ValueError(f"specification: [switch.{name}] dummies_on is missing")
-        sides[name] = list(entry["dummies_on"])
-    return {
-        "dummy_ratio":       ratio,
-        "dummies_on":        sides,
-        "cin_shrink_um":     _length(spec, "trim", "cin_shrink_um"),
-        "replica_margin_um": _length(spec, "trim", "replica_margin_um"),
-    }
-
-
-def load_lookups(targets, folder):
+def load_lookups(spec, folder):
     """Lookups of both devices at the two ends of the corner range."""
     lookups = {}
     for device in DEVICES:
-        for process, temp in (("ss", targets["cold"]), ("ff", targets["hot"])):
+        for process, temp in (("ss", spec.cold), ("ff", spec.hot)):
             lookups[(device, process, temp)] = tables.Lookup(tables.load(device, process, temp, folder))
     return lookups
 
@@ -69,12 +31,10 @@ def figure(value):
 
 def sizing(spec, lookups):
     """The sizing tables: chosen values, then predictions."""
-    capacitor = capacitor_sizing.size(spec)
-    targets = switch_sizing.read_targets(spec)
-    layout = read_layout(spec)
-    side = capacitor["side_um"]
-    switches = switch_sizing.size(targets, side, lookups)
-    cin = round(side - layout["cin_shrink_um"], 3)
+    unit = capacitor.size(spec)
+    side = unit["side_um"]
+    switches = switch.size(spec, side, lookups)
+    cin = round(side - spec.cin_shrink_um, 3)
     if cin <= 0:
         raise ValueError("specification: [trim] cin_shrink_um leaves no Cin")
 
@@ -84,11 +44,11 @@ def sizing(spec, lookups):
             "l_um":              side,
             "cin_w_um":          cin,
             "cin_l_um":          cin,
-            "replica_margin_um": layout["replica_margin_um"],
+            "replica_margin_um": spec.replica_margin_um,
         },
         "switch": {},
         "prediction": {
-            "capacitor": {key: figure(capacitor[key]) for key in (
+            "capacitor": {key: figure(unit[key]) for key in (
                 "unit_pf", "least_side_um", "noise_lsb", "chain_noise_lsb", "noise_temp_c", "unit_sigma_pct",
                 "pair_sigma_pct", "dnl_ratio_lsb", "inl_ratio_lsb", "budget_lsb")},
         },
@@ -96,12 +56,12 @@ def sizing(spec, lookups):
     for name in render.SWITCHES:
         chosen = switches[name]
         result["switch"][name] = {
-            "finger_um":       targets["finger_um"],
-            "l_um":            targets["l_um"],
+            "finger_um":       spec.finger_um,
+            "l_um":            spec.switch_l_um,
             "nmos_fingers":    chosen["nmos_fingers"],
             "pmos_fingers":    chosen["pmos_fingers"],
-            "dummy_finger_um": round(targets["finger_um"] * layout["dummy_ratio"], 3),
-            "dummies_on":      layout["dummies_on"][name],
+            "dummy_finger_um": round(spec.finger_um * spec.dummy_ratio, 3),
+            "dummies_on":      spec.dummies_on[name],
         }
         result["prediction"][name] = {key: figure(chosen[key]) for key in (
             "settle_ns", "settle_budget_ns", "droop_lsb", "droop_budget_lsb")}
@@ -153,10 +113,8 @@ def text(result):
     return "\n".join(lines) + "\n"
 
 
-def main(spec_path, out, table_folder):
-    spec = read_spec(spec_path)
-    targets = switch_sizing.read_targets(spec)
-    result = sizing(spec, load_lookups(targets, table_folder))
+def main(spec, out, table_folder):
+    result = sizing(spec, load_lookups(spec, table_folder))
     written = text(result)
     if tomllib.loads(written) != result:
         raise RuntimeError("the sizing does not read back as written")
@@ -170,31 +128,3 @@ def main(spec_path, out, table_folder):
               f"settles in {figures['settle_ns']:g} ns of {figures['settle_budget_ns']:g}, "
               f"droops {figures['droop_lsb']:g} LSB of {figures['droop_budget_lsb']:g}")
     print(f"size: wrote {out}")
-
-
-# ------------------------------------------------------------------------------
-# Own benches against the recorded predictions
-# ------------------------------------------------------------------------------
-def benches(spec_path, sizing_path, work):
-    """The predictions in the sizing file against ngspice: the switch transients of
-    switch_sizing.benches and the 40-seed Monte Carlo of a charge share."""
-    from .kit import Kit
-    spec = read_spec(spec_path)
-    targets = switch_sizing.read_targets(spec)
-    sizing_table = render.read_sizing(sizing_path)
-    prediction = sizing_table.get("prediction")
-    if not isinstance(prediction, dict) or any(name not in prediction for name in render.SWITCHES):
-        raise ValueError(f"{sizing_path}: no [prediction.s0] and [prediction.s1] tables")
-    kit = Kit(spec.get("kit", "ihp-sg13g2"))
-    side = sizing_table["capacitor"]["w_um"]
-    measured = switch_sizing.benches(kit, targets, side, sizing_table["switch"], Path(work) / "switch")
-    rows = []
-    for name in render.SWITCHES:
-        for key in ("settle_ns", "droop_lsb"):
-            rows.append((f"{name} {key}", prediction[name][key], measured[name][key]))
-    share = capacitor_sizing.monte_carlo(kit, Path(work) / "share", side, side)
-    rows.append(("share sigma", share["predicted_sigma"], share["measured_sigma"]))
-    print(f"{'figure':<16} {'predicted':>12} {'simulated':>12} {'ratio':>8}")
-    for name, predicted, simulated in rows:
-        print(f"{name:<16} {predicted:12.5g} {simulated:12.5g} {simulated / predicted:8.3f}")
-    return rows

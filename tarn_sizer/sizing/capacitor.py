@@ -1,5 +1,5 @@
 # ==============================================================================
-# capacitor_sizing.py    cap_cmim unit from kT/C and ratio matching
+# capacitor.py    cap_cmim unit from kT/C and ratio matching
 # ==============================================================================
 """Size of the cap_cmim unit of Cra, Crb and Cin.
 
@@ -12,13 +12,10 @@ chained ratio error and its mapping to DNL and INL are the project's own
 derivation from those equations."""
 
 import math
-import time
-from pathlib import Path
 
 import numpy as np
 
-from . import equations, runner
-from .kit import Corner
+from . import equations
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
@@ -30,8 +27,6 @@ MATCHING_UM     = 0.01
 GRID_UM         = 0.01
 
 SIGMAS          = 3.0
-SHARE_VOLTS     = 1.2
-SHARE_OHMS      = 1e3
 
 
 def _positive(**values):
@@ -246,43 +241,14 @@ def least_side(bits, budget_lsb, sigmas=SIGMAS):
 # ------------------------------------------------------------------------------
 # Sizing from the specification
 # ------------------------------------------------------------------------------
-def spec_number(spec, table, key, integer=False):
-    """A number of the converter specification; missing or not a number is an error."""
-    name = f"[{table}] {key}"
-    section = spec.get(table) if isinstance(spec, dict) else None
-    if not isinstance(section, dict):
-        raise ValueError(f"specification: table [{table}] is missing")
-    if key not in section:
-        raise ValueError(f"specification: {name} is missing")
-    value = section[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"specification: {name} must be a number, not {value!r}")
-    if integer and value != int(value):
-        raise ValueError(f"specification: {name} must be a whole number, not {value!r}")
-    return int(value) if integer else float(value)
-
-
 def size(spec):
-    """Unit size from a parsed converter specification, with the predictions beside it.
+    """Unit size from the converter specification, with the predictions beside it.
 
     The least side is what the DNL line needs; the chosen side never falls below the
     drawn unit_pf. Noise is taken at [converter] temp_max_c."""
-    bits    = spec_number(spec, "converter", "bits", integer=True)
-    vref    = spec_number(spec, "converter", "vref_v")
-    unit    = spec_number(spec, "capacitor", "unit_pf")
-    budget  = spec_number(spec, "budget", "dnl_ratio_lsb")
-    hottest = spec_number(spec, "converter", "temp_max_c")
-    for name, value in (("[converter] bits", bits), ("[converter] vref_v", vref),
-                        ("[capacitor] unit_pf", unit), ("[budget] dnl_ratio_lsb", budget)):
-        if value <= 0:
-            raise ValueError(f"specification: {name} must be positive, not {value!r}")
-    if not 1 < bits <= 16:
-        raise ValueError(f"specification: [converter] bits must lie between 2 and 16, not {bits}")
-    if hottest + KELVIN <= 0:
-        raise ValueError(f"specification: [converter] temp_max_c lies below absolute zero, {hottest!r}")
-
+    bits, vref, budget, hottest = spec.bits, spec.vref, spec.dnl_ratio_lsb, spec.hot
     least = least_side(bits, budget)
-    drawn = side_for_capacitance(unit * 1e-12)
+    drawn = side_for_capacitance(spec.unit_pf * 1e-12)
     chosen = max(least, drawn)
     capacitance = cmim_capacitance(chosen, chosen)
     sigma = unit_sigma(chosen, chosen)
@@ -307,78 +273,4 @@ def size(spec):
         "inl_code":           chained["inl_code"],
         "budget_lsb":         budget,
         "margin_lsb":         budget - dnl,
-    }
-
-
-# ------------------------------------------------------------------------------
-# Monte Carlo bench
-# ------------------------------------------------------------------------------
-def share_deck(kit, w_um, l_um, seed, volts=SHARE_VOLTS):
-    """Ca charged to volts joins an empty Cb through a resistor; echoes the share
-    and both capacitances as deviations in ppm."""
-    _positive(volts=volts)
-    nominal = cmim_capacitance(w_um, l_um)
-    corner = Corner("tt", "tt", 1.2, 27.0, cap="typ")
-    dimensions = f"w={w_um:g}u l={l_um:g}u"
-    return "\n".join([
-        f"* charge share of two cap_cmim {w_um:g} um x {l_um:g} um, seed {seed}",
-        *kit.model_lines(corner, mismatch=True),
-        # agauss in the kit's subcircuit .param is drawn while the deck is parsed, before
-        # any .control line runs, so setseed there would change nothing
-        f".option seed={int(seed)}",
-        ".temp 27",
-        f"xca a 0 cap_cmim {dimensions} ic={volts:g}",
-        f"xcb b 0 cap_cmim {dimensions} ic=0",
-        f"rshare a b {SHARE_OHMS:g}",
-        ".control",
-        "tran 10p 20n uic",
-        f"let share = (v(b)[length(v(b)) - 1] / {volts:g} - 0.5) * 1e6",
-        f"let first = (@c.xca.c1[capacitance] / {nominal:.9e} - 1) * 1e6",
-        f"let second = (@c.xcb.c1[capacitance] / {nominal:.9e} - 1) * 1e6",
-        "echo \"tarn share_ppm = $&share\"",
-        "echo \"tarn ca_ppm = $&first\"",
-        "echo \"tarn cb_ppm = $&second\"",
-        ".endc", ".end", ""])
-
-
-def monte_carlo(kit, folder, w_um, l_um, seeds=40):
-    """Sample sigma of the shared voltage ratio over seeds 1 .. seeds, against eq. 7 at
-    M = 2 and alpha = 1. Seed 1 runs twice to show that a seed repeats."""
-    if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < 3:
-        raise ValueError(f"seeds must be a whole number of 3 or more, not {seeds!r}")
-    folder = Path(folder)
-    expect = ["share_ppm", "ca_ppm", "cb_ppm"]
-    jobs = [(share_deck(kit, w_um, l_um, seed), folder / f"seed_{seed:03d}", expect)
-            for seed in range(1, seeds + 1)]
-    jobs.append((share_deck(kit, w_um, l_um, 1), folder / "seed_001_repeat", expect))
-
-    # timed runs
-    start_wall = time.perf_counter()
-    results, cpu = runner.run_many(kit, jobs, timed=True)
-    wall = time.perf_counter() - start_wall
-
-    # seed checks
-    repeat, samples = results[-1], results[:-1]
-    if repeat != samples[0]:
-        raise runner.SimulationError(f"seed 1 gave {samples[0]} and then {repeat}")
-    shares = np.array([sample["share_ppm"] for sample in samples]) * 1e-6
-    units = np.array([[sample["ca_ppm"], sample["cb_ppm"]] for sample in samples]).ravel() * 1e-6
-    if len(np.unique(shares)) != seeds:
-        raise runner.SimulationError(f"{seeds} seeds gave only {len(np.unique(shares))} different shares")
-
-    sigma = unit_sigma(w_um, l_um)
-    measured = float(np.std(shares, ddof=1))
-    predicted = math.sqrt(split_charge_variance(1, 2, sigma, 1.0, 0.0))
-    first, second = units[0::2], units[1::2]
-    return {
-        "seeds":                seeds,
-        "measured_sigma":       measured,
-        "predicted_sigma":      predicted,
-        "sigma_ratio":          measured / predicted,
-        "unit_measured_sigma":  float(np.std(units, ddof=1)),
-        "unit_predicted_sigma": sigma,
-        "unit_mean_error":      float(np.mean(units)),
-        "share_residual_ppm":   float(np.max(np.abs(shares - (1 + first) / (2 + first + second) + 0.5)) * 1e6),
-        "cpu_seconds":          cpu,
-        "wall_seconds":         wall,
     }

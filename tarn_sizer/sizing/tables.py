@@ -11,8 +11,8 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import RegularGridInterpolator
 
-from . import runner
-from .kit import Kit, read_corners
+from .. import decks, runner
+from ..kit import Kit, read_corners
 
 LIMITS  = "signoff/dlsar.limits.toml"
 FOLDER  = Path("build/tables")
@@ -47,36 +47,13 @@ class TableError(ValueError):
 # ------------------------------------------------------------------------------
 # Sweep decks
 # ------------------------------------------------------------------------------
-def instance(device, index, length, width):
-    return f"xm{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1"
-
-
-def probe(device, index, quantity):
-    return f"@n.xm{index}.n{device}[{QUANTITIES[quantity]}]"
-
-
 def sweep_deck(kit, device, corner, temp, vsb):
     """One deck a bulk bias: every L and W side by side on shared nodes, VGS swept in each VDS."""
     sign = 1 if device.endswith("nmos") else -1
-    devices = [(length, width) for length in LENGTHS for width in WIDTHS]
-    probes = [probe(device, index, quantity) for index in range(len(devices)) for quantity in QUANTITIES]
-    drains = " ".join(f"{sign * value:g}" for value in VDS)
-    first, stop = sign * VGS[0], sign * VGS[-1]
-    step = sign * (VGS[1] - VGS[0])
-    lines = [f"* {device} {corner.process} {temp:g} C, VSB {vsb:g} V",
-             *kit.model_lines(corner), f".temp {temp:g}",
-             *[instance(device, index, length, width) for index, (length, width) in enumerate(devices)],
-             "vd d 0 0", "vg g 0 0", f"vb b 0 {-sign * vsb:g}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=8",
-             f"save {' '.join(probes)}",
-             f"foreach drain {drains}",
-             "  alter vd dc = $drain",
-             f"  dc vg {first:g} {stop:g} {step:g}",
-             f"  wrdata sweep.txt {' '.join(probes)}",
-             "  destroy all",
-             "end",
-             "echo \"tarn done = 1\"", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return decks.render("table_sweep", device=device, corner=corner, temp=temp, vsb=vsb,
+                        models=kit.model_lines(corner), sizes=[(length, width) for length in LENGTHS for width in WIDTHS],
+                        quantities=list(QUANTITIES.values()), bulk=-sign * vsb, drains=[sign * value for value in VDS],
+                        gate_start=sign * VGS[0], gate_stop=sign * VGS[-1], gate_step=sign * (VGS[1] - VGS[0]))
 
 
 def read_sweep(path, device, vsb):

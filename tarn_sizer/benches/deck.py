@@ -1,0 +1,154 @@
+# ==============================================================================
+# deck.py    one rendered deck and its run folder, for a hand run
+# ==============================================================================
+from pathlib import Path
+
+from .. import ROOT, decks, render
+from ..kit import Kit, read_corners
+from ..sizing import tables
+from . import hold, prediction, share, switch
+
+LIMITS     = "signoff/dlsar.limits.toml"
+SIGNOFF    = Path("build/signoff/dlsar")
+NMOS       = "sg13_lv_nmos"
+
+# held-level step of the S0 leakage deck, for the slope of its current
+S0_LEAKAGE_PROBE = 0.015
+
+
+class Point:
+    """Everything a deck builder may need at one corner and temperature."""
+
+    def __init__(self, kit, spec, sizing, corner, folder, signoff=SIGNOFF):
+        self.kit, self.spec, self.sizing, self.corner = kit, spec, sizing, corner
+        self.folder, self.signoff = Path(folder), Path(signoff)
+        self.side = sizing["capacitor"]["w_um"]
+
+    def fingers(self, name):
+        entry = self.sizing["switch"][name]
+        return entry["nmos_fingers"], entry["pmos_fingers"]
+
+    def setup(self):
+        """The prediction bench's setup from the run folder that signoff left at this point."""
+        run = self.signoff / "spec" / "prediction" / f"{self.corner.name}_temp_{self.corner.temp:g}"
+        environment = {"SIGNOFF_HEADER": str((run / "header.spice").resolve()),
+                       "SIGNOFF_NETLIST": str((run / "cells.spice").resolve()),
+                       "SIGNOFF_DIR": str(self.folder), "SIGNOFF_VDD": str(self.corner.vdd),
+                       "SIGNOFF_PROCESS": self.corner.process, "SIGNOFF_TEMP": str(self.corner.temp)}
+        try:
+            return prediction.Setup(environment)
+        except RuntimeError as error:
+            raise RuntimeError(f"{error}; run signoff first") from None
+
+
+# ------------------------------------------------------------------------------
+# Builders, each at the case the tool runs or the first of its cases
+# ------------------------------------------------------------------------------
+def table_sweep(point):
+    return tables.sweep_deck(point.kit, NMOS, point.corner, point.corner.temp, tables.VSB[0])
+
+
+def charge_share(point):
+    return share.share_deck(point.kit, point.side, point.side, 1, corner=point.corner)
+
+
+def switch_halving(point):
+    return switch.halving_deck(point.kit, point.spec, point.side, *point.fingers("s1"), point.spec.vref,
+                               point.corner)
+
+
+def switch_sampling(point):
+    return switch.sampling_deck(point.kit, point.spec, point.side, *point.fingers("s0"), True, point.corner)
+
+
+def switch_hold(point):
+    return switch.hold_deck(point.kit, point.spec, point.side, *point.fingers("s0"),
+                            *switch.hold_levels("s0", point.spec), point.corner)
+
+
+def hold_window(point):
+    netlists = (point.signoff / "netlists").resolve()
+    for name in hold.CELLS:
+        if not (netlists / name).is_file():
+            raise RuntimeError(f"{netlists / name} does not exist; run signoff first")
+    _, held, vin = hold.CASES[0]
+    return hold.deck(point.kit, point.spec, point.corner, point.corner.temp, held, vin, netlists)
+
+
+def s0_leakage(point):
+    held, vin = point.spec.input_max, point.spec.input_min
+    return decks.render("s0_leakage", models=point.kit.model_lines(point.corner),
+                        netlist=ROOT / "netlist" / "dlsar_switch.spice", temp=point.corner.temp,
+                        vdd=point.corner.vdd, held=held, vin=vin, probe=S0_LEAKAGE_PROBE)
+
+
+def device_points(point):
+    return prediction.device_deck(point.setup())
+
+
+def phase_capacitance(point):
+    return prediction.capacitance_deck(point.setup(), point.spec, "halving", prediction.HALVING_PORTS[0])
+
+
+def halving_current(point):
+    setup = point.setup()
+    cra, crb = prediction.pair_halving(prediction.phase_matrix(point.kit, setup, point.spec, "halving",
+                                                               point.folder / "before"))
+    return prediction.current_plan(setup, point.spec, cra, crb)[1]
+
+
+def halving_window(point):
+    setup = point.setup()
+    before = point.folder / "before"
+    cra, crb = prediction.pair_halving(prediction.phase_matrix(point.kit, setup, point.spec, "halving", before))
+    differences, currents = prediction.switch_current(point.kit, setup, point.spec, cra, crb, before)
+    return prediction.window_deck(setup, point.spec, differences[0] / currents[0], cra, crb)
+
+
+def subtraction_window(point):
+    return prediction.subtraction_deck(point.setup())
+
+
+BUILDERS = {
+    "table_sweep":        table_sweep,
+    "charge_share":       charge_share,
+    "switch_halving":     switch_halving,
+    "switch_sampling":    switch_sampling,
+    "switch_hold":        switch_hold,
+    "hold_window":        hold_window,
+    "s0_leakage":         s0_leakage,
+    "device_points":      device_points,
+    "phase_capacitance":  phase_capacitance,
+    "halving_current":    halving_current,
+    "halving_window":     halving_window,
+    "subtraction_window": subtraction_window,
+}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def write(name, spec, sizing_path, corner_name, temp, out, limits=LIMITS, signoff=SIGNOFF):
+    """Render deck NAME at a corner and temperature into its own folder with the
+    .spiceinit that the tool's runs use; returns the folder."""
+    if name not in BUILDERS:
+        raise ValueError(f"no deck {name!r}; the decks are {', '.join(sorted(BUILDERS))}")
+    _, corners = read_corners(limits)
+    chosen = [corner for corner in corners if corner.name == corner_name]
+    if not chosen:
+        raise ValueError(f"corner {corner_name!r} is not in {limits}")
+    corner = chosen[0].at(temp=float(temp))
+    kit = Kit(spec.kit)
+    folder = Path(out) / f"{name}_{corner.name}_{corner.temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    point = Point(kit, spec, render.read_sizing(sizing_path), corner, folder, signoff)
+    text = BUILDERS[name](point)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(decks.spiceinit(kit))
+    return folder
+
+
+def main(name, spec, sizing_path, corner_name, temp, out):
+    folder = write(name, spec, sizing_path, corner_name, temp, out)
+    print(f"deck {folder / 'deck.sp'}")
+    print(f"run:  cd {folder} && PDK_ROOT={Kit(spec.kit).root} PDK={spec.kit} ngspice -b deck.sp")

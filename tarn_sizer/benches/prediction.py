@@ -1,0 +1,260 @@
+# ==============================================================================
+# prediction.py    halving and subtraction equations against ngspice
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import decks, runner, spec as specification
+from ..kit import Kit
+from ..sizing import capacitor, equations, tables
+from . import capacitance
+from .waveform import error_pct, read_columns, settling_time
+
+# ports of the wrapper of each phase
+HALVING_PORTS     = ["vra", "vrbt", "vrbb", "vcix", "vcin", "vin", "phi0", "phi0_b", "phi1", "phi1_b", "avdd", "avss"]
+SUBTRACTION_PORTS = ["vcin", "vrbb", "vrbt", "vcix", "vra", "phi0", "phi0_b", "phi1", "phi1_b", "avdd", "avss"]
+
+# device, L and W (um), VGS, VDS and VSB magnitudes (V), each off the table grid
+DEVICE_POINTS = (
+    ("sg13_lv_nmos", 0.16, 1.4, 0.437, 0.62, 0.13),
+    ("sg13_lv_nmos", 0.55, 3.3, 0.712, 0.33, 0.45),
+    ("sg13_lv_nmos", 1.20, 0.7, 0.930, 0.97, 0.07),
+    ("sg13_lv_pmos", 0.22, 2.6, 0.520, 0.44, 0.21),
+    ("sg13_lv_pmos", 0.46, 7.2, 0.810, 0.16, 0.72),
+    ("sg13_lv_pmos", 1.70, 0.8, 1.070, 1.13, 0.05),
+)
+GATE_STEPS = {"id": 0.0, "up": 1e-3, "down": -1e-3}
+GATE_STEP  = GATE_STEPS["up"]
+
+EDGE_NS     = 1.0
+RISE_PS     = 20.0
+STEP_PS     = 5.0
+POINTS      = 24
+HOLD_VCIN   = 0.6
+SUBTRACTION = (0.9, 0.6)
+WINDOW_NS   = 40.0
+
+
+class Setup:
+    """What signoff hands a command bench, read from its environment."""
+
+    def __init__(self, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            self.header  = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder  = Path(environment["SIGNOFF_DIR"])
+            self.vdd     = float(environment["SIGNOFF_VDD"])
+            self.process = environment["SIGNOFF_PROCESS"]
+            self.temp    = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise RuntimeError(f"prediction runs under signoff; {missing} is not set") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise RuntimeError(f"prediction: {path} does not exist")
+
+    def context(self):
+        """Header, netlist and supply as every prediction deck takes them."""
+        return {"header": self.header, "netlist": self.netlist, "vdd": self.vdd}
+
+
+# ------------------------------------------------------------------------------
+# Capacitance seen by each pair
+# ------------------------------------------------------------------------------
+def pair_halving(maxwell):
+    """Cra and Crb as each node's capacitance to all but the other, with S1 closed."""
+    cra = maxwell.loc["vra", "vra"] + maxwell.loc["vra", "vrbt"]
+    crb = maxwell.loc["vrbt", "vrbt"] + maxwell.loc["vra", "vrbt"]
+    return float(cra), float(crb)
+
+
+def pair_subtraction(maxwell):
+    """Cin, Crb and Cix of the two merged nodes with S2 closed."""
+    first, second = ["vcin", "vrbb"], ["vrbt", "vcix"]
+    coupling = -float(maxwell.loc[first, second].values.sum())
+    cin = float(maxwell.loc[first, first].values.sum()) - coupling
+    cix = float(maxwell.loc[second, second].values.sum()) - coupling
+    return cin, coupling, cix
+
+
+def mismatch_pct(first, second):
+    return (first - second) / ((first + second) / 2) * 100
+
+
+def halving_bias(setup, spec):
+    return {"vra": spec.vref / 2, "vrbt": spec.vref / 2, "vin": HOLD_VCIN, "vcin": HOLD_VCIN,
+            "phi0_b": setup.vdd, "phi1": setup.vdd, "avdd": setup.vdd}
+
+
+def subtraction_bias(setup):
+    vi, vr = SUBTRACTION
+    first = equations.vcin_passive(vi, vr, 1.0, 0.0)
+    second = (vr + first) / 2
+    return {"vcin": first, "vrbb": first, "vrbt": second, "vcix": second, "vra": vr,
+            "phi0": setup.vdd, "phi1": setup.vdd, "avdd": setup.vdd}
+
+
+def capacitance_deck(setup, spec, phase, drive):
+    ports, bias = ((HALVING_PORTS, halving_bias(setup, spec)) if phase == "halving"
+                   else (SUBTRACTION_PORTS, subtraction_bias(setup)))
+    return decks.render("phase_capacitance", **setup.context(), phase=phase, ports=ports, bias=bias, drive=drive,
+                        frequency=capacitance.FREQUENCY)
+
+
+def phase_matrix(kit, setup, spec, phase, folder):
+    ports = HALVING_PORTS if phase == "halving" else SUBTRACTION_PORTS
+    return capacitance.port_matrix(kit, lambda drive: capacitance_deck(setup, spec, phase, drive), ports, folder,
+                                   f"{phase}_c")
+
+
+# ------------------------------------------------------------------------------
+# Halving
+# ------------------------------------------------------------------------------
+def current_plan(setup, spec, cra, crb):
+    """Voltages across S1 over the whole halving, and the deck of its current at each."""
+    vr0 = spec.vref
+    start, end = equations.halving_span(vr0, cra, crb, spec.tolerance)
+    differences = np.geomspace(end * 0.9, start, POINTS)
+    nodes = [equations.halving_nodes(value, vr0, cra, crb) for value in differences]
+    deck = decks.render("halving_current", **setup.context(), nodes=nodes, hold_vcin=HOLD_VCIN)
+    return differences, deck
+
+
+def window_deck(setup, spec, resistance, cra, crb):
+    tau = equations.halving_tau(resistance, cra, crb)
+    stop_ns = EDGE_NS + max(WINDOW_NS, 40 * tau * 1e9)
+    return decks.render("halving_window", **setup.context(), vr0=spec.vref, stop_ns=stop_ns, step_ps=STEP_PS,
+                        hold_vcin=HOLD_VCIN, edge_ns=EDGE_NS, rise_ps=RISE_PS)
+
+
+def switch_current(kit, setup, spec, cra, crb, folder):
+    """S1 current against the voltage across it, run once over the whole halving."""
+    differences, deck = current_plan(setup, spec, cra, crb)
+    values = runner.run(kit, deck, folder / "halving_current", [f"i{index}" for index in range(POINTS)])
+    currents = np.array([abs(values[f"i{index}"]) for index in range(POINTS)])
+    return differences, currents
+
+
+def halving(kit, setup, spec, folder):
+    vr0, tolerance = spec.vref, spec.tolerance
+    cra, crb = pair_halving(phase_matrix(kit, setup, spec, "halving", folder))
+    differences, currents = switch_current(kit, setup, spec, cra, crb, folder)
+    current = lambda difference: float(np.exp(np.interp(np.log(difference), np.log(differences), np.log(currents))))
+    predicted = equations.halving_time(current, vr0, cra, crb, tolerance)
+    resistance = differences[0] / currents[0]
+
+    # transient of the extracted cells
+    work = folder / "halving_window"
+    _, cpu = runner.run_timed(kit, window_deck(setup, spec, resistance, cra, crb), work, ["done"])
+    table = read_columns(work / "halving.txt", 2)
+    simulated, final = settling_time(table[:, 0], table[:, 1], (EDGE_NS + RISE_PS / 2000) * 1e-9, tolerance)
+    return {
+        "halving_time_error_pct":      error_pct(predicted, simulated),
+        "halving_time_ns":             simulated * 1e9,
+        "halving_time_predicted_ns":   predicted * 1e9,
+        "halving_final_v":             final,
+        "halving_final_predicted_v":   equations.halving_final(vr0, cra, crb),
+        "switch_resistance_ohm":       resistance,
+        "cra_ff":                      cra * 1e15,
+        "crb_ff":                      crb * 1e15,
+        "cra_crb_mismatch_pct":        mismatch_pct(cra, crb),
+        "halving_cpu_s":               cpu,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Passive subtraction
+# ------------------------------------------------------------------------------
+def subtraction_deck(setup):
+    vi, vr = SUBTRACTION
+    return decks.render("subtraction_window", **setup.context(), vi=vi, vr=vr, stop_ns=EDGE_NS + WINDOW_NS,
+                        step_ps=STEP_PS, edge_ns=EDGE_NS, rise_ps=RISE_PS)
+
+
+def subtraction(kit, setup, spec, folder):
+    vi, vr = SUBTRACTION
+    bias = subtraction_bias(setup)
+    maxwell = phase_matrix(kit, setup, spec, "subtraction", folder)
+    cin, crb, cix = pair_subtraction(maxwell)
+
+    # charge share over every extracted capacitance
+    nodes = list(maxwell.index)
+    coupling = equations.coupling_from_maxwell(maxwell.values)
+    fixed = {node: bias.get(node, 0.0) for node in nodes if node not in ("vcin", "vrbb", "vrbt", "vcix")}
+    initial = dict(fixed) | {"vcin": vi, "vrbb": 0.0, "vrbt": vr, "vcix": 0.0}
+    predicted = equations.share(nodes, coupling, initial, [["vcin", "vrbb"], ["vrbt", "vcix"]], fixed)["vcin"]
+
+    work = folder / "subtraction_window"
+    values, cpu = runner.run_timed(kit, subtraction_deck(setup), work, ["vcin"])
+    simulated = values["vcin"]
+    return {
+        "vcin_error_pct":        error_pct(predicted, simulated),
+        "vcin_v":                simulated,
+        "vcin_predicted_v":      predicted,
+        "vcin_equation_v":       equations.vcin_passive(vi, vr, cin, max(0.0, cin - crb)),
+        "cin_ff":                cin * 1e15,
+        "crb_closed_ff":         crb * 1e15,
+        "cix_ff":                cix * 1e15,
+        "cin_crb_mismatch_pct":  mismatch_pct(cin, crb),
+        "subtraction_cpu_s":     cpu,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Single devices
+# ------------------------------------------------------------------------------
+def device_nodes(device, vgs, vds, vsb, vdd):
+    """Gate, drain, source and bulk voltages; a PMOS hangs from the supply."""
+    if device.endswith("nmos"):
+        return vsb + vgs, vsb + vds, vsb, 0.0
+    source = vdd - vsb
+    return source - vgs, source - vds, source, vdd
+
+
+def device_deck(setup, points=DEVICE_POINTS):
+    """Drain current of each device at its bias and with the gate one step either side."""
+    biased = []
+    for device, length, width, vgs, vds, vsb in points:
+        gate, drain, source, bulk = device_nodes(device, vgs, vds, vsb, setup.vdd)
+        sign = 1 if device.endswith("nmos") else -1
+        biased.append({"device": device, "l": length, "w": width, "gate": gate, "drain": drain, "source": source,
+                       "bulk": bulk, "gates": {run: gate + sign * step for run, step in GATE_STEPS.items()}})
+    return decks.render("device_points", header=setup.header, points=biased, runs=list(GATE_STEPS))
+
+
+def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS):
+    """gm and ID from the tables against ngspice operating points of the same devices."""
+    names = [f"{name}{index}" for name in GATE_STEPS for index in range(len(points))]
+    values = runner.run(kit, device_deck(setup, points), folder / "devices", names)
+    lookups = {}
+    gm_errors, id_errors = [], []
+    for index, (device, length, width, vgs, vds, vsb) in enumerate(points):
+        if device not in lookups:
+            lookups[device] = tables.Lookup(tables.load(device, setup.process, setup.temp, table_folder))
+        lookup = lookups[device]
+        simulated_id = abs(values[f"id{index}"])
+        simulated_gm = abs(values[f"up{index}"] - values[f"down{index}"]) / (2 * GATE_STEP)
+        id_errors.append(error_pct(lookup("id", length, width, vgs, vds, vsb), simulated_id))
+        gm_errors.append(error_pct(lookup("gm", length, width, vgs, vds, vsb), simulated_gm))
+    return {"gm_error_pct": abs(capacitor.worst(gm_errors)[1]),
+            "id_error_pct": abs(capacitor.worst(id_errors)[1])}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def main(environment=None):
+    setup = Setup(environment)
+    spec = specification.read()
+    kit = Kit(spec.kit)
+    folder = setup.folder / "prediction"
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = (devices(kit, setup, folder) | halving(kit, setup, spec, folder)
+               | subtraction(kit, setup, spec, folder))
+    width = max(len(name) for name in figures)
+    for name, value in figures.items():
+        print(f"{name:<{width}} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,171 @@
+# ==============================================================================
+# spec.py    converter specification, read once
+# ==============================================================================
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT
+
+SPEC     = ROOT / "design" / "dlsar.toml"
+KELVIN   = 273.15
+SWITCHES = ("s0", "s1")
+
+
+def number(table, section, key, integer=False):
+    """A number of the specification; missing or not a number is an error."""
+    name = f"[{section}] {key}"
+    part = table.get(section) if isinstance(table, dict) else None
+    if not isinstance(part, dict):
+        raise ValueError(f"specification: table [{section}] is missing")
+    if key not in part:
+        raise ValueError(f"specification: {name} is missing")
+    value = part[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"specification: {name} must be a number, not {value!r}")
+    if integer and value != int(value):
+        raise ValueError(f"specification: {name} must be a whole number, not {value!r}")
+    return int(value) if integer else float(value)
+
+
+def positive(table, section, key, integer=False):
+    value = number(table, section, key, integer)
+    if value <= 0:
+        raise ValueError(f"specification: [{section}] {key} must be positive, not {value!r}")
+    return value
+
+
+def length(table, section, key):
+    value = number(table, section, key)
+    if value < 0:
+        raise ValueError(f"specification: [{section}] {key} must be a length of 0 or more, not {value!r}")
+    return value
+
+
+def dummy_sides(table):
+    switch = table.get("switch")
+    if not isinstance(switch, dict):
+        raise ValueError("specification: table [switch] is missing")
+    sides = {}
+    for name in SWITCHES:
+        entry = switch.get(name)
+        if not isinstance(entry, dict) or not isinstance(entry.get("dummies_on"), list):
+            raise ValueError(f"specification: [switch.{name}] dummies_on is missing")
+        sides[name] = list(entry["dummies_on"])
+    return sides
+
+
+@dataclass(frozen=True)
+class Specification:
+    """The converter's targets and the sizer's budgets, each checked once."""
+
+    kit:               str
+    bits:              int
+    vref:              float
+    vdd:               float
+    input_min:         float
+    input_max:         float
+    sample_ns:         float
+    conversion_ns:     float
+    clock_mhz:         float
+    cold:              float
+    hot:               float
+    unit_pf:           float
+    counts:            float
+    halving_share:     float
+    settle_lsb:        float
+    dnl_ratio_lsb:     float
+    leakage_lsb:       float
+    switch_l_um:       float
+    finger_um:         float
+    pmos_ratio:        float
+    sample_share:      float
+    dummy_ratio:       float
+    dummies_on:        dict = field(hash=False)
+    cin_shrink_um:     float
+    replica_margin_um: float
+    source:            str = "specification"
+
+    # derived figures
+    @property
+    def lsb(self):
+        return self.vref / 2 ** self.bits
+
+    @property
+    def tolerance(self):
+        return self.settle_lsb * self.lsb
+
+    @property
+    def halving_s(self):
+        return self.counts / (self.clock_mhz * 1e6) * self.halving_share
+
+    @property
+    def sample_s(self):
+        return self.sample_ns * 1e-9 * self.sample_share
+
+    @property
+    def hold_s(self):
+        return self.conversion_ns * 1e-9
+
+    @classmethod
+    def from_table(cls, table, source="specification"):
+        if not isinstance(table, dict):
+            raise ValueError(f"{source}: not a specification table")
+        kit = table.get("kit", "ihp-sg13g2")
+        if not isinstance(kit, str):
+            raise ValueError(f"specification: kit must be a name, not {kit!r}")
+        spec = cls(
+            kit               = kit,
+            bits              = positive(table, "converter", "bits", integer=True),
+            vref              = positive(table, "converter", "vref_v"),
+            vdd               = positive(table, "converter", "vdd_v"),
+            input_min         = number(table, "converter", "input_min_v"),
+            input_max         = number(table, "converter", "input_max_v"),
+            sample_ns         = positive(table, "converter", "sample_ns"),
+            conversion_ns     = positive(table, "converter", "conversion_ns"),
+            clock_mhz         = positive(table, "converter", "fast_clock_mhz"),
+            cold              = number(table, "converter", "temp_min_c"),
+            hot               = number(table, "converter", "temp_max_c"),
+            unit_pf           = positive(table, "capacitor", "unit_pf"),
+            counts            = positive(table, "budget", "phase_one_counts"),
+            halving_share     = positive(table, "budget", "halving_share"),
+            settle_lsb        = positive(table, "budget", "settle_lsb"),
+            dnl_ratio_lsb     = positive(table, "budget", "dnl_ratio_lsb"),
+            leakage_lsb       = positive(table, "budget", "dnl_leakage_lsb"),
+            switch_l_um       = positive(table, "switch", "l_um"),
+            finger_um         = positive(table, "switch", "finger_um"),
+            pmos_ratio        = positive(table, "switch", "pmos_ratio"),
+            sample_share      = positive(table, "switch", "sample_share"),
+            dummy_ratio       = length(table, "switch", "dummy_ratio"),
+            dummies_on        = dummy_sides(table),
+            cin_shrink_um     = length(table, "trim", "cin_shrink_um"),
+            replica_margin_um = length(table, "trim", "replica_margin_um"),
+            source            = str(source),
+        )
+        spec.check()
+        return spec
+
+    def check(self):
+        if not 1 < self.bits <= 16:
+            raise ValueError(f"specification: [converter] bits must lie between 2 and 16, not {self.bits}")
+        for name, value in (("temp_min_c", self.cold), ("temp_max_c", self.hot)):
+            if value + KELVIN <= 0:
+                raise ValueError(f"specification: [converter] {name} lies below absolute zero, {value!r}")
+        if self.cold >= self.hot:
+            raise ValueError("specification: temp_min_c must lie below temp_max_c")
+        if not self.input_min < self.input_max <= self.vdd:
+            raise ValueError("specification: the input range must lie within the supply")
+        if not 0 < self.dummy_ratio <= 1:
+            raise ValueError(f"specification: [switch] dummy_ratio must lie in (0, 1], not {self.dummy_ratio!r}")
+
+
+def read(path=SPEC):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no specification file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not a readable specification: {error}") from None
+    return Specification.from_table(table, str(path))

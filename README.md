@@ -22,12 +22,28 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
 | `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables |
 | `tarn-sizer benches` | runs the sizing's own ngspice benches and prints each prediction beside its simulation |
+| `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
 
 `tarn-sizer prediction` is a bench that signoff starts; it needs signoff's environment.
 `tarn-sizer hold` runs the hold-leakage window of S0 on the extracted cells.
+
+Every deck that the tool runs is rendered from a template in templates/decks, and
+`tarn-sizer deck` writes any of them with the `.spiceinit` that the tool's runs use. The S0 hold
+bench at ff and 85 C is run by hand as follows; it echoes the droop that `tarn-sizer benches`
+reports for S0.
+
+```
+tarn-sizer deck switch_hold --corner ff --temp 85
+cd build/decks/switch_hold_ff_85
+PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
+```
+
+The decks of the prediction bench (device_points, phase_capacitance, halving_current,
+halving_window, subtraction_window) and hold_window include the netlists that signoff extracted,
+so they can be written only after `make`.
 
 ## 2 Tools
 
@@ -45,9 +61,12 @@ apt-get and the Python packages with pip.
 | path | holds |
 |---|---|
 | design/ | converter targets (dlsar.toml) and the cell sizes (sizing.toml) |
-| templates/ | Jinja2 netlist templates |
+| templates/ | Jinja2 netlist templates, and the bench deck templates in templates/decks |
 | netlist/ | rendered schematic netlists, committed with their generator named |
-| tarn_sizer/ | kit interface, ngspice runner, equations, prediction bench, layout generators |
+| tarn_sizer/ | kit interface, specification reader, ngspice runner and deck rendering |
+| tarn_sizer/sizing/ | gm/ID tables, equations, capacitor and switch sizing, the size command |
+| tarn_sizer/benches/ | the sizing's own benches, the prediction and hold benches, the deck command |
+| tarn_sizer/layout/ | laygo2 layout generators |
 | signoff/ | sign-off configuration, the specification table and the pending list |
 | doc/ | design notes, the sizing note and the review table |
 | tests/ | unit tests; own inputs in tests/cases/ |
