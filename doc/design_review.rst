@@ -9,9 +9,11 @@ DLSAR design review
 1 Scope
 =======
 
-The plan of the DAC-less SAR converter was reviewed twice before any converter was simulated.
-The first review hunted failures in ordinary operation, at the limits and in the budgets, and gave
-the nine findings of Section 2. The second review gave the three cases of Section 3. LSB is
+The plan of the DAC-less SAR converter was reviewed before any converter was simulated, and its
+changes were reviewed as they came. The first review hunted failures in ordinary operation, at the
+limits and in the budgets, and gave the nine findings of Section 2. The cases of Section 3 came
+after the first cells, the findings of Section 4 from the review of the plan change they forced,
+and those of Section 5 from the review of the gate booster. LSB is
 4.69 mV (1.2 V over 256 codes), and C is the 1 pF unit capacitor.
 
 A test or run is named below only where it exists in this repository. Everything else is marked
@@ -78,13 +80,12 @@ that covers it.
      - serious
      - Switches are sized at both ends of the range, and the model carries a leakage term from a
        900 ns hold window at each corner. Residues run at tt 27 C, ss -40 C and ff 85 C.
-     - ``tarn-sizer size`` sizes S0 and S1 for settling at ss -40 C with cap_wcs and predicts
-       their droop at ff 85 C with cap_bcs from the gm/ID tables; ``test_switch_sizing.py``
-       (``test_benches_agree_with_the_recorded_prediction``) holds both figures against ngspice
-       transients of the same switches. ``tarn-sizer hold`` runs the 900 ns hold window on the
-       extracted cells, and ``test_hold.py`` holds its droop against two operating points of S0.
-       The droop of both switches is over budget (``tarn:miss:hold_opposite_rail``,
-       ``tarn:miss:hold_s1_leakage``). The model and the residues rows are not yet built.
+     - ``tarn-sizer size`` weighs three kinds of switch for S0 and S1 (Section 5) at both ends of
+       the range and picks thick-oxide NMOS on gate boosters. The hold bench runs a 900 ns hold
+       with the far side at the opposite rail, both ways, on the extracted cells at every corner
+       and temperature (rows hold_droop_s0 and hold_droop_s1), and ``test_switch_sizing.py``
+       and ``test_hold.py`` hold the droop against the sizer and against the off current by
+       hand. The model and the residues rows are not yet built.
    * - R6
      - A codes bench that checks only 0.25 LSB either side of each model transition passes a model
        that reports DNL 0.45 LSB while the circuit has 0.93 LSB.
@@ -133,47 +134,244 @@ not.
 3 Cases of the second review
 ============================
 
-Each case was checked by the shortest simulation that shows it, where its part exists. The table
-gives the outcome and the rule that the missing parts must follow.
+Three cases were found after the first cells were drawn, by reading the plan against the
+specification, and each was measured where its part existed. Each changed the plan. The table
+gives each case with its severity, the fix that the design carries and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 30 35
+   :widths: 5 30 8 27 30
 
-   * - case
+   * - id
      - failing case
-     - outcome
-     - rule
-   * - 1
-     - The offset trim is set with both inputs at 0.6 V, but the balance point moves by
-       (dC/C) ID/gm, and ID/gm of the PMOS pair rises as the inputs fall towards 0 V. One trim code
-       can then leave more than 1 LSB late in the search, and no row sees it.
-     - Not built yet. The comparator does not exist. Listed as ``tarn:miss:trim_single_level``.
-     - The comparator bench measures the residual offset after trim from 0 V to 0.6 V in every
-       mismatch sample, and the model takes that curve, not a single figure. Keeping ID/gm of the
-       pair constant over the input level, or trimming through the well, are the fixes to weigh.
-   * - 2
-     - The hold window keeps the input at the held level, so S0 sees no voltage and hardly leaks.
-     - Still open. ``tarn-sizer hold --corner ff --temp 85`` on the extracted cells gives a droop
-       of -3.09 LSB with 1.2 V held and the input at 0 V, and +3.52 LSB with 0 V held and the input
-       at 1.2 V, against -0.024 LSB and +0.047 LSB with the input at the held level. The budget is
-       0.05 LSB. At tt 27 C the opposite-rail droop is -0.045 and +0.047 LSB, and at ss -40 C it is
-       0.001 LSB. Listed as ``tarn:miss:hold_opposite_rail``.
-     - After sampling, the hold window drives the input to the opposite rail, once with 0 V held
-       and once with 1.2 V held, and the model takes its leakage as a function of the input during
-       the hold. S0 is sized against that window at ff 85 C: ``tarn-sizer size`` predicts 3.24 LSB
-       for the drawn S0, and no plain sg13_lv gate in the tables comes below 0.41 LSB.
-   * - 3
-     - The conversion-time row reads one deck that converts one input, and an easy input passes
-       it. The slowest inputs run only at ss, so a design slow at ss -40 C passes both rows. The
-       power row reads the same deck.
-     - Not built yet. The conversion bench does not exist. Listed as
-       ``tarn:miss:conversion_slowest_input``.
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A capacitive offset trim set with both inputs at 0.6 V is right at that level only, while
+       the comparator decides at every level from 0.6 V down to 0 V. One code can leave more than
+       1 LSB late in the search, and no row sees it.
+     - serious
+     - The trim must hold its correction over level (finding D1 below). The comparator bench
+       measures the residual after trim from 0 V to 0.6 V in every mismatch sample, and the model
+       takes that curve.
+     - Not built yet, since the comparator does not exist. Listed as
+       ``tarn:miss:trim_single_level``.
+   * - C2
+     - The first hold window kept the input at the held level, so S0 saw no voltage. With the
+       input at the opposite rail the transmission gates drifted 3.09 LSB and 3.52 LSB (S0) and
+       1.59 LSB (S1) over 900 ns at ff and 85 C, against 0.05 LSB. Cin is discharged by the
+       subtractions while vin stays, so this happens in every conversion.
+     - serious
+     - S0 and S1 are now sg13_hv_nmos on a gate booster, chosen by the sizer among a low-voltage
+       transmission gate with a length for each device, a low-voltage NMOS on the booster and the
+       thick-oxide NMOS on the booster (Section 5). The hold window drives the far side to the
+       opposite rail both ways.
+     - The hold bench (signoff spec run, rows hold_droop_s0 and hold_droop_s1) on the extracted
+       cells at every corner and temperature. ``test_switch_sizing.py``
+       (``test_prediction_within_a_factor_of_two_of_its_bench``) holds the sizer's droop
+       against the same cases on the schematic, and ``test_hold.py``
+       (``test_droop_matches_the_off_current_by_hand``) holds the bench's droop against the
+       off current of S0 by hand.
+   * - C3
+     - The conversion-time row read one easy input from a deck that converted it twice. The
+       slowest inputs ran at ss only, and the power row read the same deck.
+     - medium
      - The conversion deck converts the slowest inputs (0.25 LSB above the 127/128 and 63/64
-       transitions, and 0.8 V) at every corner and temperature of the conversion_time and
-       analog_power rows, and reports the longest time and the greatest power.
+       transitions, Vi/Vr = 1.33 at step one, and 0.8 V) at every corner and temperature of the
+       conversion_time and analog_power rows, and reports the longest time and the greatest power.
+     - Not built yet, since the conversion bench does not exist. Listed as
+       ``tarn:miss:conversion_slowest_input``.
 
-4 Cost of one window
+4 Review of the plan change
+===========================
+
+The change that C2 forced (thick-oxide holding switches with a boosted gate, the trim and the
+slowest inputs) was reviewed by one reviewer given the requirements, the plan, the change and the
+earlier findings. D1, D2 and D4 rest on hand numbers, D3 on an ngspice probe of one sg13_hv_nmos
+device, and D5 on the cost estimate of R7. The table gives each finding with its severity, fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - A subtraction stops when Crb is empty, with both comparator inputs at the residue, which
+       can be anywhere from 0 to Vr[k]. At Vi = 601.2 mV, 0.25 LSB above the 127/128 transition,
+       step one compares near 0.6 V and stops near 1.2 mV. A 5 mV mismatch trimmed at 0.6 V, with
+       ID/gm doubling towards 0 V, leaves Cin 1.07 LSB off and moves that transition by about
+       1 LSB.
+     - serious
+     - The residual offset after trim must stay within 0.47 mV at every level from 0 to 0.6 V.
+       The trim holds its correction over level (a current trim against a fixed current density
+       in the pair, or a threshold trim through the wells), chosen by the sizer from the predicted
+       correction against level and temperature.
+     - Not built yet. The planned run is a residues run with one mismatch sample at 601.2 mV,
+       listed as ``tarn:miss:residue_601mv``, beside the comparator bench's residual from 0 to
+       0.6 V in 40 samples.
+   * - D2
+     - A code kept through power-down is wrong after a change of temperature, because a
+       capacitive correction scales with ID/gm and the threshold mismatch does not. A 4.4 mV
+       offset trimmed at -40 C leaves 2.4 mV (0.5 LSB) at 85 C.
+     - serious
+     - The trim search runs at every enable, and its time counts in the wake-up time, unless a
+       bench shows a kept code within 0.47 mV from -40 to 85 C and back.
+     - Not built yet. The planned run trims at -40 C and measures at 85 C, and the reverse,
+       listed as ``tarn:miss:trim_temperature_step``; the conversion deck reports the wake-up.
+   * - D3
+     - A bootstrap capacitor gives VDD Cb/(Cb + Cg + Cpar), not VDD, and body effect lifts the
+       sg13_hv_nmos threshold to about 0.95 V with its source at 1.2 V. At ss and -40 C 1 um
+       carries 6.12 uA at 1.2 V of drive but 0.97 uA at 1.0 V, so a 2 um S0 would settle in
+       about 180 ns, not 28 ns.
+     - medium
+     - The sizer takes the gate level from the booster's divider, with the parasitics it assumes
+       on the top plate and the gate, at 1.14 V and 1.2 V, sizes the booster capacitor so that
+       the switch settles within 80 % of its time at 1.14 V with the gate 50 mV short, and
+       records both settling times.
+     - Rows switch_settling_s0 and switch_settling_s1 on the extracted cells with the drawn
+       booster at every corner and temperature. ``test_switch_sizing.py``
+       (``test_prediction_within_a_factor_of_two_of_its_bench``) holds the predicted settling
+       at 1.14 V and 1.2 V against the hold bench's cases on the schematic at ss and -40 C.
+   * - D4
+     - A single-shot successive approximation of the trim cannot land within 0.47 mV. With 32
+       codes over 4 sigma the step is 0.78 mV, and 0.2 mV of comparator noise ends about one
+       search in eight one code out. A search without trnoise hides it.
+     - medium
+     - Each trim decision is a majority of several comparisons, with a half-step offset or one
+       more bit, and the search time counts in the wake-up.
+     - Not built yet. The planned run is the trim search with the comparator's trnoise on in 40
+       samples, listed as ``tarn:miss:trim_search_noise``.
+   * - D5
+     - The widened conversion deck (4 inputs, each twice, at 9 corners and temperatures) is 72
+       conversions, which at 2 CPU minutes each passes the 90 CPU-minute line on its own.
+     - medium
+     - One transient for each corner and temperature converts the first input after enable, each
+       other slowest input once and the first input again, 45 conversions in all, each run under
+       20 CPU minutes. Its measured cost sets the CI budget.
+     - Not built yet. The conversion deck with its CPU cost is listed as
+       ``tarn:miss:conversion_deck_cost``; ``.ci/run`` prints the CI wall time.
+
+5 Review of the gate booster
+============================
+
+The booster that puts S0 and S1 on thick oxide was reviewed before it was built, by one reviewer
+given only the specification, the plan and the proposal: a ground-referenced doubler of two
+halves, each an inverter pair from one phase, a cap_cmim, an sg13_hv_nmos charger, an
+sg13_hv_pmos pass gated by the other half's bottom plate and an sg13_hv_nmos pull-down. The
+reviewer drew it with sizes of its own and ran about 50 ngspice decks, so its numbers show
+mechanisms, not the drawn cell. The table gives each finding, its severity, what the drawn design
+does about it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix in the drawn design
+     - test or run
+   * - B1
+     - The pass device, gated by the other half's bottom plate, stays on while its top plate is
+       boosted. With both phases low, pass and pull-down conduct together and drain the boost
+       capacitor; a 7.8 ns gap at ss, -40 C and 1.14 V left S0 48.5 mV short and took 0.6 to
+       0.86 mV from Vr in every S1 step. With overlap, the gate collapsed before phi fell.
+     - serious
+     - Each half's inverter pair is fed by a NOR of its phase and the other half's bottom plate,
+       so the two halves form a latch: a half starts only after the other has fallen, and a gap
+       or overlap of the phases holds the state. The charger is gated by the boosted gate, and
+       pass and pull-down both take the half's first inverter, so they switch as one stage from
+       the top plate. The reviewer's own fix (pass gated by the other top plate) was tried and
+       left the pass device at about 0.7 V of drive at ss and -40 C, so it was not kept.
+     - The hold bench's cases, on the schematic in ``test_switch_sizing.py`` and on the
+       extracted cells in the signoff run, settle within the predicted time (D3). A bench with
+       the phase gap swept is not built.
+   * - B2
+     - With complementary phases the top plate fell 0.13 ns before the gate, forward-biasing the
+       pass device's drain against its well by 0.72 to 0.81 V at every opening, a vertical PNP
+       into the substrate.
+     - serious
+     - The pass device conducts until its half has fallen, so the gate follows the top plate
+       down through the channel instead of through the junction.
+     - Not covered by a run of the drawn cell. The largest gate over top plate at the edges is
+       to be measured in a booster bench, listed as ``tarn:miss:booster_forward_bias``.
+   * - B3
+     - With empty boost capacitors the first gate reaches only 1.27 to 1.39 V, so the first S0
+       samples and the first S1 halving after enable are far off until the third toggle.
+     - serious
+     - Every bench toggles both boosters three times before its measured phase. The sequencer
+       must do the same during the trim search after each enable, in the wake-up time.
+     - Not built yet. The conversion deck's first_code row with the booster nodes started at 0 V,
+       listed as ``tarn:miss:booster_start``.
+   * - B4
+     - S0's settling hangs on tens of millivolts of gate level at ss, -40 C and 1.14 V, and the
+       well of the pass device loads the top plate without appearing in Magic's extraction.
+     - medium
+     - The sizer sizes at 1.14 V with the gate level 50 mV short and assumes 4 fF of device and
+       6 fF of wiring on each top plate, and 5 fF and 3 fF on each gate.
+     - ``test_switch_sizing.py`` at 1.14 V on the schematic with the assumed wiring added. The
+       well capacitance is not in any run.
+   * - B5
+     - A half-width dummy leaves S0's step on opening above 0.1 LSB at low inputs, because the
+       stiff input takes back part of the channel charge while the gate falls.
+     - medium
+     - S0's dummy is drawn at 0.45 of the switch width; the sizer's model splits only the fast
+       part of the gate's fall evenly and gives the slow part to the input.
+     - The hold bench reports injection_s0_low_lsb and injection_s0_high_lsb. The step still
+       exceeds 0.1 LSB (``tarn:miss:injection_s0``), and the model misses its bench by more than
+       a factor of two at the high end and at ff 85 C (``tarn:miss:injection_model``).
+   * - B6
+     - The dummies stay on through the hold and add 6 to 9 fF of gate capacitance to Cin, varying
+       with level, which Magic's extraction does not report, so the Cin and Crb pair no longer
+       matches within 0.1 %.
+     - medium
+     - Not fixed. The prediction bench's capacitance runs are AC runs of the extracted cells with
+       the device models, so they include it.
+     - The prediction bench reports cin_crb_mismatch_pct. The trim of Cin with the dummies
+       counted is listed as ``tarn:miss:dummy_capacitance``.
+   * - B7
+     - A long phase gap raises the gate-drive energy to about 4.1 uW of the 5 uW line.
+     - medium
+     - The latch holds the boosters through a gap without a crowbar.
+     - The analog_power row of the conversion deck, not built.
+   * - B8
+     - A low-voltage NMOS on the booster breaks the 1.2 V oxide rule at every input.
+     - minor
+     - The sizer renders that candidate's netlist and rejects it on the oxide check of every
+       node.
+     - ``test_boost.py`` (``test_thin_switch_on_a_boosted_gate_fails_the_oxide_check``) and
+       ``test_size.py`` (``test_sizing_from_stand_in_lookups``).
+   * - B9
+     - The thin-oxide inverters saw 1.255 V in transients.
+     - minor
+     - Not fixed; the oxide check reads node ranges, not transient maxima.
+     - Not covered.
+   * - B10
+     - The edge order of phi and phi_b would be set by the sequencer model in the benches, not by
+       the drawn cell.
+     - minor
+     - The latch of B1 fixes the order inside dlsar_switch.
+     - The hold bench drives complementary phases.
+   * - B11
+     - The swinging wells of the pass devices push 140 to 190 uA peaks into the substrate.
+     - minor
+     - Not fixed.
+     - Not covered.
+   * - B12
+     - The ground-referenced gate gives S0 a conductance that falls with the input, up to about
+       0.13 LSB of tracking lag at 1.1 V.
+     - minor
+     - For the behavioural model.
+     - The search bench, not built.
+
+6 Cost of one window
 ====================
 
 The figures below come from the prediction bench in ``signoff run signoff/dlsar.toml``, started by

@@ -18,10 +18,7 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.add_argument("cells", nargs="*")
 
-    hold = commands.add_parser("hold", help="hold-leakage window of S0 on the extracted cells")
-    hold.add_argument("--corner", default="ff")
-    hold.add_argument("--temp", type=float, default=85.0)
-    hold.add_argument("--work", default="build/hold")
+    commands.add_parser("hold", help="signoff command bench: settling and hold of S0 and S1")
 
     tables = commands.add_parser("tables", help="sweep the gm/ID tables of every corner into build/tables")
     tables.add_argument("--out", default="build/tables")
@@ -45,6 +42,7 @@ def main(argv=None):
     deck.add_argument("--spec", default="design/dlsar.toml")
     deck.add_argument("--sizing", default="design/sizing.toml")
     deck.add_argument("--out", default="build/decks")
+    deck.add_argument("--schematic", action="store_true", help="the schematic netlists in place of the extracted cells")
 
     arguments = parser.parse_args(argv)
     try:
@@ -56,7 +54,7 @@ def main(argv=None):
             cells.main(arguments.sizing, arguments.out, arguments.cells)
         elif arguments.command == "hold":
             from .benches import hold
-            hold.main(arguments.corner, arguments.temp, arguments.work)
+            hold.main()
         elif arguments.command == "tables":
             from .sizing import tables
             tables.main(arguments.out)
@@ -75,7 +73,7 @@ def main(argv=None):
             from . import spec
             from .benches import deck
             deck.main(arguments.name, spec.read(arguments.spec), arguments.sizing, arguments.corner, arguments.temp,
-                      arguments.out)
+                      arguments.out, arguments.schematic)
     except (KeyError, ValueError, OSError, RuntimeError) as error:
         print(f"tarn-sizer {arguments.command}: error: {error}", file=sys.stderr)
         return 1

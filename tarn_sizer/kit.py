@@ -53,7 +53,10 @@ class Kit:
         return {"PDK_ROOT": str(self.root), "PDK": self.name}
 
     def sections(self, library):
-        text = (self.models / library).read_text()
+        path = self.models / library
+        if not path.is_file():
+            raise KitError(f"kit {self.name!r} lacks {path}")
+        text = path.read_text()
         return {name.lower() for name in re.findall(r"(?im)^\.lib\s+(\w+)\s*$", text)}
 
     def section(self, library, name):
@@ -61,14 +64,17 @@ class Kit:
             raise KitError(f"section {name!r} is not in the kit's {library}")
         return f".lib {self.models / library} {name}"
 
-    def model_lines(self, corner, mismatch=False):
+    def model_lines(self, corner, mismatch=False, thick=False):
+        """.lib lines of a corner; thick adds the thick-oxide devices of cornerMOShv."""
         if corner.process not in PROCESSES:
             raise KitError(f"corner {corner.name}: process {corner.process!r} is not one of {', '.join(PROCESSES)}")
         if corner.cap not in CAP_CORNERS:
             raise KitError(f"corner {corner.name}: capacitor corner {corner.cap!r} is not one of {', '.join(CAP_CORNERS)}")
         end = "_mismatch" if mismatch else ""
-        return [self.section("cornerMOSlv.lib", f"mos_{corner.process}{end}"),
-                self.section("cornerCAP.lib", f"cap_{corner.cap}{end}")]
+        lines = [self.section("cornerMOSlv.lib", f"mos_{corner.process}{end}")]
+        if thick:
+            lines.append(self.section("cornerMOShv.lib", f"mos_{corner.process}{end}"))
+        return lines + [self.section("cornerCAP.lib", f"cap_{corner.cap}{end}")]
 
 
 def read_corners(path):

@@ -14,9 +14,13 @@ CELLS     = ("dlsar_capacitors", "dlsar_switch")
 # keys of each sizing table and the type of their values
 CAPACITOR_KEYS = {"w_um": float, "l_um": float, "cin_w_um": float, "cin_l_um": float,
                   "replica_margin_um": float}
-SWITCH_KEYS    = {"finger_um": float, "l_um": float, "nmos_fingers": int, "pmos_fingers": int,
-                  "dummy_finger_um": float, "dummies_on": list}
+SWITCH_KEYS    = {"finger_um": float, "l_um": float, "fingers": int, "dummy_finger_um": float, "dummies_on": list}
+BOOST_KEYS     = {"cap_side_um": float, "charge_w_um": float, "pass_w_um": float, "pull_w_um": float,
+                  "hv_l_um": float, "first_nmos_um": float, "first_pmos_um": float, "second_nmos_um": float,
+                  "second_pmos_um": float, "lv_l_um": float}
 SWITCHES       = ("s0", "s1")
+DRAWN          = "hv_boosted"
+DEVICES        = ("sg13_hv_nmos", "sg13_lv_nmos")
 
 
 def check_table(path, name, table, keys):
@@ -36,9 +40,17 @@ def check_table(path, name, table, keys):
 
 def check_sizing(sizing, path="sizing"):
     check_table(path, "capacitor", sizing.get("capacitor"), CAPACITOR_KEYS)
-    switches = sizing.get("switch")
+    switches, boosts = sizing.get("switch"), sizing.get("boost")
     for name in SWITCHES:
-        check_table(path, f"switch.{name}", (switches or {}).get(name), SWITCH_KEYS)
+        entry = (switches or {}).get(name)
+        check_table(path, f"switch.{name}", entry, SWITCH_KEYS)
+        if entry.get("device") not in DEVICES:
+            raise ValueError(f"{path}: [switch.{name}] device must be one of {', '.join(DEVICES)}, "
+                             f"not {entry.get('device')!r}")
+        if entry.get("kind") != DRAWN:
+            raise ValueError(f"{path}: [switch.{name}] kind must be {DRAWN!r}, the only switch drawn, "
+                             f"not {entry.get('kind')!r}")
+        check_table(path, f"boost.{name}", (boosts or {}).get(name), BOOST_KEYS)
     return sizing
 
 
@@ -64,13 +76,25 @@ def dummy_sides(name, entry, a, b):
     return sides
 
 
-def switch_view(name, about, sizing, a, b, gate, gate_b):
-    entry = sizing["switch"][name]
+def switch_view(name, about, sizing, a, b, phase, phase_b):
+    entry, boost = sizing["switch"][name], sizing["boost"][name]
+    # a half's NOR takes the other phase and the other half's bottom plate
+    halves = [
+        {"name": "a", "about": f"switch gate boosted while {phase} is high", "phase": phase_b,
+         "nor": f"{name}_na", "stack": f"{name}_sa", "first": f"{name}_ia", "bottom": f"{name}_ba",
+         "top": f"{name}_ta", "gate": f"{name}_g", "other": f"{name}_bb", "other_top": f"{name}_tb"},
+        {"name": "b", "about": f"dummy gate boosted while {phase_b} is high", "phase": phase,
+         "nor": f"{name}_nb", "stack": f"{name}_sb", "first": f"{name}_ib", "bottom": f"{name}_bb",
+         "top": f"{name}_tb", "gate": f"{name}_gd", "other": f"{name}_ba", "other_top": f"{name}_ta"},
+    ]
     return {
-        "name": name, "about": about, "a": a, "b": b, "gate": gate, "gate_b": gate_b,
-        "n_fingers": int(entry["nmos_fingers"]), "p_fingers": int(entry["pmos_fingers"]),
+        "name": name, "about": about, "a": a, "b": b, "fingers": int(entry["fingers"]), "device": entry["device"],
         "finger": um(entry["finger_um"]), "l": um(entry["l_um"]),
-        "dummy": um(entry["dummy_finger_um"]), "dummies": dummy_sides(name, entry, a, b),
+        "dummy": um(entry["dummy_finger_um"]), "dummies": dummy_sides(name, entry, a, b), "halves": halves,
+        "boost": {"cap": um(boost["cap_side_um"]), "charge": um(boost["charge_w_um"]), "pass": um(boost["pass_w_um"]),
+                  "pull": um(boost["pull_w_um"]), "hv_l": um(boost["hv_l_um"]), "lv_l": um(boost["lv_l_um"]),
+                  "first_n": um(boost["first_nmos_um"]), "first_p": um(boost["first_pmos_um"]),
+                  "second_n": um(boost["second_nmos_um"]), "second_p": um(boost["second_pmos_um"])},
     }
 
 

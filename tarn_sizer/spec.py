@@ -11,6 +11,11 @@ from . import ROOT
 SPEC     = ROOT / "design" / "dlsar.toml"
 KELVIN   = 273.15
 SWITCHES = ("s0", "s1")
+BOOST    = ("hv_l_um", "lv_l_um", "charge_w_um", "pass_w_um", "pull_w_um", "first_nmos_um", "first_pmos_um",
+            "second_nmos_um", "second_pmos_um", "top_devices_ff", "top_wiring_ff", "gate_devices_ff",
+            "gate_wiring_ff", "level_margin_v", "delay_ns",
+            "cap_min_um",
+            "cap_max_um")
 
 
 def number(table, section, key, integer=False):
@@ -43,6 +48,20 @@ def length(table, section, key):
     return value
 
 
+def dummy_ratios(table, common):
+    """Dummy width over switch width, for each switch; [switch.NAME] may set its own."""
+    ratios = {}
+    for name in SWITCHES:
+        entry = table["switch"][name]
+        ratio = common
+        if "dummy_ratio" in entry:
+            ratio = number({"switch": entry}, "switch", "dummy_ratio")
+        if not 0 < ratio <= 1:
+            raise ValueError(f"specification: dummy_ratio of {name} must lie in (0, 1], not {ratio!r}")
+        ratios[name] = ratio
+    return ratios
+
+
 def dummy_sides(table):
     switch = table.get("switch")
     if not isinstance(switch, dict):
@@ -56,6 +75,17 @@ def dummy_sides(table):
     return sides
 
 
+def lengths(table, section, key):
+    part = table.get(section) if isinstance(table, dict) else None
+    values = part.get(key) if isinstance(part, dict) else None
+    if not isinstance(values, list) or not values:
+        raise ValueError(f"specification: [{section}] {key} must be a list of lengths")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"specification: [{section}] {key} holds {value!r}, not a length")
+    return tuple(float(value) for value in values)
+
+
 @dataclass(frozen=True)
 class Specification:
     """The converter's targets and the sizer's budgets, each checked once."""
@@ -64,6 +94,7 @@ class Specification:
     bits:              int
     vref:              float
     vdd:               float
+    vdd_min:           float
     input_min:         float
     input_max:         float
     sample_ns:         float
@@ -76,13 +107,20 @@ class Specification:
     halving_share:     float
     settle_lsb:        float
     dnl_ratio_lsb:     float
+    injection_lsb:     float
     leakage_lsb:       float
     switch_l_um:       float
     finger_um:         float
     pmos_ratio:        float
     sample_share:      float
     dummy_ratio:       float
+    lv_lengths:        tuple
+    hv_l_um:           float
+    max_fingers:       int
+    settle_margin:     float
     dummies_on:        dict = field(hash=False)
+    dummy_ratios:      dict = field(hash=False)
+    boost:             dict = field(hash=False)
     cin_shrink_um:     float
     replica_margin_um: float
     source:            str = "specification"
@@ -120,6 +158,7 @@ class Specification:
             bits              = positive(table, "converter", "bits", integer=True),
             vref              = positive(table, "converter", "vref_v"),
             vdd               = positive(table, "converter", "vdd_v"),
+            vdd_min           = positive(table, "converter", "vdd_min_v"),
             input_min         = number(table, "converter", "input_min_v"),
             input_max         = number(table, "converter", "input_max_v"),
             sample_ns         = positive(table, "converter", "sample_ns"),
@@ -132,13 +171,20 @@ class Specification:
             halving_share     = positive(table, "budget", "halving_share"),
             settle_lsb        = positive(table, "budget", "settle_lsb"),
             dnl_ratio_lsb     = positive(table, "budget", "dnl_ratio_lsb"),
+            injection_lsb     = positive(table, "budget", "dnl_injection_lsb"),
             leakage_lsb       = positive(table, "budget", "dnl_leakage_lsb"),
             switch_l_um       = positive(table, "switch", "l_um"),
             finger_um         = positive(table, "switch", "finger_um"),
             pmos_ratio        = positive(table, "switch", "pmos_ratio"),
             sample_share      = positive(table, "switch", "sample_share"),
             dummy_ratio       = length(table, "switch", "dummy_ratio"),
+            lv_lengths        = lengths(table, "switch", "lv_lengths_um"),
+            hv_l_um           = positive(table, "switch", "hv_l_um"),
+            max_fingers       = positive(table, "switch", "max_fingers", integer=True),
+            settle_margin     = positive(table, "switch", "settle_margin"),
             dummies_on        = dummy_sides(table),
+            dummy_ratios      = dummy_ratios(table, length(table, "switch", "dummy_ratio")),
+            boost             = {key: positive(table, "boost", key) for key in BOOST},
             cin_shrink_um     = length(table, "trim", "cin_shrink_um"),
             replica_margin_um = length(table, "trim", "replica_margin_um"),
             source            = str(source),
@@ -156,6 +202,12 @@ class Specification:
             raise ValueError("specification: temp_min_c must lie below temp_max_c")
         if not self.input_min < self.input_max <= self.vdd:
             raise ValueError("specification: the input range must lie within the supply")
+        if not 0 < self.settle_margin <= 1:
+            raise ValueError(f"specification: [switch] settle_margin must lie in (0, 1], not {self.settle_margin!r}")
+        if not self.vdd_min <= self.vdd:
+            raise ValueError("specification: vdd_min_v must not lie above vdd_v")
+        if not self.boost["cap_min_um"] < self.boost["cap_max_um"]:
+            raise ValueError("specification: [boost] cap_min_um must lie below cap_max_um")
         if not 0 < self.dummy_ratio <= 1:
             raise ValueError(f"specification: [switch] dummy_ratio must lie in (0, 1], not {self.dummy_ratio!r}")
 

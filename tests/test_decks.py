@@ -11,7 +11,8 @@ from pathlib import Path
 import pytest
 
 from tarn_sizer import ROOT, cli, decks, render, runner, spec as specification
-from tarn_sizer.benches import deck, switch
+from tarn_sizer.benches import deck, hold, switch
+from tarn_sizer.kit import Corner
 
 PACKAGE = ROOT / "tarn_sizer"
 CASES   = Path(__file__).parent / "cases"
@@ -157,8 +158,8 @@ def test_deck_value_that_is_not_a_number_fails():
 
 
 def test_deck_lacking_a_value_fails(kit):
-    with pytest.raises(ValueError, match="deck switch_hold"):
-        decks.render("switch_hold", models=[], temp=85.0)
+    with pytest.raises(ValueError, match="deck s0_leakage"):
+        decks.render("s0_leakage", models=[], temp=85.0)
 
 
 def test_unknown_deck_template_fails():
@@ -170,23 +171,27 @@ def test_unknown_deck_template_fails():
 # tarn-sizer deck
 # ------------------------------------------------------------------------------
 def test_deck_run_by_hand_gives_the_figure_of_the_tool(kit, tmp_path, monkeypatch):
-    """S0 droop at ff and the hottest temperature: the deck that tarn-sizer deck writes,
-    run as ngspice -b in its folder, against the figure of tarn-sizer benches."""
+    """The S0 hold at ff and the hottest temperature on the schematic: the deck that
+    tarn-sizer deck writes, run as ngspice -b in its folder, against the droop that the
+    tool reads from the same case."""
     spec = specification.read()
     monkeypatch.chdir(ROOT)
-    assert cli.main(["deck", "switch_hold", "--corner", "ff", "--temp", f"{spec.hot:g}",
+    assert cli.main(["deck", "hold_s0", "--corner", "ff", "--temp", f"{spec.hot:g}", "--schematic",
                      "--out", str(tmp_path / "decks")]) == 0
-    folder = tmp_path / "decks" / f"switch_hold_ff_{spec.hot:g}"
+    folder = tmp_path / "decks" / f"hold_s0_ff_{spec.hot:g}"
     environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment | kit.environment(),
                             capture_output=True, text=True)
     hand = runner.parse(result.stdout + result.stderr, ["droop_lsb"], folder, result.returncode)["droop_lsb"]
 
     sizing = render.read_sizing(ROOT / "design" / "sizing.toml")
-    side = sizing["capacitor"]["w_um"]
-    tool = switch.benches(kit, spec, side, sizing["switch"], tmp_path / "tool")["s0"]["droop_lsb"]
+    corner = Corner("ff", "ff", spec.vdd, spec.hot, cap="bcs")
+    setup = switch.Schematic(kit, sizing, corner, tmp_path / "tool")
+    _, start, target = hold.S0_CASES[0]
+    deck_text = hold.s0_deck(setup, spec, start * spec.vref, target * spec.vref, start * spec.vref)
+    tool = runner.run(kit, deck_text, tmp_path / "tool", hold.EXPECT)["droop_lsb"]
     assert hand == pytest.approx(tool, rel=1e-9)
-    assert hand > 0
+    assert hand != 0
 
 
 def test_unknown_deck_fails(tmp_path):
@@ -197,7 +202,7 @@ def test_unknown_deck_fails(tmp_path):
 
 def test_deck_at_unknown_corner_fails(tmp_path):
     with pytest.raises(ValueError, match="corner 'sf' is not in"):
-        deck.write("switch_hold", specification.read(), ROOT / "design" / "sizing.toml", "sf", 27, tmp_path,
+        deck.write("hold_s0", specification.read(), ROOT / "design" / "sizing.toml", "sf", 27, tmp_path,
                    ROOT / deck.LIMITS)
 
 

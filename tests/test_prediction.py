@@ -245,7 +245,7 @@ def test_device_prediction_on_the_slice(kit, tmp_path, cases):
     setup = prediction.Setup(environment)
     folder = tmp_path / "tables"
     folder.mkdir()
-    for device in tables.DEVICES:
+    for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
         tables.read_csv(cases / f"{device}_tt_27C.slice.csv").to_pickle(
             folder / f"{tables.table_name(device, 'tt', 27.0)}.pkl.gz")
     points = (("sg13_lv_nmos", 0.14, 1.4, 0.462, 0.52, 0.13), ("sg13_lv_pmos", 0.14, 1.4, 0.462, 0.52, 0.13))

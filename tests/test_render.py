@@ -31,7 +31,8 @@ def test_read_sizing_garbled_fails(cases):
 def test_read_sizing_gives_tables(cases):
     sizing = render.read_sizing(cases / "sizing.toml")
     assert sizing["capacitor"]["w_um"] == 25.77
-    assert sizing["switch"]["s1"]["pmos_fingers"] == 6
+    assert sizing["switch"]["s1"]["fingers"] == 2
+    assert sizing["boost"]["s0"]["cap_side_um"] == 12.0
 
 
 # ------------------------------------------------------------------------------
@@ -50,16 +51,24 @@ def test_main_writes_both_netlists_with_banner(cases, tmp_path):
     ("capacitor", "cin_w_um"),
     ("capacitor", "cin_l_um"),
     ("capacitor", "replica_margin_um"),
-    ("s0",        "nmos_fingers"),
-    ("s1",        "pmos_fingers"),
+    ("s0",        "fingers"),
+    ("s1",        "finger_um"),
     ("s1",        "dummy_finger_um"),
     ("s0",        "dummies_on"),
     ("s0",        "l_um"),
+    ("boost.s0",  "cap_side_um"),
+    ("boost.s1",  "pull_w_um"),
+    ("boost.s1",  "lv_l_um"),
 ])
 @pytest.mark.parametrize("cell", ["dlsar_capacitors", "dlsar_switch"])
 def test_sizing_lacking_key_fails(sizing, cell, table, key):
     lacking = copy.deepcopy(sizing)
-    entry = lacking["capacitor"] if table == "capacitor" else lacking["switch"][table]
+    if table == "capacitor":
+        entry = lacking["capacitor"]
+    elif table.startswith("boost."):
+        entry = lacking["boost"][table.removeprefix("boost.")]
+    else:
+        entry = lacking["switch"][table]
     del entry[key]
     with pytest.raises(ValueError, match=f"lacks {key}"):
         render.render(cell, lacking)
@@ -72,15 +81,23 @@ def test_sizing_lacking_switch_fails(sizing):
 
 
 def test_garbled_finger_count_fails(sizing):
-    sizing["switch"]["s0"]["nmos_fingers"] = "two"
-    with pytest.raises(ValueError):
+    sizing["switch"]["s0"]["fingers"] = "two"
+    with pytest.raises(ValueError, match="fingers must be a whole number"):
+        render.render("dlsar_switch", sizing)
+
+
+@pytest.mark.parametrize("key, value, message", [("kind", "lv_gate", "kind must be 'hv_boosted'"),
+                                                 ("device", "nokit_nmos", "device must be one of")])
+def test_switch_that_is_not_drawn_fails(sizing, key, value, message):
+    sizing["switch"]["s1"][key] = value
+    with pytest.raises(ValueError, match=message):
         render.render("dlsar_switch", sizing)
 
 
 @pytest.mark.parametrize("sides", [["vra", "vrbt"], ["vrbt", "vra"], ["vra"], ["vrbt"]])
 def test_dummies_on_either_or_both_sides_render(sizing, sides):
     sizing["switch"]["s1"]["dummies_on"] = sides
-    assert "sg13_lv_nmos" in render.render("dlsar_switch", sizing)
+    assert "sg13_hv_nmos" in render.render("dlsar_switch", sizing)
 
 
 @pytest.mark.parametrize("sides", [[], ["vin"], ["vra", "vra"], ["vra", "vrbt", "vcin"]],
@@ -98,20 +115,29 @@ def instances(text):
 
 def test_switch_has_one_instance_per_finger(sizing):
     found = instances(render.render("dlsar_switch", sizing))
-    expected = 0
     for name, a, b in (("s0", "vin", "vcin"), ("s1", "vra", "vrbt")):
         entry = sizing["switch"][name]
-        fingers = {"sg13_lv_nmos": entry["nmos_fingers"], "sg13_lv_pmos": entry["pmos_fingers"]}
-        for model, count in fingers.items():
-            assert sum(1 for d, _, s, _, m in found if (d, s, m) == (a, b, model)) == count
-            for side in entry["dummies_on"]:
-                assert sum(1 for d, _, s, _, m in found if (d, s, m) == (side, side, model)) == count
-            expected += count * (1 + len(entry["dummies_on"]))
-    assert len(found) == expected
+        gate, dummy_gate = f"{name}_g", f"{name}_gd"
+        assert sum(1 for d, g, s, _, m in found if (d, g, s, m) == (a, gate, b, "sg13_hv_nmos")) == entry["fingers"]
+        for side in entry["dummies_on"]:
+            assert sum(1 for d, g, s, _, m in found
+                       if (d, g, s, m) == (side, dummy_gate, side, "sg13_hv_nmos")) == entry["fingers"]
+
+
+def test_each_booster_half_drives_its_gate_from_its_top_plate(sizing):
+    found = instances(render.render("dlsar_switch", sizing))
+    for name in ("s0", "s1"):
+        for half, gate in (("a", f"{name}_g"), ("b", f"{name}_gd")):
+            top, first = f"{name}_t{half}", f"{name}_i{half}"
+            # pass from the top plate and pull-down, both on the half's first inverter
+            assert (gate, first, top, top, "sg13_hv_pmos") in found
+            assert (gate, first, "avss", "avss", "sg13_hv_nmos") in found
+            assert ("avdd", gate, top, top, "sg13_hv_pmos") in found
 
 
 def test_switch_instances_are_single_finger(sizing):
-    lines = [line for line in render.render("dlsar_switch", sizing).splitlines() if line.startswith("x")]
+    lines = [line for line in render.render("dlsar_switch", sizing).splitlines()
+             if line.startswith("x") and "cap_cmim" not in line]
     assert lines and all(line.endswith(" ng=1") for line in lines)
 
 
@@ -140,7 +166,7 @@ def test_micron_values_drop_trailing_zeros(value, text):
 
 @pytest.mark.parametrize("fingers, passes", [(1, True), (0, False)], ids=["one_finger", "no_finger"])
 def test_finger_count_just_past_limit(sizing, fingers, passes):
-    sizing["switch"]["s0"]["nmos_fingers"] = fingers
+    sizing["switch"]["s0"]["fingers"] = fingers
     if passes:
         assert "XS0N0 " in render.render("dlsar_switch", sizing).upper()
     else:

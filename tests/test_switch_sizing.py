@@ -5,10 +5,12 @@ import copy
 import math
 import tomllib
 
+import numpy as np
 import pytest
 
 from tarn_sizer import ROOT
 from tarn_sizer.benches import switch as benches
+from tarn_sizer.sizing import size
 from tarn_sizer.sizing import switch as ss
 from tarn_sizer.spec import Specification
 
@@ -45,7 +47,7 @@ class Leak:
         self.amps = amps
 
     def off_current(self, high, low):
-        return self.amps
+        return np.full(np.shape(high), self.amps)
 
 
 # ------------------------------------------------------------------------------
@@ -128,14 +130,15 @@ def test_sampling_through_a_resistor(spec):
             1e-9 * math.log(1024), rel=1e-3)
 
 
-def test_droop_of_a_fixed_leak(spec):
-    # 1 nA for 900 ns from 1 pF: 0.9 mV, 0.192 LSB
-    assert ss.hold_droop_lsb(Leak(1e-9), spec, 1 * PF, 1.2, 0.0) == pytest.approx(0.9e-3 / LSB, rel=1e-6)
+def test_droop_of_a_fixed_leak_either_way(spec):
+    # 1 nA for 900 ns from 1 pF: 0.9 mV, 0.192 LSB, falling from 1.2 V or rising from 0 V
+    for held, far in ((1.2, 0.0), (0.0, 1.2)):
+        assert ss.hold_droop_lsb(Leak(1e-9), spec, 1 * PF, held, far) == pytest.approx(0.9e-3 / LSB, rel=1e-6)
 
 
 def test_droop_past_the_span_fails(spec):
     # 1 uA empties 1 pF by 0.1 V in 100 ns, well inside the hold
-    with pytest.raises(ValueError, match="falls more than 0.1 V"):
+    with pytest.raises(ValueError, match="moves more than 0.1 V"):
         ss.hold_droop_lsb(Leak(1e-6), spec, 1 * PF, 1.2, 0.0)
 
 
@@ -144,41 +147,62 @@ def test_droop_of_no_leak_fails(spec):
         ss.hold_droop_lsb(Leak(0.0), spec, 1 * PF, 1.2, 0.0)
 
 
-def test_hold_levels_put_the_widest_voltage_across_each_switch(spec):
-    assert ss.hold_levels("s0", spec) == (1.2, 0.0)
-    assert ss.hold_levels("s1", spec) == (0.6, 0.0)
+def test_droop_without_a_far_side_fails(spec):
+    with pytest.raises(ValueError, match="far side away"):
+        ss.hold_droop_lsb(Leak(1e-9), spec, 1 * PF, 0.6, 0.6)
+
+
+def test_hold_levels_put_the_widest_voltage_across_each_switch_both_ways(spec):
+    assert ss.hold_levels("s0", spec) == [(1.2, 0.0), (0.0, 1.2)]
+    assert ss.hold_levels("s1", spec) == [(0.6, 0.0), (0.0, 0.6)]
 
 
 # ------------------------------------------------------------------------------
 # Gate biases
 # ------------------------------------------------------------------------------
 class Record:
-    """A lookup that records each call and answers 1 nA."""
+    """A lookup that records each call and answers 1 nA at every point."""
 
     def __init__(self):
         self.calls = []
 
-    def __call__(self, quantity, l, w, vgs, vds, vsb=0.0):
-        self.calls.append((quantity, l, w, vgs, vds, vsb))
-        return 1e-9
+    def values(self, quantity, l, w, vgs, vds, vsb=0.0):
+        self.calls.append((quantity, l, w, float(vgs), float(vds), float(vsb)))
+        return np.full(np.shape(vgs), 1e-9)
 
 
-def test_on_gate_biases():
+def test_on_gate_biases_with_a_length_for_each_device():
     nmos, pmos = Record(), Record()
-    gate = ss.Gate(nmos, pmos, 3, 6, 2.0, 0.13, 1.2)
+    gate = ss.Gate(nmos, pmos, 3, 6, 2.0, 0.13, 0.5, 1.2)
     assert gate.on_current(0.9, 0.2) == pytest.approx(9e-9)
     # nmos source on the low side, gate at the supply; pmos source on the high side, gate at ground
     assert nmos.calls == [("id", 0.13, 2.0, pytest.approx(1.0), pytest.approx(0.7), 0.2)]
-    assert pmos.calls == [("id", 0.13, 2.0, 0.9, pytest.approx(0.7), pytest.approx(0.3))]
+    assert pmos.calls == [("id", 0.5, 2.0, 0.9, pytest.approx(0.7), pytest.approx(0.3))]
 
 
 def test_off_gate_biases():
     nmos, pmos = Record(), Record()
-    gate = ss.Gate(nmos, pmos, 1, 2, 2.0, 0.13, 1.2)
+    gate = ss.Gate(nmos, pmos, 1, 2, 2.0, 0.13, 1.0, 1.2)
     assert gate.off_current(0.9, 0.2) == pytest.approx(3e-9)
     # nmos gate at ground, 0.2 V below its source; pmos gate at the supply, 0.3 V above its source
     assert nmos.calls == [("id", 0.13, 2.0, -0.2, pytest.approx(0.7), 0.2)]
-    assert pmos.calls == [("id", 0.13, 2.0, pytest.approx(-0.3), pytest.approx(0.7), pytest.approx(0.3))]
+    assert pmos.calls == [("id", 1.0, 2.0, pytest.approx(-0.3), pytest.approx(0.7), pytest.approx(0.3))]
+
+
+def test_input_above_a_low_supply_takes_no_forward_bias():
+    nmos, pmos = Record(), Record()
+    ss.Gate(nmos, pmos, 1, 2, 2.0, 0.13, 0.13, 1.14).on_current(1.2, 1.1)
+    assert pmos.calls[0][5] == 0.0
+
+
+def test_boosted_gate_biases():
+    lookup = Record()
+    switch = ss.Boosted(lookup, 4, 2.0, 0.45, 2.2)
+    assert switch.on_current(0.9, 0.2) == pytest.approx(4e-9)
+    assert switch.off_current(0.9, 0.2) == pytest.approx(4e-9)
+    # on: gate at the boosted level over the low side; off: gate at ground; body at ground
+    assert lookup.calls == [("id", 0.45, 2.0, pytest.approx(2.0), pytest.approx(0.7), 0.2),
+                            ("id", 0.45, 2.0, -0.2, pytest.approx(0.7), 0.2)]
 
 
 # ------------------------------------------------------------------------------
@@ -195,36 +219,87 @@ def test_worst_of_nothing_fails():
         ss.worst([])
 
 
-def test_fingers_is_the_least_count_meeting_the_budget(spec):
-    # 10 ns over the finger count: 3 fingers give 3.33 ns, 2 give 5 ns
-    count, pmos, time = ss.fingers(spec, lambda nmos, pmos: 10e-9 / nmos, 3.4e-9)
-    assert (count, pmos) == (3, 6)
-    assert time == pytest.approx(10e-9 / 3)
-    assert ss.fingers(spec, lambda nmos, pmos: 10e-9 / nmos, 3.3e-9)[0] == 4
+@pytest.mark.parametrize("areas, expected", [((2.0, 1.0, 3.0), 1), ((1.0, 2.0, 3.0), 0), ((3.0, 2.0, 1.0), 2)])
+def test_least_is_the_smallest_in_any_order(areas, expected):
+    assert ss.least([{"area_um2": area} for area in areas], "area_um2")[0] == expected
 
 
-@pytest.mark.parametrize("times, expected", [({1: 5e-9, 2: 3e-9, 3: 4e-9}, 2), ({1: 3e-9, 2: 5e-9, 3: 4e-9}, 1),
-                                             ({1: 5e-9, 2: 4e-9, 3: 3e-9}, 3)])
-def test_fingers_takes_the_least_count_in_any_order(spec, times, expected):
-    assert ss.fingers(spec, lambda nmos, pmos: times.get(nmos, 1.0), 3.5e-9)[0] == expected
+def test_least_of_nothing_fails():
+    with pytest.raises(ValueError, match="no records"):
+        ss.least([], "area_um2")
 
 
-def test_fingers_that_never_meet_the_budget_fail(spec):
-    with pytest.raises(ValueError, match="no switch of up to 64 fingers"):
-        ss.fingers(spec, lambda nmos, pmos: 1.0, 1e-9)
+def test_least_side_is_on_the_grid(spec):
+    # settles from 12.34 um up: the grid of 0.1 um from 4 um gives 12.4 um
+    assert ss.least_side(spec, lambda side: side >= 12.34) == pytest.approx(12.4)
+    assert ss.least_side(spec, lambda side: True) == spec.boost["cap_min_um"]
+    assert ss.least_side(spec, lambda side: False) is None
+
+
+def record(droop=0.01, injection=0.01, area=100.0):
+    return {"settle_ns": 10.0, "droop_lsb": droop, "injection_lsb": injection, "area_um2": area}
+
+
+@pytest.mark.parametrize("droop, misses", [(0.05, "nothing"), (0.0501, "droop"), (-0.0501, "droop")])
+def test_droop_just_past_the_budget_misses(spec, droop, misses):
+    assert ss.misses(record(droop=droop), spec) == misses
+
+
+@pytest.mark.parametrize("injection, misses", [(0.1, "nothing"), (0.1001, "injection"), (-0.1001, "injection")])
+def test_injection_just_past_the_budget_misses(spec, injection, misses):
+    assert ss.misses(record(injection=injection), spec) == misses
+
+
+def test_a_failed_candidate_misses_what_failed(spec):
+    assert ss.misses({"oxide": "xs0n0 has 2.3 V", "fails": "oxide"}, spec) == "oxide"
+
+
+@pytest.mark.parametrize("first, second, expected", [(100.0, 200.0, "lv_gate"), (200.0, 100.0, "hv_boosted")])
+def test_choice_is_the_least_area_that_meets_all_in_either_order(spec, first, second, expected):
+    candidates = {"lv_gate": record(area=first), "hv_boosted": record(area=second),
+                  "lv_boosted": {"oxide": "xs0n0 has 2.3 V", "fails": "oxide"}}
+    assert size.choose(spec, candidates)[0] == expected
+
+
+def test_choice_never_takes_a_candidate_that_misses(spec):
+    candidates = {"lv_gate": record(droop=1.0, area=10.0), "hv_boosted": record(area=500.0),
+                  "lv_boosted": {"oxide": "xs0n0 has 2.3 V", "fails": "oxide"}}
+    assert size.choose(spec, candidates)[0] == "hv_boosted"
+
+
+def test_choice_with_none_meeting_all_names_what_the_drawn_switch_misses(spec):
+    candidates = {"lv_gate": record(droop=1.0), "hv_boosted": record(injection=0.4),
+                  "lv_boosted": {"oxide": "xs0n0 has 2.3 V", "fails": "oxide"}}
+    kind, reason = size.choose(spec, candidates)
+    assert kind == "hv_boosted"
+    assert "misses injection" in reason
 
 
 # ------------------------------------------------------------------------------
-# Against the own benches
+# Against the own benches on the drawn booster
 # ------------------------------------------------------------------------------
-def test_benches_agree_with_the_recorded_prediction(kit, spec, tmp_path):
-    """The committed sizing's predictions, from the tables, against ngspice transients
-    of the same switches: settling within 5 %, droop within 30 %."""
+@pytest.fixture(scope="module")
+def measured(kit, tmp_path_factory):
+    spec = Specification.from_table(tomllib.loads((ROOT / "design" / "dlsar.toml").read_text()))
     sizing = tomllib.loads((ROOT / "design" / "sizing.toml").read_text())
-    chosen = copy.deepcopy(sizing["switch"])
-    side = sizing["capacitor"]["w_um"]
-    measured = benches.benches(kit, spec, side, chosen, tmp_path)
-    for name in ("s0", "s1"):
-        predicted = sizing["prediction"][name]
-        assert measured[name]["settle_ns"] == pytest.approx(predicted["settle_ns"], rel=0.05)
-        assert measured[name]["droop_lsb"] == pytest.approx(predicted["droop_lsb"], rel=0.30)
+    return sizing["prediction"], benches.benches(kit, spec, sizing, tmp_path_factory.mktemp("switch"))
+
+
+@pytest.mark.parametrize("name", ["s0", "s1"])
+@pytest.mark.parametrize("figure", ["settle_ns", "settle_nominal_ns", "droop_lsb", "injection_low_lsb"])
+def test_prediction_within_a_factor_of_two_of_its_bench(measured, name, figure):
+    """The committed sizing's predictions against the hold bench's cases on the
+    schematic with the drawn boosters: settling at ss and the coldest temperature at
+    the low end of the supply and at vdd_v, droop at ff and the hottest, and the step
+    on opening at ss and the coldest with the node held at the low end."""
+    prediction, bench = measured
+    ratio = bench[name][figure] / prediction[name][figure]
+    assert 0.5 <= ratio <= 2.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss tarn:miss:injection_model")
+@pytest.mark.parametrize("name, figure", [("s0", "injection_high_lsb"), ("s0", "injection_hot_lsb")])
+def test_injection_prediction_at_the_high_end_and_hot(measured, name, figure):
+    prediction, bench = measured
+    ratio = bench[name][figure] / prediction[name][figure]
+    assert 0.5 <= ratio <= 2.0

@@ -131,6 +131,14 @@ def test_table_with_a_negative_current_fails(nmos_frame):
         tables.Lookup(frame)
 
 
+@pytest.mark.parametrize("quantity", ["id", "gm", "ft"])
+def test_exact_zero_far_below_threshold_is_raised_to_its_floor(nmos_frame, quantity):
+    frame = nmos_frame.copy()
+    frame.loc[0, quantity] = 0.0
+    point = frame.loc[0, list(tables.AXES)]
+    assert tables.Lookup(frame)(quantity, *point) == pytest.approx(tables.FLOORS[quantity])
+
+
 def test_garbled_csv_fails(tmp_path):
     path = tmp_path / "garbled.csv"
     path.write_text("l,w,vgs\n0.13,\"1.0\n")
@@ -161,6 +169,41 @@ def test_sweep_deck_names_the_corner_and_every_device(kit):
     # a pmos hangs below ground: bulk at +VSB, drain and gate swept negative
     assert "vb b 0 0.3" in deck
     assert "dc vg 0.7 -1.2 -0.025" in deck
+
+
+def test_thick_oxide_sweep_takes_its_own_models_lengths_and_gate_range(kit):
+    deck = tables.sweep_deck(kit, "sg13_hv_nmos", Corner("ff", "ff", 1.2, 85.0, cap="bcs"), 85.0, 0.6)
+    assert "cornerMOShv.lib mos_ff" in deck and "cornerMOSlv.lib mos_ff" in deck
+    instances = [line for line in deck.splitlines() if line.startswith("xm")]
+    assert len(instances) == len(tables.HV_LENGTHS) * len(tables.WIDTHS)
+    assert min(tables.HV_LENGTHS) == 0.45
+    assert "l=0.45u" in instances[0] and "l=0.13u" not in deck
+    assert "dc vg -0.7 2.4 0.025" in deck
+
+
+def test_thin_oxide_sweep_leaves_the_thick_models_out(kit):
+    assert "cornerMOShv" not in tables.sweep_deck(kit, NMOS, Corner("tt", "tt", 1.2, 27.0), 27.0, 0.0)
+
+
+def test_sweep_of_a_device_without_axes_fails(kit):
+    with pytest.raises(tables.TableError, match="no table axes for 'nokit_nmos'"):
+        tables.sweep_deck(kit, "nokit_nmos", Corner("tt", "tt", 1.2, 27.0), 27.0, 0.0)
+
+
+def test_values_over_arrays_equal_single_lookups(nmos):
+    gates = np.array([0.41, 0.43, 0.47])
+    values = nmos.values("id", 0.14, 1.5, gates, 0.52, 0.1)
+    assert values == pytest.approx([nmos("id", 0.14, 1.5, gate, 0.52, 0.1) for gate in gates], rel=1e-12)
+
+
+def test_values_with_one_point_past_the_edge_fail(nmos):
+    with pytest.raises(tables.TableError, match="vgs = 0.51 is outside"):
+        nmos.values("id", 0.14, 1.5, np.array([0.45, 0.51]), 0.52, 0.1)
+
+
+def test_values_of_an_unknown_quantity_fail(nmos):
+    with pytest.raises(tables.TableError, match="no quantity"):
+        nmos.values("gm_id", 0.14, 1.5, 0.45, 0.52, 0.1)
 
 
 def test_sweep_deck_of_a_process_the_kit_lacks_fails(kit):

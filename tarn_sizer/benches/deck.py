@@ -19,18 +19,17 @@ S0_LEAKAGE_PROBE = 0.015
 class Point:
     """Everything a deck builder may need at one corner and temperature."""
 
-    def __init__(self, kit, spec, sizing, corner, folder, signoff=SIGNOFF):
+    def __init__(self, kit, spec, sizing, corner, folder, signoff=SIGNOFF, schematic=False):
         self.kit, self.spec, self.sizing, self.corner = kit, spec, sizing, corner
-        self.folder, self.signoff = Path(folder), Path(signoff)
+        self.folder, self.signoff, self.schematic = Path(folder), Path(signoff), schematic
         self.side = sizing["capacitor"]["w_um"]
 
-    def fingers(self, name):
-        entry = self.sizing["switch"][name]
-        return entry["nmos_fingers"], entry["pmos_fingers"]
-
-    def setup(self):
-        """The prediction bench's setup from the run folder that signoff left at this point."""
-        run = self.signoff / "spec" / "prediction" / f"{self.corner.name}_temp_{self.corner.temp:g}"
+    def setup(self, bench="prediction"):
+        """A command bench's setup from the run folder that signoff left at this point, or
+        on the schematic netlists, written into the deck's folder."""
+        if self.schematic:
+            return switch.Schematic(self.kit, self.sizing, self.corner, self.folder)
+        run = self.signoff / "spec" / bench / f"{self.corner.name}_temp_{self.corner.temp:g}"
         environment = {"SIGNOFF_HEADER": str((run / "header.spice").resolve()),
                        "SIGNOFF_NETLIST": str((run / "cells.spice").resolve()),
                        "SIGNOFF_DIR": str(self.folder), "SIGNOFF_VDD": str(self.corner.vdd),
@@ -52,32 +51,21 @@ def charge_share(point):
     return share.share_deck(point.kit, point.side, point.side, 1, corner=point.corner)
 
 
-def switch_halving(point):
-    return switch.halving_deck(point.kit, point.spec, point.side, *point.fingers("s1"), point.spec.vref,
-                               point.corner)
+def hold_s0(point):
+    spec = point.spec
+    _, start, target = hold.S0_CASES[0]
+    return hold.s0_deck(point.setup("hold"), spec, start * spec.vref, target * spec.vref, start * spec.vref)
 
 
-def switch_sampling(point):
-    return switch.sampling_deck(point.kit, point.spec, point.side, *point.fingers("s0"), True, point.corner)
-
-
-def switch_hold(point):
-    return switch.hold_deck(point.kit, point.spec, point.side, *point.fingers("s0"),
-                            *switch.hold_levels("s0", point.spec), point.corner)
-
-
-def hold_window(point):
-    netlists = (point.signoff / "netlists").resolve()
-    for name in hold.CELLS:
-        if not (netlists / name).is_file():
-            raise RuntimeError(f"{netlists / name} does not exist; run signoff first")
-    _, held, vin = hold.CASES[0]
-    return hold.deck(point.kit, point.spec, point.corner, point.corner.temp, held, vin, netlists)
+def hold_s1(point):
+    spec = point.spec
+    _, vra, vrbt, far = hold.S1_CASES[0]
+    return hold.s1_deck(point.setup("hold"), spec, vra * spec.vref, vrbt * spec.vref, far * spec.vref)
 
 
 def s0_leakage(point):
     held, vin = point.spec.input_max, point.spec.input_min
-    return decks.render("s0_leakage", models=point.kit.model_lines(point.corner),
+    return decks.render("s0_leakage", models=point.kit.model_lines(point.corner, thick=True),
                         netlist=ROOT / "netlist" / "dlsar_switch.spice", temp=point.corner.temp,
                         vdd=point.corner.vdd, held=held, vin=vin, probe=S0_LEAKAGE_PROBE)
 
@@ -112,10 +100,8 @@ def subtraction_window(point):
 BUILDERS = {
     "table_sweep":        table_sweep,
     "charge_share":       charge_share,
-    "switch_halving":     switch_halving,
-    "switch_sampling":    switch_sampling,
-    "switch_hold":        switch_hold,
-    "hold_window":        hold_window,
+    "hold_s0":            hold_s0,
+    "hold_s1":            hold_s1,
     "s0_leakage":         s0_leakage,
     "device_points":      device_points,
     "phase_capacitance":  phase_capacitance,
@@ -128,9 +114,10 @@ BUILDERS = {
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
-def write(name, spec, sizing_path, corner_name, temp, out, limits=LIMITS, signoff=SIGNOFF):
+def write(name, spec, sizing_path, corner_name, temp, out, limits=LIMITS, signoff=SIGNOFF, schematic=False):
     """Render deck NAME at a corner and temperature into its own folder with the
-    .spiceinit that the tool's runs use; returns the folder."""
+    .spiceinit that the tool's runs use; returns the folder. The decks of the command
+    benches take the cells that signoff extracted, or with schematic the netlists."""
     if name not in BUILDERS:
         raise ValueError(f"no deck {name!r}; the decks are {', '.join(sorted(BUILDERS))}")
     _, corners = read_corners(limits)
@@ -141,14 +128,14 @@ def write(name, spec, sizing_path, corner_name, temp, out, limits=LIMITS, signof
     kit = Kit(spec.kit)
     folder = Path(out) / f"{name}_{corner.name}_{corner.temp:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    point = Point(kit, spec, render.read_sizing(sizing_path), corner, folder, signoff)
+    point = Point(kit, spec, render.read_sizing(sizing_path), corner, folder, signoff, schematic)
     text = BUILDERS[name](point)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(decks.spiceinit(kit))
     return folder
 
 
-def main(name, spec, sizing_path, corner_name, temp, out):
-    folder = write(name, spec, sizing_path, corner_name, temp, out)
+def main(name, spec, sizing_path, corner_name, temp, out, schematic=False):
+    folder = write(name, spec, sizing_path, corner_name, temp, out, schematic=schematic)
     print(f"deck {folder / 'deck.sp'}")
     print(f"run:  cd {folder} && PDK_ROOT={Kit(spec.kit).root} PDK={spec.kit} ngspice -b deck.sp")

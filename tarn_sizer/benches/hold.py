@@ -1,53 +1,154 @@
 # ==============================================================================
-# hold.py    hold-leakage window of S0 on the extracted cells
+# hold.py    settling and hold of S0 and S1 on the extracted cells
 # ==============================================================================
-from pathlib import Path
+import sys
+
+import numpy as np
 
 from .. import decks, runner, spec as specification
-from ..kit import Kit, read_corners
+from ..kit import Kit
+from . import stimulus
+from .prediction import Setup
+from .waveform import read_columns, settling_time
 
-LIMITS   = "signoff/dlsar.limits.toml"
-NETLISTS = Path("build/signoff/dlsar/netlists")
-CELLS    = ("dlsar_capacitors.spice", "dlsar_switch.spice")
+FAR_DELAY   = 10.0
+HOLD_DELAY  = 13.0
+STEP_PS     = 20.0
+MAX_STEP_PS = 50.0
+HALVING_NS  = 50.0
+EXPECT      = ["injection_lsb", "feedthrough_lsb", "droop_lsb"]
 
-# held level against the input level during the hold
-CASES = (
-    ("full_scale_held_input_at_zero", 1.2, 0.0),
-    ("full_scale_held_input_at_full", 1.2, 1.2),
-    ("zero_held_input_at_full",       0.0, 1.2),
-    ("zero_held_input_at_zero",       0.0, 0.0),
-)
-
-
-def deck(kit, spec, corner, temp, held, vin, netlists=NETLISTS):
-    return decks.render("hold_window", models=kit.model_lines(corner),
-                        netlists=[Path(netlists) / name for name in CELLS], temp=temp, vdd=corner.vdd,
-                        held=held, vin=vin, hold_ns=spec.conversion_ns, lsb=spec.lsb)
+# S0: sampled level from a start at the other end, then held against the start level
+S0_CASES = (("rise", 0.0, 1.0), ("fall", 1.0, 0.0))
+# S1: Cra and Crb before the halving, then Crb taken to the far level
+S1_CASES = (("fall", 1.0, 0.0, 0.0), ("rise", 0.0, 0.0, 0.5))
 
 
-def corner_named(name, limits=LIMITS):
-    _, corners = read_corners(limits)
-    chosen = [corner for corner in corners if corner.name == name]
-    if not chosen:
-        raise ValueError(f"corner {name!r} is not in {limits}")
-    return chosen[0]
+def timing(spec, phase_ns):
+    phase_start = stimulus.ready()
+    phase_end = phase_start + phase_ns
+    hold_start = phase_end + HOLD_DELAY
+    return phase_start, phase_end, hold_start, hold_start + spec.conversion_ns + 1.0
 
 
-def droops(kit, spec, corner, temp, folder, netlists=NETLISTS):
-    netlists = Path(netlists).resolve()
-    for name in CELLS:
-        if not (Path(netlists) / name).is_file():
-            raise RuntimeError(f"{Path(netlists) / name} does not exist; run signoff first")
-    jobs = [(deck(kit, spec, corner, temp, held, vin, netlists), Path(folder) / name, ["droop_lsb"])
-            for name, held, vin in CASES]
-    return {name: values["droop_lsb"] for (name, _, _), values in zip(CASES, runner.run_many(kit, jobs))}
+def s0_deck(setup, spec, start, target, far):
+    """Cin from start to target through S0, then held with the input at far."""
+    vdd = setup.vdd
+    begin, end, hold_start, stop = timing(spec, spec.sample_ns)
+    phi, phi_b = stimulus.phases(vdd, begin, spec.sample_ns, stop)
+    drive = [(0.0, start), (begin, start), (begin + stimulus.EDGE_NS, target), (end + FAR_DELAY, target),
+             (end + FAR_DELAY + 1.0, far), (stop, far)]
+    return decks.render("hold_s0", **setup.context(), vref=spec.vref, start=start, target=target, far=far, phi=phi,
+                        phi_b=phi_b, input=drive, sample_start=begin, sample_end=end, far_delay=FAR_DELAY,
+                        hold_start=hold_start, hold_ns=spec.conversion_ns, stop_ns=stop, step_ps=STEP_PS,
+                        max_step_ps=MAX_STEP_PS, lsb=spec.lsb)
 
 
-def main(corner_name, temp, folder):
+def s1_deck(setup, spec, vra, vrbt, far):
+    """A halving of Cra into Crb through S1, then Cra held with Crb at far."""
+    vdd = setup.vdd
+    begin, end, hold_start, stop = timing(spec, HALVING_NS)
+    phi, phi_b = stimulus.phases(vdd, begin, HALVING_NS, stop)
+    force = stimulus.held(begin - 5.0, stop, vdd)
+    far_on = stimulus.forced(end + FAR_DELAY, stop, vdd)
+    return decks.render("hold_s1", **setup.context(), vref=spec.vref, vra=vra, vrbt=vrbt, far=far, force=force,
+                        far_on=far_on, phi=phi, phi_b=phi_b, halving_start=begin, halving_end=end,
+                        far_delay=FAR_DELAY, hold_start=hold_start, hold_ns=spec.conversion_ns, stop_ns=stop,
+                        step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, lsb=spec.lsb)
+
+
+def jobs(setup, spec, folder):
+    """(deck, folder, expect) of every case, named by switch and case."""
+    result = {}
+    for case, start, target in S0_CASES:
+        result[("s0", case)] = (s0_deck(setup, spec, start * spec.vref, target * spec.vref, start * spec.vref),
+                                folder / f"s0_{case}", EXPECT)
+    for case, vra, vrbt, far in S1_CASES:
+        result[("s1", case)] = (s1_deck(setup, spec, vra * spec.vref, vrbt * spec.vref, far * spec.vref),
+                                folder / f"s1_{case}", EXPECT)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+def settle_to(times, values, targets, start, tolerance):
+    """Time from start until values stay within tolerance of targets for good.
+
+    The last point must lie inside the band; a waveform still outside it at the end of
+    its phase has not settled, and that is an error, not a figure."""
+    times, values, targets = (np.asarray(array, dtype=float) for array in (times, values, targets))
+    if not (len(times) == len(values) == len(targets)) or len(times) < 10:
+        raise ValueError("settling needs three waveforms of equal length, ten points or more")
+    if not np.all(np.diff(times) > 0):
+        raise ValueError("waveform times must rise")
+    error = np.abs(values - targets)
+    if error[-1] > tolerance:
+        raise ValueError(f"not settled: {error[-1] * 1e3:.3g} mV off at the end of the phase")
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0 or times[outside[-1]] < start:
+        raise ValueError("the waveform never leaves the tolerance band after the start")
+    last = outside[-1]
+    before, after = error[last] - tolerance, error[last + 1] - tolerance
+    return times[last] + (times[last + 1] - times[last]) * before / (before - after) - start
+
+
+def window(table, begin_ns, end_ns):
+    times = table[:, 0]
+    keep = (times >= begin_ns * 1e-9) & (times <= end_ns * 1e-9)
+    return table[keep]
+
+
+def s0_settling(path, spec):
+    begin, end, _, _ = timing(spec, spec.sample_ns)
+    table = window(read_columns(path, 2), begin, end)
+    return settle_to(table[:, 0], table[:, 1], table[:, 3], begin * 1e-9, spec.tolerance)
+
+
+def s1_settling(path, spec):
+    begin, end, _, _ = timing(spec, HALVING_NS)
+    table = window(read_columns(path, 2), begin, end)
+    return settling_time(table[:, 0], table[:, 1], begin * 1e-9, spec.tolerance)[0]
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def figures(spec, results, folders):
+    """The bench's figures from each case's echoed values and waveform."""
+    droop = {name: max(abs(results[(name, case)]["droop_lsb"]) for (switch, case) in results if switch == name)
+             for name in ("s0", "s1")}
+    injection = {name: max((results[key]["injection_lsb"] for key in results if key[0] == name), key=abs)
+                 for name in ("s0", "s1")}
+    feedthrough = {name: max((results[key]["feedthrough_lsb"] for key in results if key[0] == name), key=abs)
+                   for name in ("s0", "s1")}
+    # the node held at the low end of its range: S0 after sampling 0 V, S1 after an empty halving
+    ends = {"injection_s0_low_lsb": ("s0", "fall"), "injection_s0_high_lsb": ("s0", "rise"),
+            "injection_s1_low_lsb": ("s1", "rise"), "injection_s1_high_lsb": ("s1", "fall")}
+    settling_s0 = max(s0_settling(folders[("s0", case)] / "sample.txt", spec) for case, *_ in S0_CASES)
+    settling_s1 = s1_settling(folders[("s1", "fall")] / "halving.txt", spec)
+    return {
+        "droop_s0_lsb":        droop["s0"],
+        "droop_s1_lsb":        droop["s1"],
+        "settling_s0_ns":      settling_s0 * 1e9,
+        "settling_s1_ns":      settling_s1 * 1e9,
+        "injection_s0_lsb":    injection["s0"],
+        "injection_s1_lsb":    injection["s1"],
+        "feedthrough_s0_lsb":  feedthrough["s0"],
+        "feedthrough_s1_lsb":  feedthrough["s1"],
+    } | {name: results[key]["injection_lsb"] for name, key in ends.items()}
+
+
+def main(environment=None):
+    setup = Setup(environment)
     spec = specification.read()
     kit = Kit(spec.kit)
-    corner = corner_named(corner_name)
-    results = droops(kit, spec, corner, temp, folder)
-    print(f"hold window {spec.conversion_ns:g} ns at {corner_name} {temp:g} C, droop of Cin in LSB")
-    for name, held, vin in CASES:
-        print(f"  {name:<32} held {held:3.1f} V  input {vin:3.1f} V  {results[name]:+8.3f}")
+    folder = setup.folder / "hold"
+    cases = jobs(setup, spec, folder)
+    outcomes, cpu = runner.run_many(kit, list(cases.values()), timed=True)
+    results = dict(zip(cases, outcomes))
+    values = figures(spec, results, {key: job[1] for key, job in cases.items()}) | {"hold_cpu_s": cpu}
+    width = max(len(name) for name in values)
+    for name, value in values.items():
+        print(f"{name:<{width}} = {value:.6g}")
+    sys.stdout.flush()

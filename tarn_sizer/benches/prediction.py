@@ -10,7 +10,7 @@ import numpy as np
 from .. import decks, runner, spec as specification
 from ..kit import Kit
 from ..sizing import capacitor, equations, tables
-from . import capacitance
+from . import capacitance, stimulus
 from .waveform import error_pct, read_columns, settling_time
 
 # ports of the wrapper of each phase
@@ -29,13 +29,18 @@ DEVICE_POINTS = (
 GATE_STEPS = {"id": 0.0, "up": 1e-3, "down": -1e-3}
 GATE_STEP  = GATE_STEPS["up"]
 
-EDGE_NS     = 1.0
-RISE_PS     = 20.0
 STEP_PS     = 5.0
+MAX_STEP_PS = 50.0
 POINTS      = 24
+DWELL_NS    = 2.0
 HOLD_VCIN   = 0.6
 SUBTRACTION = (0.9, 0.6)
 WINDOW_NS   = 40.0
+RELEASE_NS  = 5.0
+
+# the halving is timed from where a tenth of the step is done, so that the rise of
+# the booster's gate counts in neither the transient nor the equation
+BEGIN       = 0.9
 
 
 class Setup:
@@ -114,20 +119,41 @@ def phase_matrix(kit, setup, spec, phase, folder):
 # Halving
 # ------------------------------------------------------------------------------
 def current_plan(setup, spec, cra, crb):
-    """Voltages across S1 over the whole halving, and the deck of its current at each."""
-    vr0 = spec.vref
+    """Voltages across S1 over the whole halving, and the transient deck that steps its
+    two sides through them with S1 closed."""
+    vr0, vdd = spec.vref, setup.vdd
     start, end = equations.halving_span(vr0, cra, crb, spec.tolerance)
     differences = np.geomspace(end * 0.9, start, POINTS)
     nodes = [equations.halving_nodes(value, vr0, cra, crb) for value in differences]
-    deck = decks.render("halving_current", **setup.context(), nodes=nodes, hold_vcin=HOLD_VCIN)
+    begin = stimulus.ready()
+    stop = begin + (POINTS + 1) * DWELL_NS
+    phi, phi_b = stimulus.phases(vdd, begin, stop - begin, stop)
+    high, low, windows = [(0.0, nodes[0][0])], [(0.0, nodes[0][1])], []
+    for index, (first, second) in enumerate(nodes):
+        edge = begin + (index + 1) * DWELL_NS
+        high += [(edge, high[-1][1]), (edge + stimulus.EDGE_NS, first)]
+        low += [(edge, low[-1][1]), (edge + stimulus.EDGE_NS, second)]
+        windows.append((edge + DWELL_NS / 2, edge + DWELL_NS))
+    high.append((stop, high[-1][1]))
+    low.append((stop, low[-1][1]))
+    deck = decks.render("halving_current", **setup.context(), hold_vcin=HOLD_VCIN, phi=phi, phi_b=phi_b, high=high,
+                        low=low, windows=windows, dwell_ns=DWELL_NS, stop_ns=stop, step_ps=STEP_PS,
+                        max_step_ps=MAX_STEP_PS)
     return differences, deck
+
+
+def window_start():
+    return stimulus.ready()
 
 
 def window_deck(setup, spec, resistance, cra, crb):
     tau = equations.halving_tau(resistance, cra, crb)
-    stop_ns = EDGE_NS + max(WINDOW_NS, 40 * tau * 1e9)
-    return decks.render("halving_window", **setup.context(), vr0=spec.vref, stop_ns=stop_ns, step_ps=STEP_PS,
-                        hold_vcin=HOLD_VCIN, edge_ns=EDGE_NS, rise_ps=RISE_PS)
+    begin = window_start()
+    stop = begin + max(WINDOW_NS, 40 * tau * 1e9)
+    phi, phi_b = stimulus.phases(setup.vdd, begin, stop - begin, stop)
+    return decks.render("halving_window", **setup.context(), vr0=spec.vref, stop_ns=stop, step_ps=STEP_PS,
+                        max_step_ps=MAX_STEP_PS, hold_vcin=HOLD_VCIN, phase_start=begin, phi=phi, phi_b=phi_b,
+                        force=stimulus.held(begin - RELEASE_NS, stop, setup.vdd))
 
 
 def switch_current(kit, setup, spec, cra, crb, folder):
@@ -138,19 +164,32 @@ def switch_current(kit, setup, spec, cra, crb, folder):
     return differences, currents
 
 
+def begin_time(times, values, final, vr0, cra, crb):
+    """Time at which Crb has risen by the share of its step that BEGIN leaves out."""
+    target = final * (1 - BEGIN)
+    above = np.nonzero(values >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise runner.SimulationError("the halving never starts within its window")
+    index = above[0]
+    return times[index - 1] + (times[index] - times[index - 1]) * (target - values[index - 1]) \
+        / (values[index] - values[index - 1])
+
+
 def halving(kit, setup, spec, folder):
     vr0, tolerance = spec.vref, spec.tolerance
     cra, crb = pair_halving(phase_matrix(kit, setup, spec, "halving", folder))
     differences, currents = switch_current(kit, setup, spec, cra, crb, folder)
     current = lambda difference: float(np.exp(np.interp(np.log(difference), np.log(differences), np.log(currents))))
-    predicted = equations.halving_time(current, vr0, cra, crb, tolerance)
+    predicted = equations.halving_time(current, vr0, cra, crb, tolerance, BEGIN * vr0)
     resistance = differences[0] / currents[0]
 
     # transient of the extracted cells
     work = folder / "halving_window"
     _, cpu = runner.run_timed(kit, window_deck(setup, spec, resistance, cra, crb), work, ["done"])
     table = read_columns(work / "halving.txt", 2)
-    simulated, final = settling_time(table[:, 0], table[:, 1], (EDGE_NS + RISE_PS / 2000) * 1e-9, tolerance)
+    table = table[table[:, 0] >= window_start() * 1e-9]
+    start = begin_time(table[:, 0], table[:, 1], equations.halving_final(vr0, cra, crb), vr0, cra, crb)
+    simulated, final = settling_time(table[:, 0], table[:, 1], start, tolerance)
     return {
         "halving_time_error_pct":      error_pct(predicted, simulated),
         "halving_time_ns":             simulated * 1e9,
@@ -170,8 +209,13 @@ def halving(kit, setup, spec, folder):
 # ------------------------------------------------------------------------------
 def subtraction_deck(setup):
     vi, vr = SUBTRACTION
-    return decks.render("subtraction_window", **setup.context(), vi=vi, vr=vr, stop_ns=EDGE_NS + WINDOW_NS,
-                        step_ps=STEP_PS, edge_ns=EDGE_NS, rise_ps=RISE_PS)
+    begin = stimulus.ready()
+    stop = begin + WINDOW_NS
+    phi, phi_b = stimulus.phases(setup.vdd, begin, WINDOW_NS, stop)
+    return decks.render("subtraction_window", **setup.context(), vr=vr, phase_start=begin, window_ns=WINDOW_NS,
+                        plates={"vcin": vi, "vrbb": 0.0, "vrbt": vr, "vcix": 0.0}, phi=phi, phi_b=phi_b,
+                        force=stimulus.held(begin - RELEASE_NS, stop, setup.vdd), stop_ns=stop, step_ps=STEP_PS,
+                        max_step_ps=MAX_STEP_PS)
 
 
 def subtraction(kit, setup, spec, folder):

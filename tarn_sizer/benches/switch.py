@@ -1,77 +1,74 @@
 # ==============================================================================
-# switch.py    own transients of the S0 and S1 sizing
+# switch.py    own benches of S0 and S1 on the drawn booster
 # ==============================================================================
 from pathlib import Path
 
-from .. import decks, runner
+from .. import decks, render, runner
 from ..kit import Corner
-from ..sizing.switch import hold_levels, worst
-from .waveform import settle_from
+from . import hold
 
-STEP_PS = 5.0
-
-
-def cold_corner(spec):
-    return Corner("ss", "ss", spec.vdd, spec.cold, cap="wcs")
+POINTS = ("cold_low_supply", "cold", "hot")
 
 
-def hot_corner(spec):
-    return Corner("ff", "ff", spec.vdd, spec.hot, cap="bcs")
+class Schematic:
+    """The schematic netlists of the cells at one corner, laid out as signoff lays out
+    the extracted ones: a models file and a cells file. With spec, the top plates and
+    gates of the boosters carry the wiring that the sizer assumes extraction will add,
+    so that the bench holds the sizer's equations to the same circuit."""
+
+    def __init__(self, kit, sizing, corner, folder, spec=None):
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist, self.vdd = folder / "models.spice", folder / "cells.spice", corner.vdd
+        self.header.write_text(decks.ENVIRONMENT.get_template(f"{decks.FOLDER}/models.j2").render(
+            about=f"{corner.process} {corner.temp:g} C, cap_{corner.cap}", models=kit.model_lines(corner, thick=True),
+            temp=corner.temp))
+        cells = [render.render(cell, sizing, "tarn-sizer benches") for cell in render.CELLS]
+        if spec is not None:
+            cells = [text.replace(".ends dlsar_switch", decks.ENVIRONMENT.get_template(f"{decks.FOLDER}/loads.j2").render(
+                switches=render.SWITCHES, top=spec.boost["top_wiring_ff"], gate=spec.boost["gate_wiring_ff"]))
+                     for text in cells]
+        self.netlist.write_text("".join(cells))
+
+    def context(self):
+        return {"header": self.header, "netlist": self.netlist, "vdd": self.vdd}
 
 
-def halving_deck(kit, spec, side_um, nmos, pmos, vr, corner=None):
-    """Cra at vr shares through S1 with an empty Crb; ss and the coldest temperature by default."""
-    corner = corner or cold_corner(spec)
-    return decks.render("switch_halving", models=kit.model_lines(corner), temp=corner.temp, vdd=corner.vdd,
-                        vr=vr, side_um=side_um, nmos=nmos, pmos=pmos, finger_um=spec.finger_um,
-                        l_um=spec.switch_l_um, step_ps=STEP_PS, stop_ns=4 * spec.halving_s * 1e9)
+def corners(spec):
+    """Settling at ss and the coldest temperature at both ends of the supply, hold at ff
+    and the hottest."""
+    return {
+        "cold_low_supply": Corner("ss", "ss", spec.vdd_min, spec.cold, cap="wcs"),
+        "cold":            Corner("ss", "ss", spec.vdd, spec.cold, cap="wcs"),
+        "hot":             Corner("ff", "ff", spec.vdd, spec.hot, cap="bcs"),
+    }
 
 
-def sampling_deck(kit, spec, side_um, nmos, pmos, rising, corner=None):
-    """Cin follows a full-scale input step through S0; ss and the coldest temperature by default."""
-    corner = corner or cold_corner(spec)
-    start, end = (spec.input_min, spec.input_max) if rising else (spec.input_max, spec.input_min)
-    return decks.render("switch_sampling", models=kit.model_lines(corner), temp=corner.temp, vdd=corner.vdd,
-                        start=start, end=end, side_um=side_um, nmos=nmos, pmos=pmos, finger_um=spec.finger_um,
-                        l_um=spec.switch_l_um, step_ps=4 * STEP_PS, stop_ns=4 * spec.sample_s * 1e9)
-
-
-def hold_deck(kit, spec, side_um, nmos, pmos, held, far, corner=None):
-    """A held node against the far side through the open switch; ff and the hottest
-    temperature by default."""
-    corner = corner or hot_corner(spec)
-    return decks.render("switch_hold", models=kit.model_lines(corner), temp=corner.temp, vdd=corner.vdd,
-                        held=held, far=far, side_um=side_um, nmos=nmos, pmos=pmos, finger_um=spec.finger_um,
-                        l_um=spec.switch_l_um, hold_ns=spec.hold_s * 1e9, lsb=spec.lsb)
-
-
-def benches(kit, spec, side_um, chosen, folder):
-    """Each sizing figure against its own transient: S1 halvings, S0 steps both ways, and
-    the hold droop of each switch."""
+def benches(kit, spec, sizing, folder):
+    """The hold bench's cases on the schematic at each point, with their figures."""
     folder = Path(folder)
-    jobs, names = [], []
-    s0, s1 = chosen["s0"], chosen["s1"]
-    for step in range(int(spec.bits)):
-        vr = spec.vref / 2 ** step
-        jobs.append((halving_deck(kit, spec, side_um, s1["nmos_fingers"], s1["pmos_fingers"], vr),
-                     folder / f"halving_{step}", ["done"]))
-        names.append(("s1", "settle", step))
-    for rising in (True, False):
-        jobs.append((sampling_deck(kit, spec, side_um, s0["nmos_fingers"], s0["pmos_fingers"], rising),
-                     folder / f"sampling_{'rise' if rising else 'fall'}", ["done"]))
-        names.append(("s0", "settle", rising))
-    for name in ("s0", "s1"):
-        jobs.append((hold_deck(kit, spec, side_um, chosen[name]["nmos_fingers"], chosen[name]["pmos_fingers"],
-                               *hold_levels(name, spec)),
-                     folder / f"hold_{name}", ["droop_lsb"]))
-        names.append((name, "droop", None))
-    results = runner.run_many(kit, jobs)
-
-    settles = {"s0": [], "s1": []}
-    droops = {}
-    for (name, kind, _), (_, work, _), values in zip(names, jobs, results):
-        if kind == "settle":
-            settles[name].append(settle_from(work / "settle.txt", 0.0, spec.tolerance))
-        else:
-            droops[name] = values["droop_lsb"]
-    return {name: {"settle_ns": worst(settles[name])[1] * 1e9, "droop_lsb": droops[name]} for name in ("s0", "s1")}
+    cases = {}
+    for point, corner in corners(spec).items():
+        setup = Schematic(kit, sizing, corner, folder / point, spec)
+        for key, job in hold.jobs(setup, spec, folder / point).items():
+            cases[(point, *key)] = job
+    outcomes = runner.run_many(kit, list(cases.values()))
+    results = {}
+    for point in POINTS:
+        own = {key[1:]: values for key, values in zip(cases, outcomes) if key[0] == point}
+        paths = {key[1:]: job[1] for key, job in cases.items() if key[0] == point}
+        results[point] = hold.figures(spec, own, paths)
+    return {
+        name: {
+            "settle_ns":         results["cold_low_supply"][f"settling_{name}_ns"],
+            "settle_nominal_ns": results["cold"][f"settling_{name}_ns"],
+            "droop_lsb":         results["hot"][f"droop_{name}_lsb"],
+            "injection_lsb":     max(results["cold"][f"injection_{name}_lsb"], results["hot"][f"injection_{name}_lsb"],
+                                     key=abs),
+            "injection_cold_lsb": results["cold"][f"injection_{name}_lsb"],
+            "injection_hot_lsb":  results["hot"][f"injection_{name}_lsb"],
+            "injection_low_lsb":  results["cold"][f"injection_{name}_low_lsb"],
+            "injection_high_lsb": results["cold"][f"injection_{name}_high_lsb"],
+        }
+        for name in render.SWITCHES
+    }

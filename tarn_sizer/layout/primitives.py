@@ -18,7 +18,12 @@ def fit(length, size, space, margin):
     if count < 1:
         raise ValueError(f"no room for one {size} nm cut in {length} nm")
     span = count * size + (count - 1) * space
-    return count, (length - span) // 2
+    return count, on_grid((length - span) // 2)
+
+
+def on_grid(value):
+    """Largest grid point not above value; a centred array may sit 5 nm off centre."""
+    return int(value // t.GRID_NM * t.GRID_NM)
 
 
 def cut_array(elements, tag, layer, x0, y0, x1, y1, size, space, margin):
@@ -47,6 +52,13 @@ def virtual(name, cellname, elements, pins, size, params):
 # ------------------------------------------------------------------------------
 GATE_BAR_GAP    = 260
 GATE_BAR_HEIGHT = 300
+STRIP_MIN       = 420    # M1.d on the shortest strip, with room for a Via1 and its end caps
+
+OXIDES = {
+    # oxide: shortest n gate, shortest p gate, pSD over the p gate, NWell over P+ Activ
+    "thin":  (t.GATE_MIN,  t.GATE_MIN,  t.PSD_GATE_END,    t.NWELL_PACTIV),
+    "thick": (t.HV_NMOS_L, t.HV_PMOS_L, t.PSD_GATE_END_HV, t.NWELL_PACTIV_HV),
+}
 
 
 def mos_pitch(params):
@@ -62,8 +74,20 @@ def mos_bbox(params):
     return np.array([[0, 0], [width, height]])
 
 
+def mos_oxide(params):
+    oxide = params.get("oxide", "thin")
+    if oxide not in OXIDES:
+        raise ValueError(f"MOS oxide {oxide!r} is neither thin nor thick")
+    shortest_n, shortest_p, psd_end, nwell = OXIDES[oxide]
+    shortest = shortest_n if params["kind"] == "n" else shortest_p
+    if params["l"] < shortest:
+        raise ValueError(f"{oxide} {params['kind']}MOS gate of {params['l']} nm is under {shortest} nm")
+    return oxide, psd_end, nwell
+
+
 def mos_shapes(params):
     kind, w, fingers, length = params["kind"], params["w"], params["fingers"], params["l"]
+    oxide, psd_end, nwell = mos_oxide(params)
     pitch = mos_pitch(params)
     width = fingers * pitch + 300
     low   = params.get("gate_side", "low") == "low"
@@ -75,42 +99,50 @@ def mos_shapes(params):
     count, offset = fit(w, t.CONT, t.CONT_SPACE, t.CONT_ACTIV)
     first = offset
     last  = offset + count * t.CONT + (count - 1) * t.CONT_SPACE
+    strip_y0, strip_y1 = first - t.METAL1_END, last + t.METAL1_END
+    short = STRIP_MIN - (strip_y1 - strip_y0)
+    if short > 0:
+        strip_y0 -= on_grid(short // 2)
+        strip_y1 = strip_y0 + STRIP_MIN
     for strip in range(fingers + 1):
         x = strip * pitch
         for row in range(count):
             y = first + row * (t.CONT + t.CONT_SPACE)
             elements[f"cont_{strip}_{row}"] = box("Cont", x + 70, y, x + 230, y + t.CONT)
-        strip_box = [x + 40, first - t.METAL1_END, x + 260, last + t.METAL1_END]
+        strip_box = [x + 40, strip_y0, x + 260, strip_y1]
         elements[f"strip_{strip}"] = box("Metal1", *strip_box)
         pins[f"sd{strip}"] = Pin(xy=[strip_box[:2], strip_box[2:]], layer=["Metal1", "pin"], netname=f"sd{strip}")
 
-    # gates and the poly bar
+    # gates and the poly bar, gate contacts on the 10 nm grid beside the gate centres
     if low:
         bar_y0, bar_y1 = -GATE_BAR_GAP - GATE_BAR_HEIGHT, -GATE_BAR_GAP
         gate_y0, gate_y1 = bar_y0, w + t.GATE_END
     else:
         bar_y0, bar_y1 = w + GATE_BAR_GAP, w + GATE_BAR_GAP + GATE_BAR_HEIGHT
         gate_y0, gate_y1 = -t.GATE_END, bar_y1
-    centres = [strip * pitch + 230 + t.CONT_GATE + length // 2 for strip in range(fingers)]
-    for index, centre in enumerate(centres):
-        x0 = centre - length // 2
+    gate_x0s = [strip * pitch + 230 + t.CONT_GATE for strip in range(fingers)]
+    contacts = [on_grid(x0 + length // 2 - t.CONT // 2) for x0 in gate_x0s]
+    cont_y = (bar_y0 + bar_y1) // 2 - t.CONT // 2
+    for index, (x0, cont_x) in enumerate(zip(gate_x0s, contacts)):
         elements[f"gate_{index}"] = box("GatPoly", x0, gate_y0, x0 + length, gate_y1)
-        cont_y = (bar_y0 + bar_y1) // 2 - t.CONT // 2
-        elements[f"gate_cont_{index}"] = box("Cont", centre - 80, cont_y, centre + 80, cont_y + t.CONT)
-    half = t.CONT // 2 + t.CONT_POLY
-    elements["poly_bar"] = box("GatPoly", centres[0] - half, bar_y0, centres[-1] + half, bar_y1)
+        elements[f"gate_cont_{index}"] = box("Cont", cont_x, cont_y, cont_x + t.CONT, cont_y + t.CONT)
+    elements["poly_bar"] = box("GatPoly", min(gate_x0s[0], contacts[0] - t.CONT_POLY), bar_y0,
+                               max(gate_x0s[-1] + length, contacts[-1] + t.CONT + t.CONT_POLY), bar_y1)
     middle = (bar_y0 + bar_y1) // 2
-    gate_box = [centres[0] - 80 - t.METAL1_END, middle - 100, centres[-1] + 80 + t.METAL1_END, middle + 100]
+    gate_box = [contacts[0] - t.METAL1_END, middle - 100, contacts[-1] + t.CONT + t.METAL1_END, middle + 100]
     elements["gate_metal"] = box("Metal1", *gate_box)
     pins["gate"] = Pin(xy=[gate_box[:2], gate_box[2:]], layer=["Metal1", "pin"], netname="gate")
 
     # implant and well of the PMOS
     if kind == "p":
-        top    = w + t.PSD_GATE_END if low else bar_y1 + t.CONT_POLY
-        bottom = bar_y0 - t.CONT_POLY if low else -t.PSD_GATE_END
+        top    = w + psd_end if low else bar_y1 + t.CONT_POLY
+        bottom = bar_y0 - t.CONT_POLY if low else -psd_end
         elements["psd"]   = box("pSD", -t.PSD_ACTIV, bottom, width + t.PSD_ACTIV, top)
-        elements["nwell"] = box("NWell", -t.NWELL_PACTIV, min(bottom, -t.NWELL_PACTIV),
-                                width + t.NWELL_PACTIV, max(top, w + t.NWELL_PACTIV))
+        elements["nwell"] = box("NWell", -nwell, min(bottom, -nwell), width + nwell, max(top, w + nwell))
+
+    # thick oxide over the diffusion and every gate on it
+    if oxide == "thick":
+        elements["oxide"] = box("ThickGateOx", -t.TGO_GATE, -t.TGO_GATE, width + t.TGO_GATE, w + t.TGO_GATE)
     return elements, pins
 
 
@@ -120,17 +152,11 @@ def mos_pins(params):
 
 def mos_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
     elements, pins = mos_shapes(params)
-    return virtual(name, f"mos_{params['kind']}", elements, pins, mos_size(params), params)
+    prefix = "hvmos" if params.get("oxide", "thin") == "thick" else "mos"
+    return virtual(name, f"{prefix}_{params['kind']}", elements, pins, mos_size(params), params)
 
 
 MOS = UserDefinedTemplate(bbox_func=mos_bbox, pins_func=mos_pins, generate_func=mos_generate, name="mos")
-
-
-def gate_bar_extent(params):
-    """Lowest and highest y of the gate bar, relative to the diffusion."""
-    if params.get("gate_side", "low") == "low":
-        return -GATE_BAR_GAP - GATE_BAR_HEIGHT, -GATE_BAR_GAP
-    return params["w"] + GATE_BAR_GAP, params["w"] + GATE_BAR_GAP + GATE_BAR_HEIGHT
 
 
 # ------------------------------------------------------------------------------
@@ -171,9 +197,9 @@ TAP = UserDefinedTemplate(bbox_func=tap_bbox, pins_func=lambda params: tap_shape
 # cap_cmim unit: Metal5 bottom plate, MIM, Vmim, TopMetal1 top plate
 # ------------------------------------------------------------------------------
 def mim_offset(side):
-    count = int((side - 2 * 360 - t.VMIM) // t.VMIM_PITCH) + 1
+    count = int((side - 2 * t.VMIM_MIM - t.VMIM) // t.VMIM_PITCH) + 1
     span  = (count - 1) * t.VMIM_PITCH + t.VMIM
-    return count, (side - span) // 2
+    return count, on_grid((side - span) // 2)
 
 
 def mim_bbox(params):

@@ -41,8 +41,9 @@ def halving_nodes(difference, vr0, cra, crb):
     return final + difference * crb / (cra + crb), final - difference * cra / (cra + crb)
 
 
-def halving_time(current, vr0, cra, crb, tolerance):
-    """Time for Crb to come within tolerance of its final value.
+def halving_time(current, vr0, cra, crb, tolerance, begin=None):
+    """Time for Crb to come within tolerance of its final value, from the start or from
+    where begin volts are left across the switch.
 
     current(difference) is the switch current with that voltage across it, at the node
     voltages of halving_nodes. The difference falls as I (1/Cra + 1/Crb), so the time
@@ -50,6 +51,10 @@ def halving_time(current, vr0, cra, crb, tolerance):
     it reduces to halving_tau * ln(start / end)."""
     _positive(cra=cra, crb=crb)
     start, end = halving_span(vr0, cra, crb, tolerance)
+    if begin is not None:
+        if not 0 < begin <= start:
+            raise ValueError(f"begin must lie between 0 and {start} V, not {begin!r}")
+        start = begin
     if end >= start:
         raise ValueError(f"tolerance {tolerance} V is not below the halving step")
     logs = np.linspace(np.log(end), np.log(start), 400)

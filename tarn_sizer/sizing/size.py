@@ -9,10 +9,10 @@ import tomllib
 from pathlib import Path
 
 from .. import render
-from . import capacitor, switch, tables
+from . import boost, capacitor, switch, tables
 
 GENERATOR = "tarn-sizer size"
-DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 
 
 def load_lookups(spec, folder):
@@ -29,14 +29,64 @@ def figure(value):
     return float(f"{value:.4g}")
 
 
+def switch_tables(spec, name, record):
+    """The [switch] and [boost] tables of a thick-oxide switch on its booster."""
+    table = {
+        "kind":            "hv_boosted",
+        "device":          switch.HV,
+        "finger_um":       spec.finger_um,
+        "l_um":            spec.hv_l_um,
+        "fingers":         record["fingers"],
+        "dummy_finger_um": round(spec.finger_um * spec.dummy_ratios[name], 3),
+        "dummies_on":      spec.dummies_on[name],
+    }
+    drawn = {"cap_side_um": record["cap_side_um"]}
+    drawn |= {key: spec.boost[key] for key in render.BOOST_KEYS if key != "cap_side_um"}
+    return table, drawn
+
+
+def oxide(spec, result, levels, device=None):
+    """Oxide violations of the rendered dlsar_switch, with its switches on device."""
+    sizing = result
+    if device is not None:
+        sizing = {key: value for key, value in result.items()}
+        sizing["switch"] = {name: entry | {"device": device} for name, entry in result["switch"].items()}
+    return boost.oxide_violations(render.render("dlsar_switch", sizing), boost.switch_ranges(spec, levels))
+
+
+def violation_text(violation):
+    name, model, first, second, volts = violation
+    return f"{name} ({model}) has {volts:.2f} V between {first} and {second}"
+
+
+
+def candidate_table(spec, record):
+    table = {key: (figure(value) if isinstance(value, float) else value) for key, value in record.items()}
+    table["misses"] = switch.misses(record, spec)
+    return table
+
+
+def choose(spec, candidates):
+    """The kind of least area among the candidates that meet settling, droop and
+    injection, and the reason; where none does, the thick-oxide switch, the only one
+    drawn, with the figures it misses."""
+    meeting = [kind for kind, record in candidates.items() if switch.misses(record, spec) == "nothing"]
+    if meeting:
+        kind = min(meeting, key=lambda name: candidates[name]["area_um2"])
+        others = [name for name in candidates if name != kind]
+        return kind, f"least area of those that meet all three; {', '.join(others)} " \
+                     f"{'do' if len(others) > 1 else 'does'} not or {'are' if len(others) > 1 else 'is'} larger"
+    return "hv_boosted", f"no candidate meets all three; hv_boosted misses {switch.misses(candidates['hv_boosted'], spec)}"
+
+
 def sizing(spec, lookups):
-    """The sizing tables: chosen values, then predictions."""
+    """The sizing tables: chosen values, then predictions and every candidate."""
     unit = capacitor.size(spec)
     side = unit["side_um"]
-    switches = switch.size(spec, side, lookups)
     cin = round(side - spec.cin_shrink_um, 3)
     if cin <= 0:
         raise ValueError("specification: [trim] cin_shrink_um leaves no Cin")
+    setting = switch.Setting(spec, side, lookups)
 
     result = {
         "capacitor": {
@@ -47,24 +97,62 @@ def sizing(spec, lookups):
             "replica_margin_um": spec.replica_margin_um,
         },
         "switch": {},
+        "boost": {},
         "prediction": {
             "capacitor": {key: figure(unit[key]) for key in (
                 "unit_pf", "least_side_um", "noise_lsb", "chain_noise_lsb", "noise_temp_c", "unit_sigma_pct",
                 "pair_sigma_pct", "dnl_ratio_lsb", "inl_ratio_lsb", "budget_lsb")},
         },
+        "choice": {},
+        "candidate": {},
     }
+    candidates = {}
     for name in render.SWITCHES:
-        chosen = switches[name]
-        result["switch"][name] = {
-            "finger_um":       spec.finger_um,
-            "l_um":            spec.switch_l_um,
-            "nmos_fingers":    chosen["nmos_fingers"],
-            "pmos_fingers":    chosen["pmos_fingers"],
-            "dummy_finger_um": round(spec.finger_um * spec.dummy_ratio, 3),
-            "dummies_on":      spec.dummies_on[name],
+        candidates[name] = {"lv_gate": switch.lv_gate(name, spec, setting),
+                            "hv_boosted": switch.hv_boosted(name, spec, setting)}
+        drawn = candidates[name]["hv_boosted"]
+        if "fails" in drawn:
+            raise ValueError(f"switch {name}: {drawn['fails']}")
+        result["switch"][name], result["boost"][name] = switch_tables(spec, name, drawn)
+
+    # every node of the boosters against the oxide of each device on it
+    levels = {name: (candidates[name]["hv_boosted"]["gate_v"], candidates[name]["hv_boosted"]["dummy_gate_v"])
+              for name in render.SWITCHES}
+    violations = oxide(spec, result, levels)
+    if violations:
+        raise ValueError(f"dlsar_switch: thin oxide past {boost.THIN_LIMIT_V:g} V: {violation_text(violations[0])}")
+    thin = oxide(spec, result, levels, switch.NMOS)
+    for name in render.SWITCHES:
+        own = [violation for violation in thin if violation[0].startswith((f"x{name}", f"xd{name}"))]
+        record = {"oxide": violation_text(own[0]) if own else "ok"}
+        if own:
+            record["fails"] = "oxide"
+        candidates[name]["lv_boosted"] = record
+
+    for name in render.SWITCHES:
+        kind, reason = choose(spec, candidates[name])
+        if kind != "hv_boosted":
+            raise ValueError(f"switch {name}: {kind} is chosen, but only hv_boosted is drawn")
+        drawn = candidates[name]["hv_boosted"]
+        result["choice"][name] = {"kind": kind, "reason": reason}
+        result["prediction"][name] = {
+            "settle_ns":            figure(drawn["settle_ns"]),
+            "settle_nominal_ns":    figure(drawn["settle_nominal_ns"]),
+            "settle_budget_ns":     figure(switch.budget(name, spec) * 1e9),
+            "settle_allowed_ns":    figure(switch.allowed(name, spec) * 1e9),
+            "droop_lsb":            figure(drawn["droop_lsb"]),
+            "droop_budget_lsb":     spec.leakage_lsb,
+            "injection_lsb":        figure(drawn["injection_lsb"]),
+            "injection_cold_lsb":   figure(drawn["injection_cold_lsb"]),
+            "injection_hot_lsb":    figure(drawn["injection_hot_lsb"]),
+            "injection_low_lsb":    figure(drawn["injection_cold_low_lsb"]),
+            "injection_high_lsb":   figure(drawn["injection_cold_high_lsb"]),
+            "injection_budget_lsb": spec.injection_lsb,
+            "gate_v":               figure(drawn["gate_v"]),
+            "gate_low_supply_v":    figure(drawn["gate_low_supply_v"]),
+            "dummy_gate_v":         figure(drawn["dummy_gate_v"]),
         }
-        result["prediction"][name] = {key: figure(chosen[key]) for key in (
-            "settle_ns", "settle_budget_ns", "droop_lsb", "droop_budget_lsb")}
+        result["candidate"][name] = {kind: candidate_table(spec, candidates[name][kind]) for kind in switch.KINDS}
     render.check_sizing(result)
     return result
 
@@ -77,16 +165,26 @@ HEADER = [
     "# ==============================================================================",
     "# sizing.toml    sizes of the first cells, with the sizer's predictions",
     "# ==============================================================================",
-    "# [capacitor] and [switch.*] are read by the netlist templates and the layout.",
-    "# [prediction.*] gives what the sizer expects of each choice: the capacitor",
-    "# figures at cap_typ and temp_max_c, settling at ss and temp_min_c with the",
-    "# cap_wcs capacitors, hold droop at ff and temp_max_c with cap_bcs.",
+    "# [capacitor], [switch.*] and [boost.*] are read by the netlist templates and",
+    "# the layout. [prediction.*] gives what the sizer expects of each choice: the",
+    "# capacitor figures at cap_typ and temp_max_c; settling at ss and temp_min_c",
+    "# with cap_wcs, at the low end of the supply (settle_ns) and at vdd_v",
+    "# (settle_nominal_ns), from the phase edge; droop over the hold at ff and",
+    "# temp_max_c with cap_bcs, the larger of both ways; the step of a held node on",
+    "# opening (worst over the held range at each end of the corner range, and at",
+    "# ss and temp_min_c with the node held at the low and the high end of its",
+    "# range), and the booster's gate levels at vdd_v and at the low end.",
+    "# [candidate.*] holds every switch the sizer weighed and [choice.*] its pick.",
 ]
 
 
 def value_text(value):
     if isinstance(value, bool):
         raise ValueError(f"no flag belongs in the sizing, not {value!r}")
+    if isinstance(value, str):
+        if '"' in value or "\\" in value or "\n" in value:
+            raise ValueError(f"cannot write {value!r} into the sizing")
+        return f'"{value}"'
     if isinstance(value, int):
         return str(value)
     if isinstance(value, float):
@@ -108,8 +206,15 @@ def text(result):
     lines += table_lines("capacitor", result["capacitor"])
     for name in render.SWITCHES:
         lines += table_lines(f"switch.{name}", result["switch"][name])
+    for name in render.SWITCHES:
+        lines += table_lines(f"boost.{name}", result["boost"][name])
     for name, table in result["prediction"].items():
         lines += table_lines(f"prediction.{name}", table)
+    for name in render.SWITCHES:
+        lines += table_lines(f"choice.{name}", result["choice"][name])
+    for name in render.SWITCHES:
+        for kind, table in result["candidate"][name].items():
+            lines += table_lines(f"candidate.{name}.{kind}", table)
     return "\n".join(lines) + "\n"
 
 
@@ -123,8 +228,12 @@ def main(spec, out, table_folder):
     print(f"size: unit {capacitor['w_um']:g} um square, {prediction['capacitor']['unit_pf']:g} pF, "
           f"DNL from ratios {prediction['capacitor']['dnl_ratio_lsb']:g} LSB")
     for name in render.SWITCHES:
-        chosen, figures = result["switch"][name], prediction[name]
-        print(f"size: {name} {chosen['nmos_fingers']} nmos and {chosen['pmos_fingers']} pmos fingers, "
-              f"settles in {figures['settle_ns']:g} ns of {figures['settle_budget_ns']:g}, "
-              f"droops {figures['droop_lsb']:g} LSB of {figures['droop_budget_lsb']:g}")
+        chosen, drawn, figures = result["switch"][name], result["boost"][name], prediction[name]
+        print(f"size: {name} {result['choice'][name]['kind']}, {chosen['fingers']} fingers of "
+              f"{chosen['finger_um']:g} um, booster capacitor {drawn['cap_side_um']:g} um, gate "
+              f"{figures['gate_low_supply_v']:g} V at the low supply, settles in {figures['settle_ns']:g} ns of "
+              f"{figures['settle_budget_ns']:g}, droops {figures['droop_lsb']:g} LSB of "
+              f"{figures['droop_budget_lsb']:g}, steps {figures['injection_lsb']:g} LSB on opening")
+        for kind, table in result["candidate"][name].items():
+            print(f"size:   {kind:<11} misses {table['misses']}")
     print(f"size: wrote {out}")

@@ -16,16 +16,20 @@ from ..kit import Kit, read_corners
 
 LIMITS  = "signoff/dlsar.limits.toml"
 FOLDER  = Path("build/tables")
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
+THICK   = ("sg13_hv_nmos",)
 TEMPS   = (-40.0, 27.0, 85.0)
 
-# swept axes (um and V)
-LENGTHS = (0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
-WIDTHS  = (0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
-VGS     = tuple(np.round(np.arange(-0.7, 1.2001, 0.025), 4))
-VDS     = (0.001, 0.003, 0.01, 0.03) + tuple(np.round(np.arange(0.05, 1.2001, 0.05), 4))
-VSB     = (0.0, 0.3, 0.6, 0.9, 1.2)
-AXES    = ("l", "w", "vgs", "vds", "vsb")
+# swept axes (um and V); thick oxide from its least drawn length, and its gate
+# up to twice the supply for the boosted switches
+LENGTHS    = (0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
+HV_LENGTHS = (0.45, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
+WIDTHS     = (0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
+VGS        = tuple(np.round(np.arange(-0.7, 1.2001, 0.025), 4))
+HV_VGS     = tuple(np.round(np.arange(-0.7, 2.4001, 0.025), 4))
+VDS        = (0.001, 0.003, 0.01, 0.03) + tuple(np.round(np.arange(0.05, 1.2001, 0.05), 4))
+VSB        = (0.0, 0.3, 0.6, 0.9, 1.2)
+AXES       = ("l", "w", "vgs", "vds", "vsb")
 
 # width and drain voltage are interpolated on a log scale, because ID is nearly
 # proportional to both in the triode region
@@ -35,9 +39,11 @@ LOG_AXES = ("w", "vds")
 QUANTITIES = {"id": "ids", "gm": "gm", "gds": "gds", "cgg": "cgg", "vth": "vth", "ft": "fug"}
 LOGARITHMIC = ("id", "gm", "gds", "cgg", "ft")
 
-# PSP gives a drain current of exactly zero far below threshold in narrow devices;
-# such points are raised to this floor so that log(ID) can be interpolated
+# PSP gives a drain current, gm and fT of exactly zero far below threshold (narrow
+# thin-oxide devices, and thick oxide at negative VGS); such points are raised to
+# these floors so that their logarithms can be interpolated
 CURRENT_FLOOR = 1e-21
+FLOORS        = {"id": CURRENT_FLOOR, "gm": 1e-20, "ft": 1.0}
 
 
 class TableError(ValueError):
@@ -47,13 +53,25 @@ class TableError(ValueError):
 # ------------------------------------------------------------------------------
 # Sweep decks
 # ------------------------------------------------------------------------------
+def lengths(device):
+    return HV_LENGTHS if device in THICK else LENGTHS
+
+
+def gate_axis(device):
+    return HV_VGS if device in THICK else VGS
+
+
 def sweep_deck(kit, device, corner, temp, vsb):
     """One deck a bulk bias: every L and W side by side on shared nodes, VGS swept in each VDS."""
+    if device not in DEVICES:
+        raise TableError(f"no table axes for {device!r}; the tables hold {', '.join(DEVICES)}")
     sign = 1 if device.endswith("nmos") else -1
+    gates = gate_axis(device)
     return decks.render("table_sweep", device=device, corner=corner, temp=temp, vsb=vsb,
-                        models=kit.model_lines(corner), sizes=[(length, width) for length in LENGTHS for width in WIDTHS],
+                        models=kit.model_lines(corner, thick=device in THICK),
+                        sizes=[(length, width) for length in lengths(device) for width in WIDTHS],
                         quantities=list(QUANTITIES.values()), bulk=-sign * vsb, drains=[sign * value for value in VDS],
-                        gate_start=sign * VGS[0], gate_stop=sign * VGS[-1], gate_step=sign * (VGS[1] - VGS[0]))
+                        gate_start=sign * gates[0], gate_stop=sign * gates[-1], gate_step=sign * (gates[1] - gates[0]))
 
 
 def read_sweep(path, device, vsb):
@@ -76,7 +94,8 @@ def read_sweep(path, device, vsb):
     if len(blocks) != len(VDS):
         raise TableError(f"{path}: {len(blocks)} VDS blocks, not {len(VDS)}")
 
-    devices = len(LENGTHS) * len(WIDTHS)
+    sizes, gates = lengths(device), gate_axis(device)
+    devices = len(sizes) * len(WIDTHS)
     columns = 1 + devices * len(QUANTITIES)
     stack = []
     for drain, block in zip(VDS, blocks):
@@ -84,15 +103,15 @@ def read_sweep(path, device, vsb):
             values = np.loadtxt(block, ndmin=2)
         except ValueError as error:
             raise TableError(f"{path}: unreadable values at VDS {drain:g} V: {error}") from None
-        if values.shape != (len(VGS), columns):
-            raise TableError(f"{path}: VDS {drain:g} V block is {values.shape}, not {(len(VGS), columns)}")
-        if not np.allclose(sign * values[:, 0], VGS, atol=1e-6):
+        if values.shape != (len(gates), columns):
+            raise TableError(f"{path}: VDS {drain:g} V block is {values.shape}, not {(len(gates), columns)}")
+        if not np.allclose(sign * values[:, 0], gates, atol=1e-6):
             raise TableError(f"{path}: VGS points at VDS {drain:g} V are not the swept axis")
-        stack.append(values[:, 1:].reshape(len(VGS), devices, len(QUANTITIES)))
+        stack.append(values[:, 1:].reshape(len(gates), devices, len(QUANTITIES)))
 
     # rows ordered by l, w, vgs, vds
     quantities = np.abs(np.array(stack)).transpose(2, 1, 0, 3).reshape(-1, len(QUANTITIES))
-    grid = np.meshgrid(LENGTHS, WIDTHS, VGS, VDS, indexing="ij")
+    grid = np.meshgrid(sizes, WIDTHS, gates, VDS, indexing="ij")
     frame = pd.DataFrame({name: axis.ravel() for name, axis in zip(AXES, grid)} | {"vsb": vsb})
     frame[list(QUANTITIES)] = quantities
     if not np.all(np.isfinite(frame[list(QUANTITIES)].values)):
@@ -163,7 +182,7 @@ def build(kit, corners, folder=FOLDER, temps=TEMPS, devices=DEVICES, progress=sy
 def load(device, process, temp, folder=FOLDER):
     path = Path(folder) / f"{table_name(device, process, float(temp))}.pkl.gz"
     if not path.is_file():
-        raise TableError(f"no table {path}; run tarn-sizer tables first")
+        raise TableError(f"no {device} table at {process} {float(temp):g} C ({path}); run tarn-sizer tables first")
     return pd.read_pickle(path)
 
 
@@ -200,13 +219,30 @@ class Lookup:
                 raise TableError(f"table {quantity} holds a value that is not a number") from None
             if not np.all(np.isfinite(values)):
                 raise TableError(f"table {quantity} holds a value that is not a number")
-            if quantity == "id":
-                values = np.maximum(values, CURRENT_FLOOR)
+            if quantity in FLOORS:
+                values = np.maximum(values, FLOORS[quantity])
             if quantity in LOGARITHMIC:
                 if np.any(values <= 0):
                     raise TableError(f"table {quantity} holds a value that is not positive")
                 values = np.log(values)
             self.interpolators[quantity] = RegularGridInterpolator(self.points, values, bounds_error=True)
+
+    def values(self, quantity, l, w, vgs, vds, vsb=0.0):
+        """As a call, over arrays of bias points at once."""
+        if quantity not in self.interpolators:
+            raise TableError(f"no quantity {quantity!r} in the table")
+        points = np.broadcast_arrays(*[np.asarray(value, dtype=float) for value in (l, w, vgs, vds, vsb)])
+        columns = []
+        for name, axis, column in zip(AXES, self.axes, points):
+            outside = (column < axis[0] - 1e-12) | (column > axis[-1] + 1e-12)
+            if np.any(outside):
+                raise TableError(f"{name} = {column[outside].flat[0]:g} is outside the table "
+                                 f"({axis[0]:g} to {axis[-1]:g})")
+            columns.append(np.log(column) if name in LOG_AXES else column)
+        columns = [np.clip(column, axis[0], axis[-1]) for column, axis in zip(columns, self.points)]
+        result = self.interpolators[quantity](np.stack([column.ravel() for column in columns], axis=-1))
+        result = result.reshape(points[0].shape)
+        return np.exp(result) if quantity in LOGARITHMIC else result
 
     def __call__(self, quantity, l, w, vgs, vds, vsb=0.0):
         if quantity == "gm_id":

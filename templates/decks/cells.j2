@@ -24,17 +24,6 @@ v{{ node }}  {{ node }}  0  dc {{ volts|g(6) }}
 {% endfor %}
 {% endmacro %}
 
-{% macro step(node, low, high, rising, edge_ns, rise_ps) %}
-{% set start, end = (low, high) if rising else (high, low) %}
-v{{ node }}  {{ node }}  0  pwl(0 {{ start|g(6) }} {{ edge_ns|g }}n {{ start|g(6) }} {{ (edge_ns + rise_ps / 1000)|g(6) }}n {{ end|g(6) }})
-{% endmacro %}
-
-{% macro switch(a, b, nmos, pmos, finger_um, l_um, on) %}
-{% set gate, gate_b = ("vdd", "0") if on else ("0", "vdd") %}
-{% for index in range(nmos) %}
-xn{{ index }}  {{ a }} {{ gate }} {{ b }} 0  sg13_lv_nmos w={{ finger_um|g }}u l={{ l_um|g }}u ng=1
-{% endfor %}
-{% for index in range(pmos) %}
-xp{{ index }}  {{ a }} {{ gate_b }} {{ b }} vdd  sg13_lv_pmos w={{ finger_um|g }}u l={{ l_um|g }}u ng=1
-{% endfor %}
+{% macro pwl(node, points) %}
+v{{ node }}  {{ node }}  0  pwl({% for time, level in points %}{{ time|g(9) }}n {{ level|g(6) }}{{ " " if not loop.last }}{% endfor %})
 {% endmacro %}

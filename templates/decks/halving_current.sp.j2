@@ -6,15 +6,20 @@
 .include {{ header }}
 .include {{ netlist }}
 {{ cells.halving_switch() -}}
-{{ cells.sources({"vra": nodes[0][0], "vrbt": nodes[0][1], "vin": hold_vcin, "vcin": hold_vcin,
-                  "phi0": 0.0, "phi0_b": vdd, "phi1": vdd, "phi1_b": 0.0, "avdd": vdd, "avss": 0.0}) -}}
+{{ cells.sources({"vin": hold_vcin, "vcin": hold_vcin, "phi0": 0.0, "phi0_b": vdd, "avdd": vdd, "avss": 0.0}) -}}
+
+* the booster toggles, then S1 stays closed while its two sides step through the
+* points, each held for {{ dwell_ns|g }} ns
+{{ cells.pwl("phi1", phi) -}}
+{{ cells.pwl("phi1_b", phi_b) -}}
+{{ cells.pwl("vra", high) -}}
+{{ cells.pwl("vrbt", low) -}}
 
 .control
-{% for high, low in nodes %}
-alter vvra dc = {{ high|g(9) }}
-alter vvrbt dc = {{ low|g(9) }}
-op
-echo "tarn i{{ loop.index0 }} = $&i(vvrbt)"
+tran {{ step_ps|g }}p {{ stop_ns|g(9) }}n 0 {{ max_step_ps|g }}p uic
+{% for begin, end in windows %}
+meas tran i{{ loop.index0 }} avg i(vvrbt) from={{ begin|g(9) }}n to={{ end|g(9) }}n
+echo "tarn i{{ loop.index0 }} = $&i{{ loop.index0 }}"
 {% endfor %}
 .endc
 .end

@@ -19,6 +19,10 @@ xcell {{ ports|join(" ") }} {{ phase }}
 vport_{{ port }}  {{ port }}  0  dc {{ bias.get(port, 0.0)|g(6) }} ac {{ 1 if port == drive else 0 }}
 {% endfor %}
 
+* a shunt of 1 Tohm on every node gives the floating plates of the boosters a
+* level at the operating point; it adds no capacitance
+.option rshunt=1e12
+
 .control
 ac lin 1 {{ frequency|g }} {{ frequency|g }}
 {% for port in ports %}

@@ -10,16 +10,15 @@ import sys
 from pathlib import Path
 
 from tarn_sizer import ROOT, decks, render, spec as specification
-from tarn_sizer.benches import hold, prediction, share, switch
+from tarn_sizer.benches import hold, prediction, share
 from tarn_sizer.kit import Corner, Kit
 from tarn_sizer.sizing import tables
 
 CASES    = Path(__file__).parent
 FOLDER   = CASES / "decks"
 SIGNOFF  = Path("build/signoff/dlsar/spec/prediction/tt_temp_27")
-TYPICAL  = Corner("tt", "tt", 1.2, 27.0)
-HOT      = Corner("ff", "ff", 1.2, 85.0, cap="bcs")
 COLD     = Corner("ss", "ss", 1.2, -40.0, cap="wcs")
+HOT      = Corner("ff", "ff", 1.2, 85.0, cap="bcs")
 
 # extracted pair and S1 resistance of the fixed point, near those of the cells
 CRA_F    = 1.07e-12
@@ -42,19 +41,14 @@ def snapshots(kit=None):
     """Every deck at the fixed point, by template name."""
     kit = kit or Kit("ihp-sg13g2")
     spec = specification.read(ROOT / "design" / "dlsar.toml")
-    sizing = render.read_sizing(CASES / "sizing.toml")
-    side = sizing["capacitor"]["w_um"]
-    s0 = sizing["switch"]["s0"]["nmos_fingers"], sizing["switch"]["s0"]["pmos_fingers"]
-    s1 = sizing["switch"]["s1"]["nmos_fingers"], sizing["switch"]["s1"]["pmos_fingers"]
+    side = render.read_sizing(CASES / "sizing.toml")["capacitor"]["w_um"]
     setup = Fixed()
     texts = {
         "table_sweep":        tables.sweep_deck(kit, "sg13_lv_pmos", COLD, -40.0, 0.3),
         "charge_share":       share.share_deck(kit, side, side, 7),
-        "switch_halving":     switch.halving_deck(kit, spec, side, *s1, spec.vref / 4),
-        "switch_sampling":    switch.sampling_deck(kit, spec, side, *s0, False),
-        "switch_hold":        switch.hold_deck(kit, spec, side, *s0, *switch.hold_levels("s0", spec)),
-        "hold_window":        hold.deck(kit, spec, HOT, 85.0, 0.0, 1.2, Path("build/signoff/dlsar/netlists")),
-        "s0_leakage":         decks.render("s0_leakage", models=kit.model_lines(HOT),
+        "hold_s0":            hold.s0_deck(setup, spec, 1.2, 0.0, 1.2),
+        "hold_s1":            hold.s1_deck(setup, spec, 1.2, 0.0, 0.0),
+        "s0_leakage":         decks.render("s0_leakage", models=kit.model_lines(HOT, thick=True),
                                            netlist=Path("netlist/dlsar_switch.spice"), temp=85.0, vdd=1.2,
                                            held=1.2, vin=0.0, probe=0.015),
         "device_points":      prediction.device_deck(setup),

@@ -1,0 +1,5 @@
+* {{ about }}
+{% for line in models %}
+{{ line }}
+{% endfor %}
+.temp {{ temp|g }}

@@ -19,31 +19,30 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 
 | step | does |
 |---|---|
-| `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
-| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables |
-| `tarn-sizer benches` | runs the sizing's own ngspice benches and prints each prediction beside its simulation |
+| `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
+| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch candidate with its figures, and the choice |
+| `tarn-sizer benches` | runs the sizing's own ngspice benches on the schematic and prints each prediction beside its simulation |
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
 
-`tarn-sizer prediction` is a bench that signoff starts; it needs signoff's environment.
-`tarn-sizer hold` runs the hold-leakage window of S0 on the extracted cells.
+`tarn-sizer prediction` and `tarn-sizer hold` are benches that signoff starts; they need
+signoff's environment. The hold bench samples and holds through S0 and S1 and their gate boosters
+on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1, switch_settling_s0 and
+switch_settling_s1.
 
 Every deck that the tool runs is rendered from a template in templates/decks, and
-`tarn-sizer deck` writes any of them with the `.spiceinit` that the tool's runs use. The S0 hold
-bench at ff and 85 C is run by hand as follows; it echoes the droop that `tarn-sizer benches`
-reports for S0.
+`tarn-sizer deck` writes any of them with the `.spiceinit` that the tool's runs use. The decks of
+the prediction and hold benches include the netlists that signoff extracted, so they can be
+written only after `make`, or with `--schematic` on the schematic netlists. The S0 hold at ff and
+85 C is run by hand as follows; it echoes the droop that the tool reads from the same case.
 
 ```
-tarn-sizer deck switch_hold --corner ff --temp 85
-cd build/decks/switch_hold_ff_85
+tarn-sizer deck hold_s0 --corner ff --temp 85 --schematic
+cd build/decks/hold_s0_ff_85
 PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b deck.sp
 ```
-
-The decks of the prediction bench (device_points, phase_capacitance, halving_current,
-halving_window, subtraction_window) and hold_window include the netlists that signoff extracted,
-so they can be written only after `make`.
 
 ## 2 Tools
 
