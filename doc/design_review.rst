@@ -374,11 +374,12 @@ does about it and what covers it.
 6 Cost of one window
 ====================
 
-The figures below come from the prediction bench in ``signoff run signoff/dlsar.toml``, started by
-``.ci/run`` on a clean clone of commit 780326b on an 8-core machine, with the nine corner runs side
-by side. The whole of ``.ci/run`` took 66 s of wall time. Each
-window is one ngspice process with one thread on the Magic-extracted cells with RC parasitics, and
-its CPU time is that of the ngspice process alone.
+The figures below come from the prediction and hold benches in ``signoff run
+signoff/dlsar.toml``, started by ``.ci/run`` on a clean clone of commit ca5aff6 on an 8-core
+machine, with the nine corner runs side by side. The whole of ``.ci/run`` took 537 s of wall
+time. Each window is one ngspice process with one thread on the Magic-extracted cells with RC
+parasitics, and its CPU time is that of the ngspice process alone. Every window now starts with
+three toggles of the boosters (130 ns), and the hold cases run 1.1 us each.
 
 .. list-table::
    :header-rows: 1
@@ -388,13 +389,17 @@ its CPU time is that of the ngspice process alone.
      - tt 27 C (s)
      - all corners (s)
    * - halving, S1 closing on Cra and Crb
-     - 1.98
-     - 1.95 to 4.36
-   * - passive subtraction, S2 closing
-     - 4.44
-     - 3.65 to 5.81
+     - 8.06
+     - 6.82 to 8.12
+   * - passive subtraction, S0 and S1 closing
+     - 7.96
+     - 7.49 to 9.03
+   * - hold bench, four cases of 1.1 us
+     - 185.3
+     - 145.8 to 185.3
 
-The halving window is longest at ss -40 C, because it runs for 40 time constants of S1. A second
-run on the same machine differed by up to 61 % in single windows, so the figures carry the
-load of the machine. Note that the subtraction window uses S0 and S1 as stand-ins for S2, which is
-not drawn yet.
+The hold bench is the largest part of the signoff run, about 27 CPU minutes over the nine
+corners and temperatures. An earlier run on the same machine (commit 780326b, before the
+boosters) took 1.98 s and 4.44 s for the two windows at tt and 27 C, and single windows differed
+by up to 61 % between runs on a loaded machine. Note that the subtraction window uses S0 and S1 as
+stand-ins for S2, which is not drawn yet.

@@ -12,14 +12,17 @@ DLSAR sizing note
 This note gives how ``tarn-sizer size`` turns the converter's specification (design/dlsar.toml)
 into the sizes of the first cells (design/sizing.toml), and the figures that stand behind each
 choice. Each figure names the run that made it. LSB is 4.69 mV (1.2 V over 256 codes). The runs
-were made on an 8-core machine of this project on 2026-12-24, on the working tree of commit
-f989d3d, on commit aa161d2 that adds this note, and in ``.ci/run`` on a clean clone of 233f309.
+of Sections 2 and 3 were made on an 8-core machine of this project on 2026-12-24, on the working
+tree of commit f989d3d, on commit aa161d2 and in ``.ci/run`` on a clean clone of 233f309. Those of
+Section 4 and the table build of Section 6 were made on 2026-12-25 on the working tree after
+commit ca5aff6 (the thick-oxide switches) and in ``.ci/run`` on a clean clone of that commit.
 
 2 gm/ID tables
 ==============
 
 ``tarn-sizer tables`` sweeps sg13_lv_nmos and sg13_lv_pmos with the kit's cornerMOSlv sections
-mos_tt, mos_ff and mos_ss, at -40, 27 and 85 C. Each table is one pandas frame per device,
+mos_tt, mos_ff and mos_ss, and sg13_hv_nmos with the cornerMOShv sections of the same names, at
+-40, 27 and 85 C. Each table is one pandas frame per device,
 process and temperature, with gm, ID, gds, cgg, vth and fT over the axes below. gm/ID is the
 ratio of two looked-up values. A lookup outside an axis is an error; between points, current,
 gm, gds, cgg and fT are interpolated in their logarithm, and W and VDS on a logarithmic axis.
@@ -33,13 +36,15 @@ gm, gds, cgg and fT are interpolated in their logarithm, and W and VDS on a loga
      - note
    * - L
      - 0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0 um
-     - 14 points
+     - 14 points; sg13_hv_nmos 0.45, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0 um, from its least drawn
+       length
    * - W
      - 0.3, 0.5, 1, 2, 5, 10 um
      - one finger
    * - VGS
-     - -0.7 to 1.2 V in 25 mV
-     - magnitude; negative values hold the off state of a switch
+     - -0.7 to 1.2 V in 25 mV; sg13_hv_nmos to 2.4 V
+     - magnitude; negative values hold the off state of a switch, values past the supply the
+       boosted gate
    * - VDS
      - 1, 3, 10, 30 mV, then 50 mV to 1.2 V in 50 mV
      - magnitude
@@ -48,7 +53,10 @@ gm, gds, cgg and fT are interpolated in their logarithm, and W and VDS on a loga
      - magnitude
 
 One ngspice deck holds every L and W of a device on shared nodes at one bulk bias, and sweeps
-VGS inside a loop over VDS; the 90 decks run one thread each, side by side. ``make benchmark``
+VGS inside a loop over VDS; the 135 decks run one thread each, side by side. Far below threshold
+PSP gives a current, gm and fT of exactly zero (narrow thin-oxide devices, and thick oxide at
+negative VGS); such points are raised to a floor of 1e-21 A, 1e-20 S and 1 Hz so that their
+logarithms can be interpolated. ``make benchmark``
 prints the build's ngspice CPU and wall time; Section 6 gives its figures.
 
 The prediction bench (``tarn-sizer prediction``, started by ``signoff run signoff/dlsar.toml``)
@@ -124,58 +132,156 @@ sigma of the shared voltage of 1.525e-4 of the charge, against 1.372e-4 predicte
 4 Switches
 ==========
 
-S0 and S1 are transmission gates of 2 um fingers at 0.13 um, with twice as many pmos as nmos
-fingers and half-size dummies. The sizer takes the least finger count that settles within
-budget at ss and -40 C with the cap_wcs capacitors: S1 for each of the eight halvings within
-80 % of two 128 MHz counts, 12.5 ns, and S0 for a full-scale step either way within 80 % of the
-100 ns sample, 80 ns, both to 0.25 LSB. The current comes from the tables at the node voltages
-of the moment. The droop over the 900 ns hold is then predicted at ff and 85 C with cap_bcs: S0
-holding 1.2 V with the input at 0 V, and S1 holding 0.6 V on Cra with Crb emptied. Both gates
-are off with the nmos gate at ground and the pmos gate at the supply.
+S0 and S1 hold a node through the conversion, so each is sized at both ends of the corner range:
+settling at ss and -40 C with the cap_wcs capacitors, droop over the 900 ns hold at ff and 85 C
+with cap_bcs and the far side at the opposite rail both ways, and the step of the held node when
+the switch opens. S1 must settle each of the eight halvings within 80 % of two 128 MHz counts,
+12.5 ns, and S0 a full-scale step either way within 80 % of the 100 ns sample, 80 ns, both to
+0.25 LSB. The sizer designs to 80 % of those times at the low end of the supply, 1.14 V. The
+droop may take 0.05 LSB and the step 0.1 LSB.
 
-``tarn-sizer size`` chose the sizes and predicted the figures below; ``tarn-sizer benches``
-ran the same switches in ngspice transients with the kit's models and cap_cmim.
+The sizer weighs three kinds of switch for each and keeps the least area that meets all three
+figures. A low-voltage transmission gate is tried at every pair of lengths from 0.13 to 2 um for
+its nmos and pmos, each with its fewest fingers that settle. A low-voltage NMOS and a thick-oxide
+sg13_hv_nmos (L 0.45 um, 2 um fingers) are tried on a gate booster. The booster has two halves,
+one lifting the switch gate while the phase is high and one lifting the gate of the dummies while
+it is low; each half is a NOR of its phase with the other half's bottom plate, an inverter pair,
+a cap_cmim, an sg13_hv_pmos charger and pass device and an sg13_hv_nmos pull-down, so the halves
+form a latch and never overlap. A booster is ground-referenced, because a bootstrap capacitor on
+one of S1's floating nodes would draw the gate charge from Cra and Crb. Its gate level is the
+divider VDD (2 Cb + Ct)/(Cb + Ct + Cg), with Ct the device junctions (4 fF) and wiring (6 fF) on
+the top plate and Cg the switch gates from the tables plus 5 fF and 3 fF on the gate. For each
+finger count the sizer takes the least booster capacitor that settles with the gate 50 mV below
+that level at 1.14 V. The step on opening counts half of the channel charge moved by the fast
+fall of the gate as the bottom plate drops, and, where the far side is a stiff input (S0), only
+the part below threshold of the slow fall after it; the dummies take their whole channel charge.
+Every node of the rendered dlsar_switch is then checked against the oxide of each device on it:
+no thin-oxide device may see more than 1.2 V between two terminals. The low-voltage NMOS on the
+booster fails that check (2.31 V between vin and the gate of S0), and ``tarn-sizer size`` would
+fail if the drawn switch did.
+
+The table below gives the candidates as ``tarn-sizer size`` recorded them in design/sizing.toml,
+with what each misses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 15 15 15 15 15
+   :widths: 12 18 30 12 12 16
+
+   * - switch
+     - candidate
+     - sizes
+     - droop
+     - step
+     - misses
+   * - S0
+     - lv_gate
+     - nmos 1 at 0.13 um, pmos 2 at 2 um
+     - 0.92 LSB
+     - 1.14 LSB
+     - droop, step
+   * - S0
+     - lv_boosted
+     -
+     -
+     -
+     - oxide
+   * - S0
+     - hv_boosted
+     - 3 fingers, booster 18 um
+     - 0.013 LSB
+     - 0.41 LSB
+     - step
+   * - S1
+     - lv_gate
+     - nmos 4 at 0.13 um, pmos 8 at 0.5 um
+     - 2.12 LSB
+     - 0.024 LSB
+     - droop
+   * - S1
+     - lv_boosted
+     -
+     -
+     -
+     - oxide
+   * - S1
+     - hv_boosted
+     - 2 fingers, booster 5.3 um
+     - 0.0068 LSB
+     - 0.011 LSB
+     - nothing
+
+No candidate of S0 meets all three, and the drawn one is the thick-oxide switch, the only one that
+meets settling and droop; its step stands on signoff/pending as ``tarn:miss:injection_s0``. S0's
+dummy is drawn at 0.45 of the switch width, because the stiff input takes back part of the channel
+charge and half-width dummies left 0.35 to 0.43 LSB at 0 V held (hold bench on the schematic).
+
+``tarn-sizer benches`` runs the hold bench's four cases on the schematic with the drawn boosters
+and the assumed wiring added on the top plates and gates, at ss and -40 C with cap_wcs at 1.14 V
+and 1.2 V and at ff and 85 C with cap_bcs. The signoff run of the same bench on the Magic-extracted
+cells in ``.ci/run`` on the clean clone of ca5aff6 gave the last column at 1.2 V, and
+``signoff sim signoff/dlsar.toml hold --corner ss --at vdd=1.14`` on that clone gave it at
+1.14 V. The step is given with the node held at the low end of its range, at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
 
    * - figure
-     - fingers (n, p)
      - predicted
-     - simulated
-     - ratio
-     - budget
-   * - S0 settling
-     - 1, 2
-     - 4.76 ns
-     - 4.78 ns
-     - 1.004
+     - schematic
+     - extracted
+     - limit
+   * - S0 settling, ss -40 C, 1.14 V
+     - 27.8 ns
+     - 24.0 ns
+     - 20.4 ns
      - 80 ns
-   * - S0 droop
-     - 1, 2
-     - 3.24 LSB
-     - 3.22 LSB
-     - 0.994
-     - 0.05 LSB
-   * - S1 settling
-     - 3, 6
-     - 8.81 ns
-     - 8.75 ns
-     - 0.993
+   * - S0 settling, ss -40 C, 1.2 V
+     - 11.4 ns
+     - 10.8 ns
+     - 10.2 ns
+     - 80 ns
+   * - S1 settling, ss -40 C, 1.14 V
+     - 7.58 ns
+     - 7.17 ns
+     - 5.18 ns
      - 12.5 ns
-   * - S1 droop
-     - 3, 6
-     - 1.59 LSB
-     - 1.56 LSB
-     - 0.977
+   * - S1 settling, ss -40 C, 1.2 V
+     - 5.73 ns
+     - 5.62 ns
+     - 4.39 ns
+     - 12.5 ns
+   * - S0 droop, ff 85 C
+     - 0.0131 LSB
+     - 0.0132 LSB
+     - 0.0128 LSB
      - 0.05 LSB
+   * - S1 droop, ff 85 C
+     - 0.0068 LSB
+     - 0.0071 LSB
+     - 0.0068 LSB
+     - 0.05 LSB
+   * - S0 step, 0 V held
+     - 0.169 LSB
+     - 0.100 LSB
+     - 0.249 LSB
+     - 0.1 LSB
+   * - S1 step, 0 V held
+     - -0.011 LSB
+     - -0.019 LSB
+     - -0.044 LSB
+     - 0.1 LSB
 
-Both droops are far over the budget; both stand on signoff/pending as
-``tarn:miss:hold_opposite_rail`` and ``tarn:miss:hold_s1_leakage``. From the same tables, the
-least-leaking gate swept for S0, one 0.3 um nmos and one pmos finger at 0.13 um, still droops
-0.41 LSB while settling in 57 ns, and no longer channel up to 2 um leaks less. Size alone cannot
-meet the leakage budget at ff and 85 C; the hold needs another switch topology.
+Over all nine corners and temperatures of the signoff run, the longest settling is 16.4 ns (S0)
+and 7.06 ns (S1), both at ss and 85 C, and at 1.14 V 27.9 ns and 8.37 ns at ss and 85 C; the sizer
+sizes at ss and -40 C only. The largest droop is 0.0128 LSB (S0) and 0.0068 LSB (S1) at ff and
+85 C. ``test_switch_sizing.py`` holds every predicted settling, droop and step at the low end
+within a factor of two of the schematic bench. The step at the high end of S0's range and at ff
+and 85 C misses its bench by more than that (``tarn:miss:injection_model``). The bench also
+reports what a far side that moves after the switch has opened couples onto the held node: 0.11
+to 0.14 LSB on Cin for a 1.2 V swing of vin, and 0.29 to 0.36 LSB on Cra when Crb is emptied
+from 0.6 V, through 2.3 fF between vra and vrbt in the extracted cells
+(``tarn:miss:hold_feedthrough_s0``, ``tarn:miss:cra_crb_coupling``).
 
 5 Trims of the extracted cells
 ==============================
@@ -184,15 +290,17 @@ Two figures in design/sizing.toml come from the extracted cells, not from equati
 carried over from design/dlsar.toml [trim]: Cin is drawn 0.02 um smaller than the unit, to match
 Crb with the shield's load when S2 closes, and the replica plate under Cra extends 0.8 um past
 its bottom plate, to match Crb with S2 open. The prediction bench reads both pairs from the
-Magic-extracted cells at every corner.
+Magic-extracted cells at every corner. With the thick-oxide dummies on through the hold, that
+bench gives Cin against Crb from -0.59 % to +0.33 % over the corners (-0.44 % at tt and 27 C), so
+the Cin trim must be read again with the dummies counted (``tarn:miss:dummy_capacitance``). S0's
+dummy ratio of 0.45 is read off the hold bench in the same way.
 
 6 Run time
 ==========
 
-``make benchmark`` built all 18 tables into a scratch folder; the figures below are from its run
-on the 8-core machine, with the tables as the commit that adds this note sweeps them. The 90
-sweeps kept 6.8 cores busy on average; reading the sweeps and writing the tables runs one
-process a table.
+``make benchmark`` built all 27 tables into a scratch folder on the 8-core machine. The 135 sweeps
+kept 6.7 cores busy on average; reading the sweeps and writing the tables runs one process a
+table. The earlier build of the 18 low-voltage tables took 455.9 s of CPU and 67.0 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +310,8 @@ process a table.
      - value
      - note
    * - ngspice CPU time
-     - 455.9 s
-     - sum over the 90 decks
+     - 755.5 s
+     - sum over the 135 decks
    * - wall time
-     - 67.0 s
+     - 112.1 s
      - sweeps, reading and writing of the tables
