@@ -164,7 +164,7 @@ def switch_current(kit, setup, spec, cra, crb, folder):
     return differences, currents
 
 
-def begin_time(times, values, final, vr0, cra, crb):
+def begin_time(times, values, final):
     """Time at which Crb has risen by the share of its step that BEGIN leaves out."""
     target = final * (1 - BEGIN)
     above = np.nonzero(values >= target)[0]
@@ -188,7 +188,7 @@ def halving(kit, setup, spec, folder):
     _, cpu = runner.run_timed(kit, window_deck(setup, spec, resistance, cra, crb), work, ["done"])
     table = read_columns(work / "halving.txt", 2)
     table = table[table[:, 0] >= window_start() * 1e-9]
-    start = begin_time(table[:, 0], table[:, 1], equations.halving_final(vr0, cra, crb), vr0, cra, crb)
+    start = begin_time(table[:, 0], table[:, 1], equations.halving_final(vr0, cra, crb))
     simulated, final = settling_time(table[:, 0], table[:, 1], start, tolerance)
     return {
         "halving_time_error_pct":      error_pct(predicted, simulated),

@@ -49,8 +49,3 @@ def settling_time(times, values, start, tolerance):
         raise ValueError("the waveform has not settled by the end of the window")
     return crossing - start, final
 
-
-def settle_from(path, start, tolerance):
-    """Settling time of the first signal of a wrdata table."""
-    table = read_columns(path, 1)
-    return settling_time(table[:, 0], table[:, 1], start, tolerance)[0]
