@@ -8,6 +8,7 @@ import pytest
 
 from tarn_sizer import ROOT, decks, render, runner, spec as specification
 from tarn_sizer.benches import hold, stimulus, switch
+from tarn_sizer.benches.waveform import settle_to
 from tarn_sizer.kit import Corner
 
 NS  = 1e-9
@@ -54,7 +55,7 @@ def test_settling_of_an_exponential_is_tau_log():
     # 10 ns time constant, 1.2 V step, 1.17 mV band: 10 ns x ln(1024) = 69.3 ns
     times = np.linspace(0, 100e-9, 20001)
     values = 1.2 * (1 - np.exp(-times / 10e-9))
-    assert hold.settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.2 / 1024) == \
+    assert settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.2 / 1024) == \
         pytest.approx(10e-9 * math.log(1024), rel=1e-3)
 
 
@@ -62,25 +63,25 @@ def test_settling_just_past_the_band_at_the_end_fails():
     times = np.linspace(0, 100e-9, 1001)
     values = np.where(times < 50e-9, 0.0, 1.2 - 1.18e-3)
     with pytest.raises(ValueError, match="not settled"):
-        hold.settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.17e-3)
+        settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.17e-3)
 
 
 def test_settling_just_inside_the_band_at_the_end_passes():
     times = np.linspace(0, 100e-9, 1001)
     values = np.where(times < 50e-9, 0.0, 1.2 - 1.16e-3)
-    assert hold.settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.17e-3) == pytest.approx(50e-9, abs=0.2e-9)
+    assert settle_to(times, values, np.full_like(times, 1.2), 0.0, 1.17e-3) == pytest.approx(50e-9, abs=0.2e-9)
 
 
 def test_settling_that_never_leaves_the_band_fails():
     times = np.linspace(0, 100e-9, 101)
     with pytest.raises(ValueError, match="never leaves"):
-        hold.settle_to(times, np.full_like(times, 1.2), np.full_like(times, 1.2), 0.0, 1e-3)
+        settle_to(times, np.full_like(times, 1.2), np.full_like(times, 1.2), 0.0, 1e-3)
 
 
 def test_settling_of_unequal_waveforms_fails():
     times = np.linspace(0, 100e-9, 101)
     with pytest.raises(ValueError, match="equal length"):
-        hold.settle_to(times, times[:-1], times, 0.0, 1e-3)
+        settle_to(times, times[:-1], times, 0.0, 1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from .. import decks, runner, spec as specification
 from ..kit import Kit
 from . import stimulus
 from .prediction import Setup
-from .waveform import read_columns, settling_time
+from .waveform import read_columns, settle_to, settling_time
 
 FAR_DELAY   = 10.0
 HOLD_DELAY  = 13.0
@@ -72,27 +72,6 @@ def jobs(setup, spec, folder):
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-def settle_to(times, values, targets, start, tolerance):
-    """Time from start until values stay within tolerance of targets for good.
-
-    The last point must lie inside the band; a waveform still outside it at the end of
-    its phase has not settled, and that is an error, not a figure."""
-    times, values, targets = (np.asarray(array, dtype=float) for array in (times, values, targets))
-    if not (len(times) == len(values) == len(targets)) or len(times) < 10:
-        raise ValueError("settling needs three waveforms of equal length, ten points or more")
-    if not np.all(np.diff(times) > 0):
-        raise ValueError("waveform times must rise")
-    error = np.abs(values - targets)
-    if error[-1] > tolerance:
-        raise ValueError(f"not settled: {error[-1] * 1e3:.3g} mV off at the end of the phase")
-    outside = np.nonzero(error > tolerance)[0]
-    if len(outside) == 0 or times[outside[-1]] < start:
-        raise ValueError("the waveform never leaves the tolerance band after the start")
-    last = outside[-1]
-    before, after = error[last] - tolerance, error[last + 1] - tolerance
-    return times[last] + (times[last + 1] - times[last]) * before / (before - after) - start
-
-
 def window(table, begin_ns, end_ns):
     times = table[:, 0]
     keep = (times >= begin_ns * 1e-9) & (times <= end_ns * 1e-9)

@@ -49,3 +49,23 @@ def settling_time(times, values, start, tolerance):
         raise ValueError("the waveform has not settled by the end of the window")
     return crossing - start, final
 
+
+def settle_to(times, values, targets, start, tolerance):
+    """Time from start until values stay within tolerance of targets for good.
+
+    The last point must lie inside the band; a waveform still outside it at the end of
+    its phase has not settled, and that is an error, not a figure."""
+    times, values, targets = (np.asarray(array, dtype=float) for array in (times, values, targets))
+    if not (len(times) == len(values) == len(targets)) or len(times) < 10:
+        raise ValueError("settling needs three waveforms of equal length, ten points or more")
+    if not np.all(np.diff(times) > 0):
+        raise ValueError("waveform times must rise")
+    error = np.abs(values - targets)
+    if error[-1] > tolerance:
+        raise ValueError(f"not settled: {error[-1] * 1e3:.3g} mV off at the end of the phase")
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0 or times[outside[-1]] < start:
+        raise ValueError("the waveform never leaves the tolerance band after the start")
+    last = outside[-1]
+    before, after = error[last] - tolerance, error[last + 1] - tolerance
+    return times[last] + (times[last + 1] - times[last]) * before / (before - after) - start

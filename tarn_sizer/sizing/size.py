@@ -59,7 +59,6 @@ def violation_text(violation):
     return f"{name} ({model}) has {volts:.2f} V between {first} and {second}"
 
 
-
 def candidate_table(spec, record):
     table = {key: (figure(value) if isinstance(value, float) else value) for key, value in record.items()}
     table["misses"] = switch.misses(record, spec)
@@ -124,9 +123,9 @@ def sizing(spec, lookups):
     thin = oxide(spec, result, levels, switch.NMOS)
     for name in render.SWITCHES:
         own = [violation for violation in thin if violation[0].startswith((f"x{name}", f"xd{name}"))]
-        record = {"oxide": violation_text(own[0]) if own else "ok"}
-        if own:
-            record["fails"] = "oxide"
+        # the thin-oxide tables end at a gate of 1.2 V, so this candidate gets no figures
+        record = {"oxide": violation_text(own[0]) if own else "ok",
+                  "fails": "oxide" if own else "not evaluated: the sg13_lv_nmos tables end at VGS 1.2 V"}
         candidates[name]["lv_boosted"] = record
 
     for name in render.SWITCHES:
