@@ -403,3 +403,105 @@ corners and temperatures. An earlier run on the same machine (commit 780326b, be
 boosters) took 1.98 s and 4.44 s for the two windows at tt and 27 C, and single windows differed
 by up to 61 % between runs on a loaded machine. Note that the subtraction window uses S0 and S1 as
 stand-ins for S2, which is not drawn yet.
+
+7 Review of the comparator
+==========================
+
+The comparator of Section 6 of the sizing note was reviewed by one reviewer who had no part in
+it, given the plan, the specification table, the earlier findings, the paper and a description
+of the cell with the first figures of its schematic at tt and 27 C. The review came after the
+first schematic and its benches had been built, not before. The reviewer worked by hand and ran
+no simulation. Its findings are below, numbered on from the cases of Section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - C4
+     - The first stage gains little before the second stage starts (gm1 t/C near 0.3 to 0.7 on
+       about 28 fF a side), so the second stage's offset reaches the input through a gain that
+       moves with the start delay, the tail current and temperature.
+     - serious
+     - Not fixed. The first stage holds its current density, and the trim search runs at every
+       enable, which takes up the part that moves with temperature.
+     - The comparator bench's residual over level in 40 samples at three temperatures
+       (comparator_offset, pending).
+   * - C5
+     - The first-stage latch acts late; where it disagrees with the second stage it can flip the
+       decision after the search comparisons end, and the sequencer sees no completion signal.
+     - serious
+     - Not fixed.
+     - Listed as ``tarn:miss:comparator_completion``.
+   * - C6
+     - A 2.8 % drift of the correction over level leaves about 0.56 mV on a 20 mV correction;
+       at ss, -40 C and 1.14 V the tail source loses its headroom at a 0.6 V input.
+     - serious
+     - The sizer predicts the drift from the tables for every candidate (2.3 to 2.8 % at tt)
+       and records that no candidate meets the residual.
+     - ``test_comparator.py`` on the candidates; comparator_offset, pending.
+   * - C7
+     - The winning first-stage drain kicks about 1.2 fC onto the lower input; if S1 opens before
+       the reset, Crb keeps it and every later subtraction carries it.
+     - serious
+     - Not fixed; the order of the reset against the switches belongs to the sequencer.
+     - Listed as ``tarn:miss:comparator_kickback``; the core's benches, not built.
+   * - C8
+     - 400 cycles at 76 fJ and 9.5 uA of static current pass the 40 uW row on the comparator
+       alone.
+     - serious
+     - The second-stage tail was narrowed from 1 um to 0.4 um, which takes the cycle to about
+       44 fJ at tt and 27 C on the schematic.
+     - comparator_energy, pending; the analog_power row of the conversion deck, not built.
+   * - C9
+     - A 0.52 ns decision leaves too little of the 0.7 ns loop, and the last discharge step
+       grows at ss and -40 C.
+     - serious
+     - Not fixed; the decision time trades against the cycle energy (Section 6 of the sizing
+       note).
+     - comparator_delay, pending; the loop bench of the delay line, not built.
+   * - C10
+     - An operating-point .noise run does not describe an integrating comparator, and the DNL
+       budget has no line for noise.
+     - serious
+     - The .noise density is weighted by the window of the first stage's integration, and the
+       trnoise source is checked against a run of decisions with its noise on.
+     - ``test_comparator.py`` (``test_transient_noise_against_the_noise_analysis``), which fits
+       1.76 mV against 0.72 mV and stays in as an expected failure
+       (``tarn:miss:comparator_noise``). The noise line of the budget is not written.
+   * - C11
+     - One step of the steered trim moves two units, so a half unit on one side is a quarter
+       step and the code does not round.
+     - medium
+     - Fixed: the search adds one whole unit on da.
+     - comparator_offset, pending.
+   * - C12
+     - The tail and trim biases need tens to hundreds of nanoseconds to settle after enable, and
+       a search started at once keeps a wrong code.
+     - medium
+     - Not fixed; the bench starts from a settled operating point.
+     - Listed as ``tarn:miss:trim_bias_settling``.
+   * - C13
+     - The symmetric schematic shows a systematic offset of about 6 mV, which uses up range on
+       one side.
+     - minor
+     - The first two output inverters are mirrored on both second-stage outputs, which took the
+       offset of the first prototype from 14.5 mV to about 6 mV. With the trim drawn, the
+       search on the nominal schematic ends at codes 65 to 68 of 0 to 127 at tt and 27 C, about
+       0.5 to 1.4 mV from mid-code.
+     - The comparator bench's code at every corner.
+   * - C14
+     - Ideal input sources hide the kickback and loading of the capacitor network, and the
+       levels between 0.3 and 0.6 V were not measured.
+     - medium
+     - A level of 0.45 V is added to the bench.
+     - The comparator bench; the residues run on the core, not built.
+
+The reviewer found these parts sound: the choice of the current trim among the three
+candidates, the constant total trim current, the continuous first stage that keeps the tail and
+the input capacitance still through the loop, the output held high while disabled, and the
+search at every enable with the noise source on.

@@ -295,7 +295,232 @@ bench gives Cin against Crb from -0.59 % to +0.33 % over the corners (-0.44 % at
 the Cin trim must be read again with the dummies counted (``tarn:miss:dummy_capacitance``). S0's
 dummy ratio of 0.45 is read off the hold bench in the same way.
 
-6 Run time
+6 Comparator
+============
+
+``dlsar_comparator`` is a two-stage dynamic comparator after Section 3.3 of "Versatile DAC-less
+successive approximation ADC architecture for medium speed data acquisition": a PMOS input pair
+with an NMOS cross-coupled latch as its load and a recovery device M0 across its outputs, and a
+second stage whose output is high while the comparator is disabled. Unlike the paper's, the first
+stage runs whenever ``enable`` is high. Its tail source holds the pair at one current density at
+every input level, and while ``en_b`` is high two clamps and M0 hold the first-stage outputs da
+and db at ground and take the pair's current, so the tail node does not move with the enable.
+When ``en_b`` falls, da and db integrate the pair's current and the latch joins in. The second
+stage is a dynamic latch with PMOS inputs on da and db, started two gates after ``en_b``. out is
+taken through three inverters from one second-stage output, and the first two are mirrored on the
+other. out falls in a decision when inn is above inp.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - port
+     - direction
+     - meaning
+   * - inp, inn
+     - in
+     - inputs (Vcin and Vrbt in the core)
+   * - en_b
+     - in
+     - low enables a decision, high resets
+   * - out
+     - out
+     - high while reset, low after a decision with inn above inp
+   * - trim6 to trim0
+     - in
+     - offset trim code, a high bit moves out towards high
+   * - search
+     - in
+     - high during the trim search: one unit on da, half a step
+   * - enable
+     - in
+     - low turns the bias and the first stage off
+   * - avdd, avss
+     - supply
+     - 1.2 V and ground
+
+6.1 Trim
+--------
+
+The trim is a current on the first-stage outputs. Bit k has a PMOS source 2^k units wide on da
+and another on db, and biases one of them from the trim bias vbt while the other is held off at
+avdd, so the total trim current does not change with the code. The sources drive da and db
+directly. A first version steered one source per bit onto da or db through a pair of switches,
+and the node between the source and its switches, charged by a few nanoamperes, could not follow
+da within a decision. The comparator then alternated its decisions from one cycle to the next at
+ff and -40 C with the inputs balanced, and a search ended 1.9 mV off.
+
+A current trim moves the balance point by its current over gm of the pair, and gm holds at a
+fixed current. A capacitive trim moves it by (dC/C) ID/gm, which follows the pair's gate drive, and
+a threshold trim through separate wells held near VDD moves it by the body factor at the well-to-
+source voltage, which moves with the input. ``tarn-sizer size`` predicts the correction of one
+step of each from the tables at the search level and at every bench level from 0 to 0.6 V, at tt
+and -40, 27 and 85 C, for the same step and for a range of 4 sigma of the offset before trim. Its
+residual is the largest drift of the correction over level times that range, plus half a step.
+The candidates are given in the table below, from design/sizing.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - trim
+     - drift over level (-40 / 27 / 85 C)
+     - code carried from -40 to 85 C
+     - residual
+     - static current
+     - area
+     - misses
+   * - capacitive
+     - 82.8 / 78.1 / 73.9 %
+     - 1.18
+     - 14.5 mV
+     - 0
+     - 0.26 um2
+     - residual
+   * - current
+     - 2.80 / 2.31 / 2.37 %
+     - 1.23
+     - 0.634 mV
+     - 8.95 uA
+     - 32.3 um2
+     - residual
+   * - well
+     - 7.12 / 7.02 / 6.06 %
+     - 1.09
+     - 1.38 mV
+     - 8.23 uA
+     - 400 um2 (assumed DAC)
+     - residual
+
+No candidate meets the 0.47 mV residual, so the sizer draws the current trim, which drifts least,
+and records that choice and its reason. Its drift comes from the tail source, which loses its
+headroom as the pair's source rises above 1 V at a 0.6 V input. The static current of the well
+trim assumes a 1 uA voltage DAC and its area a 400 um2 one, both given in design/dlsar.toml, since
+no such DAC is drawn. A code carried from -40 C to 85 C gives 1.23 times its correction, so the
+search runs at every enable.
+
+6.2 Sizes
+---------
+
+The pair has the fewest fingers of 1 um by 0.13 um whose threshold sigma is within 4.5 mV (4
+fingers a side, 4.32 mV from 2.2 mV um). The trim unit is set so that a step is 0.3 mV, and the
+number of bits so that the range covers 4 sigma. The predictions of design/sizing.toml are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - predicted
+     - note
+   * - bias current
+     - 1.29 uA
+     - setter read at 2 um and scaled by length
+   * - tail current
+     - 5.94 uA
+     - at a 0.3 V input
+   * - pair gm
+     - 65.6 uS
+     - at a 0.3 V input
+   * - pair gate capacitance
+     - 0.89 fF
+     - budget 5 fF; the load of the replica on Cra
+   * - offset sigma before trim
+     - 4.32 mV
+     - pair and first-stage latch only
+   * - trim step and range
+     - 0.301 mV, +-19.1 mV
+     - 7 bits
+   * - input-referred noise
+     - 717 uV
+     - .noise weighted over a 502 ps integration
+   * - trnoise source
+     - 1.88 mV at 73 ps
+     - for the benches
+
+The noise figure is the .noise density of the pair and its tail at the decision point (first-stage
+outputs at 0.15 V), from 1 MHz, below which noise moves the offset between searches, weighted by
+the window of the first stage's integration. The benches take it as a trrandom source on inp,
+held for 73 ps at a time, because trnoise does not repeat from run to run and trrandom draws
+from the run's seed. The source is checked once against 168 decisions with it on, at seven input differences, at tt
+and 27 C (``test_transient_noise_against_the_noise_analysis``). The fitted sigma was 1.76 mV
+against 0.72 mV, a ratio of 2.45, outside the factor of two that the test holds, so the test stays
+in as an expected failure (``tarn:miss:comparator_noise``). With the 0.9 ns enable of an earlier
+bench the ratio was 1.78. Most of the gap is the window: the second stage decides well before the
+502 ps of the sizer's integration, so the comparator's own noise a decision is larger than the
+sizer's figure, and the source, white over its 73 ps steps, carries the same density.
+
+The trim step of the sizer is compared with the bench in ``test_trim_step_against_the_sizer``,
+from the balance points at codes 56 and 72 at 0.3 V, tt and 27 C. The bench gave 0.246 mV a code
+against the predicted 0.301 mV.
+
+6.3 Bench and results
+---------------------
+
+The comparator bench (``tarn-sizer comparator``, started by signoff on the extracted cell) runs the
+trim search at 0.3 V with the noise source on, a majority of 5 comparisons of 2 ns a bit, then
+turns the noise and the search unit off and finds the balance point at each of 0, 5, 20, 75, 150,
+300, 450 and 600 mV by three halvings over +-1 mV. A balance beyond that span, or a search that
+ends at code 0 or 127, is reported as out of range and given as the span. In the nominal runs it
+also gives the decision time at 0.25 LSB past each balance point and the energy of one 0.7 ns
+loop cycle at 10 mV of overdrive. In a mismatch sample at -40 or 85 C, the code is then carried to
+the other end of the range and the balance found again at 0.3 V. The search itself takes 70 ns.
+The comparator's rows are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - row
+     - limit
+     - result
+   * - comparator_offset
+     - 0.47 mV
+     - Not met. Extracted cell at tt and -40 C, samples 1 and 2: the search ends at codes 11
+       and 0 and every level lies beyond 1 mV. Schematic: 0.06 to 1.7 mV over the samples run.
+   * - comparator_delay
+     - 0.35 ns
+     - Not met. Extracted at tt and 27 C: no decision within the 1.6 ns enable. Schematic:
+       0.52 ns at tt and 27 C, 0.45 ns at ff and -40 C, 0.61 ns at ss and -40 C.
+   * - comparator_energy
+     - 40 fJ
+     - Not met. Extracted at tt and 27 C: 65.5 fJ. Schematic: 44 fJ at tt and 27 C, 80 fJ at ff
+       and -40 C.
+   * - trim_search_ns
+     - 1000 ns
+     - 70 ns.
+   * - comparator_offset_carried
+     - 0.47 mV (stretch)
+     - Not met where measured; the carried code is out of range on the extracted cell.
+
+The runs named above were made on 2026-12-25 on the working tree before commit, with ``signoff
+sim`` and with the bench command on the extracted netlist of ``signoff extract``. CI prints the
+figures of every run.
+
+The extracted cell balances 30 mV off at mid-code, beyond the trim range, where the schematic
+balances within 1.4 mV. The second-stage nodes qa and qb carry 7.51 and 6.18 fF of wiring, and
+1.33 fF added to qb in the extracted netlist moves the balance to 2.3 mV. The second stage starts
+before the first has gained much, so its balance sets the comparator's, and its layout must be
+matched to a small fraction of a femtofarad.
+
+Three designs of the trim were built and run on the schematic. With the tail switched by the
+enable, as in the paper, a fixed trim current moved the balance by 70 % more at 0.6 V than at
+0.15 V, because the tail's source node discharges into the pair at each enable by an amount that
+follows the level. With the tail always on, the same current moved it by the same amount within
+2.5 % from 0 to 0.6 V. Drawn as sources steered onto da or db through switches, the trim then
+gave a third of the sizer's step and made the comparator remember its last decision through the
+nodes between the sources and their switches. The drawn trim biases a source on each output from
+its gate instead; it gives 0.82 of the sizer's step, and on the nominal schematic the residual
+after a search changes by at most 0.25 mV over the eight levels. What is left is the noise of one
+decision against a majority of five, the memory of 1.6 to 2.0 mV between a first and a later
+decision, and the extracted imbalance of the second stage. The energy and the decision time trade
+against each other through the second-stage tail: in a scan at tt and 27 C with the steered trim,
+a tail of 1 um gave 0.52 ns and 74 fJ, and one of 0.4 um 0.56 ns and 39 fJ.
+
+7 Run time
 ==========
 
 ``make benchmark`` built all 27 tables into a scratch folder on the 8-core machine. The 135 sweeps

@@ -35,6 +35,8 @@ def main(argv=None):
 
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
+    commands.add_parser("comparator", help="signoff command bench: trim search, offset, delay and energy")
+
     deck = commands.add_parser("deck", help="write one rendered deck and its run folder for a hand run")
     deck.add_argument("name")
     deck.add_argument("--corner", required=True)
@@ -52,6 +54,9 @@ def main(argv=None):
         elif arguments.command == "layout":
             from .layout import cells
             cells.main(arguments.sizing, arguments.out, arguments.cells)
+        elif arguments.command == "comparator":
+            from .benches import comparator
+            comparator.main()
         elif arguments.command == "hold":
             from .benches import hold
             hold.main()

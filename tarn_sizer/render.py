@@ -9,18 +9,27 @@ import jinja2
 from . import ROOT
 
 TEMPLATES = ROOT / "templates"
-CELLS     = ("dlsar_capacitors", "dlsar_switch")
+CELLS     = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator")
 
 # keys of each sizing table and the type of their values
-CAPACITOR_KEYS = {"w_um": float, "l_um": float, "cin_w_um": float, "cin_l_um": float,
-                  "replica_margin_um": float}
-SWITCH_KEYS    = {"finger_um": float, "l_um": float, "fingers": int, "dummy_finger_um": float, "dummies_on": list}
-BOOST_KEYS     = {"cap_side_um": float, "charge_w_um": float, "pass_w_um": float, "pull_w_um": float,
-                  "hv_l_um": float, "first_nmos_um": float, "first_pmos_um": float, "second_nmos_um": float,
-                  "second_pmos_um": float, "lv_l_um": float}
-SWITCHES       = ("s0", "s1")
-DRAWN          = "hv_boosted"
-DEVICES        = ("sg13_hv_nmos", "sg13_lv_nmos")
+CAPACITOR_KEYS  = {"w_um": float, "l_um": float, "cin_w_um": float, "cin_l_um": float,
+                   "replica_margin_um": float}
+SWITCH_KEYS     = {"finger_um": float, "l_um": float, "fingers": int, "dummy_finger_um": float, "dummies_on": list}
+BOOST_KEYS      = {"cap_side_um": float, "charge_w_um": float, "pass_w_um": float, "pull_w_um": float,
+                   "hv_l_um": float, "first_nmos_um": float, "first_pmos_um": float, "second_nmos_um": float,
+                   "second_pmos_um": float, "lv_l_um": float}
+COMPARATOR_KEYS = {"setter_w_um": float, "setter_l_um": float, "mirror_fingers": int, "decouple_w_um": float,
+                   "decouple_l_um": float, "tail_w_um": float, "tail_l_um": float, "tail_fingers": int,
+                   "pair_w_um": float, "pair_l_um": float, "pair_fingers": int, "latch_w_um": float,
+                   "latch_l_um": float, "clamp_w_um": float, "recovery_w_um": float, "lv_l_um": float,
+                   "second_tail_w_um": float, "second_input_w_um": float, "second_input_l_um": float,
+                   "second_latch_w_um": float, "second_reset_w_um": float, "gate_nmos_um": float,
+                   "gate_pmos_um": float, "out_nmos_um": float, "out_pmos_um": float, "trim_bits": int,
+                   "unit_w_um": float, "unit_l_um": float, "steer_w_um": float, "tap_w_um": float,
+                   "sink_w_um": float, "sink_l_um": float, "trim_diode_w_um": float, "delay_l_um": float}
+SWITCHES        = ("s0", "s1")
+DRAWN           = "hv_boosted"
+DEVICES         = ("sg13_hv_nmos", "sg13_lv_nmos")
 
 
 def check_table(path, name, table, keys):
@@ -38,7 +47,7 @@ def check_table(path, name, table, keys):
             raise ValueError(f"{path}: [{name}] {key} must be a list, not {value!r}")
 
 
-def check_sizing(sizing, path="sizing"):
+def check_sizing(sizing, path="sizing", comparator=True):
     check_table(path, "capacitor", sizing.get("capacitor"), CAPACITOR_KEYS)
     switches, boosts = sizing.get("switch"), sizing.get("boost")
     for name in SWITCHES:
@@ -51,6 +60,8 @@ def check_sizing(sizing, path="sizing"):
             raise ValueError(f"{path}: [switch.{name}] kind must be {DRAWN!r}, the only switch drawn, "
                              f"not {entry.get('kind')!r}")
         check_table(path, f"boost.{name}", (boosts or {}).get(name), BOOST_KEYS)
+    if comparator:
+        check_table(path, "comparator", sizing.get("comparator"), COMPARATOR_KEYS)
     return sizing
 
 
@@ -98,6 +109,25 @@ def switch_view(name, about, sizing, a, b, phase, phase_b):
     }
 
 
+def comparator_view(sizing):
+    entry = sizing["comparator"]
+    view = {"l": um(entry["lv_l_um"]), "gate_n": um(entry["gate_nmos_um"]), "gate_p": um(entry["gate_pmos_um"]),
+            "out_n": um(entry["out_nmos_um"]), "out_p": um(entry["out_pmos_um"])}
+    for key, value in entry.items():
+        if key.endswith("_um") and key not in ("lv_l_um", "gate_nmos_um", "gate_pmos_um", "out_nmos_um",
+                                               "out_pmos_um"):
+            view[key.removesuffix("_um")] = um(value)
+        elif isinstance(value, int) and not isinstance(value, bool):
+            view[key] = value
+    return view
+
+
+def trim_bits(sizing):
+    entry = sizing["comparator"]
+    return [{"index": bit, "units": 2 ** bit, "w": um(entry["unit_w_um"] * 2 ** bit)}
+            for bit in range(int(entry["trim_bits"]))]
+
+
 def context(sizing, cell, generator):
     capacitor = sizing["capacitor"]
     return {
@@ -108,11 +138,19 @@ def context(sizing, cell, generator):
             switch_view("s0", "sampling switch, vin to vcin", sizing, "vin", "vcin", "phi0", "phi0_b"),
             switch_view("s1", "halving switch, vra to vrbt", sizing, "vra", "vrbt", "phi1", "phi1_b"),
         ],
+    } | (comparator_context(sizing) if cell == "dlsar_comparator" else {})
+
+
+def comparator_context(sizing):
+    return {
+        "c": comparator_view(sizing),
+        "bits": trim_bits(sizing),
+        "trim_ports": " ".join(f"trim{bit}" for bit in reversed(range(int(sizing["comparator"]["trim_bits"])))),
     }
 
 
 def render(cell, sizing, generator="tarn-sizer netlists"):
-    check_sizing(sizing)
+    check_sizing(sizing, comparator=cell == "dlsar_comparator")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(f"{cell}.spice.j2").render(context(sizing, cell, generator))

@@ -86,6 +86,40 @@ def lengths(table, section, key):
     return tuple(float(value) for value in values)
 
 
+COMPARATOR_TIMES = ("reset_ns", "enable_ns", "span_mv", "overdrive_lsb", "loop_ns", "energy_overdrive_mv", "load_ff")
+COMPARATOR_COUNTS = ("majority", "halvings")
+
+
+def comparator_bench(table):
+    """The [comparator] bench settings, each a positive number or a list of levels."""
+    section = table.get("comparator")
+    if not isinstance(section, dict):
+        raise ValueError("specification: no [comparator] table")
+    bench = {key: positive(table, "comparator", key) for key in COMPARATOR_TIMES}
+    bench |= {key: positive(table, "comparator", key, integer=True) for key in COMPARATOR_COUNTS}
+    bench["search_level_v"] = number(table, "comparator", "search_level_v")
+    bench["energy_level_v"] = number(table, "comparator", "energy_level_v")
+    values = section.get("levels_v")
+    if not isinstance(values, list) or not values or any(
+            isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 for value in values):
+        raise ValueError(f"specification: [comparator] levels_v must be a list of levels of 0 V or more, not {values!r}")
+    bench["levels_v"] = tuple(float(value) for value in values)
+    if bench["majority"] % 2 == 0:
+        raise ValueError(f"specification: [comparator] majority must be odd, not {bench['majority']}")
+    return bench
+
+
+CELL_COUNTS = ("mirror_fingers", "tail_fingers")
+
+
+def comparator_cells(table):
+    """The comparator's fixed device sizes and sizing targets, each a positive number."""
+    section = table.get("comparator_cells")
+    if not isinstance(section, dict):
+        raise ValueError("specification: no [comparator_cells] table")
+    return {key: positive(table, "comparator_cells", key, integer=key in CELL_COUNTS) for key in section}
+
+
 @dataclass(frozen=True)
 class Specification:
     """The converter's targets and the sizer's budgets, each checked once."""
@@ -108,6 +142,7 @@ class Specification:
     settle_lsb:        float
     dnl_ratio_lsb:     float
     injection_lsb:     float
+    offset_lsb:        float
     leakage_lsb:       float
     switch_l_um:       float
     finger_um:         float
@@ -123,9 +158,16 @@ class Specification:
     boost:             dict = field(hash=False)
     cin_shrink_um:     float
     replica_margin_um: float
+    comparator:        dict = field(hash=False)
+    comparator_cells:  dict = field(hash=False)
     source:            str = "specification"
 
     # derived figures
+    @property
+    def comparator_limit_mv(self):
+        """The residual offset allowed after trim, the budget's share of an LSB."""
+        return self.offset_lsb * self.lsb * 1e3
+
     @property
     def lsb(self):
         return self.vref / 2 ** self.bits
@@ -172,6 +214,7 @@ class Specification:
             settle_lsb        = positive(table, "budget", "settle_lsb"),
             dnl_ratio_lsb     = positive(table, "budget", "dnl_ratio_lsb"),
             injection_lsb     = positive(table, "budget", "dnl_injection_lsb"),
+            offset_lsb        = positive(table, "budget", "dnl_offset_lsb"),
             leakage_lsb       = positive(table, "budget", "dnl_leakage_lsb"),
             switch_l_um       = positive(table, "switch", "l_um"),
             finger_um         = positive(table, "switch", "finger_um"),
@@ -187,6 +230,8 @@ class Specification:
             boost             = {key: positive(table, "boost", key) for key in BOOST},
             cin_shrink_um     = length(table, "trim", "cin_shrink_um"),
             replica_margin_um = length(table, "trim", "replica_margin_um"),
+            comparator        = comparator_bench(table),
+            comparator_cells  = comparator_cells(table),
             source            = str(source),
         )
         spec.check()

@@ -2,12 +2,13 @@
 # test_layout.py    cut arrays, placement grid and GDS read-back
 # ==============================================================================
 import re
+import statistics
 
 import klayout.db as kdb
 import pytest
 
 from tarn_sizer import render
-from tarn_sizer.layout import cells, primitives, tech
+from tarn_sizer.layout import cells, comparator, primitives, tech
 from tarn_sizer.layout.canvas import Canvas
 
 
@@ -106,8 +107,8 @@ def test_layer_outside_map_fails(tmp_path):
 
 
 def test_unknown_cell_fails(cases, tmp_path):
-    with pytest.raises(ValueError, match="no layout generator for dlsar_comparator"):
-        cells.main(cases / "sizing.toml", tmp_path, ["dlsar_comparator"])
+    with pytest.raises(ValueError, match="no layout generator for dlsar_delay_line"):
+        cells.main(cases / "sizing.toml", tmp_path, ["dlsar_delay_line"])
 
 
 # ------------------------------------------------------------------------------
@@ -224,3 +225,98 @@ def test_switch_sizes_across_range(sizing, tmp_path, fingers, finger, device, ca
         sizing["switch"][name].update(fingers=fingers, finger_um=finger, dummy_finger_um=finger / 2)
         sizing["boost"][name].update(cap_side_um=cap, charge_w_um=device, pass_w_um=device, pull_w_um=device)
     assert_oxide_matches_netlist(sizing, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# dlsar_comparator
+# ------------------------------------------------------------------------------
+def comparator_layout(sizing, folder):
+    cells.CELLS["dlsar_comparator"](sizing).write(folder / "dlsar_comparator.gds")
+    return read(folder / "dlsar_comparator.gds")
+
+
+def comparator_plan(sizing):
+    plan = comparator.Plan(sizing)
+    return plan, comparator.Router(plan)
+
+
+def drawn_gates(layout):
+    """(W, L) in nm of every gate finger as drawn."""
+    gates = (region(layout, "GatPoly") & region(layout, "Activ")).merged()
+    return sorted((polygon.bbox().height(), polygon.bbox().width()) for polygon in gates.each())
+
+
+def netlist_gates(netlist):
+    found = re.findall(r"\bsg13_lv_[np]mos w=([\d.]+)u l=([\d.]+)u", netlist)
+    return sorted((round(float(w) * 1000), round(float(length) * 1000)) for w, length in found)
+
+
+@pytest.mark.parametrize("change", [
+    {},
+    {"unit_w_um": 0.5, "unit_l_um": 4.0, "trim_diode_w_um": 10.0},
+    {"unit_w_um": 0.15, "trim_bits": 8, "pair_fingers": 3},
+    {"trim_bits": 5, "pair_fingers": 2, "tail_fingers": 7, "setter_w_um": 0.3},
+], ids=["sizing", "long_units", "narrow_units", "five_bits"])
+def test_comparator_draws_one_finger_per_instance(sizing, tmp_path, change):
+    sizing["comparator"].update(change)
+    layout = comparator_layout(sizing, tmp_path)
+    assert drawn_gates(layout) == netlist_gates(render.render("dlsar_comparator", sizing))
+
+
+@pytest.mark.parametrize("change", [{}, {"unit_w_um": 0.15, "trim_bits": 8}], ids=["sizing", "eight_bits"])
+def test_comparator_trim_sources_mirrored(sizing, change):
+    sizing["comparator"].update(change)
+    plan, _ = comparator_plan(sizing)
+    devices = {device.name: device for device in plan.source.devices}
+    assert len(devices) == 2 * sizing["comparator"]["trim_bits"] + 3
+    for bit in range(sizing["comparator"]["trim_bits"]):
+        a, b = devices[f"xmua{bit}"], devices[f"xmub{bit}"]
+        assert a.params == b.params
+        assert a.x + a.width + b.x == 2 * plan.axis
+        assert (a.strips, a.gate, b.strips, b.gate) == (["avdd", "da"], f"ga{bit}", ["db", "avdd"], f"gb{bit}")
+    first, last = plan.source.core[0], plan.source.core[-1]
+    assert [device.name for device in plan.source.core] == ["xmh", "xmtr"]
+    assert first.x + last.x + last.width == 2 * plan.axis
+
+    # tracks beside the drains: da and db mirror each other, the rest mirror themselves
+    spans, partner = plan.source.strip_zone.spans, {"da": "db", "db": "da"}
+    assert {"da", "db"} <= set(spans)
+    for net, (lo, hi) in spans.items():
+        assert spans[partner.get(net, net)] == (2 * plan.axis - hi, 2 * plan.axis - lo)
+
+
+def test_comparator_pair_is_common_centroid(sizing):
+    plan, _ = comparator_plan(sizing)
+    devices = plan.pair.devices
+    assert [devices[0].name, devices[-1].name] == ["xm1d0", "xm1d1"]
+    halves = {half: [device.x for device in devices if device.name.startswith(f"xm1{half}n")] for half in "ab"}
+    assert len(halves["a"]) == len(halves["b"]) == sizing["comparator"]["pair_fingers"]
+    assert statistics.mean(halves["a"]) == statistics.mean(halves["b"])
+
+
+def test_comparator_matched_nets_routed_alike(sizing):
+    # rows and gate contacts snap to the 10 nm grid, so a mirrored span may differ by 20 nm
+    plan, router = comparator_plan(sizing)
+    for first, second in comparator.MATCHED:
+        if first in router.columns:
+            assert router.columns[first] + router.columns[second] == 2 * plan.axis
+    for zone in router.zones:
+        centres = set()
+        for first, second in comparator.MATCHED:
+            if first in zone.tracks and second in zone.tracks:
+                (lo, hi), (other_lo, other_hi) = zone.spans[first], zone.spans[second]
+                assert abs((hi - lo) - (other_hi - other_lo)) <= 2 * tech.GRID_NM
+                if zone.tracks[first] != zone.tracks[second]:
+                    centres.add(zone.tracks[first] + zone.tracks[second])
+        assert len(centres) <= 1
+
+
+def test_comparator_tail_well_apart_from_avdd_well(sizing, tmp_path):
+    layout = comparator_layout(sizing, tmp_path)
+    wells = sorted(region(layout, "NWell").merged().each(), key=lambda polygon: polygon.area())
+    assert len(wells) == 2
+    tail, avdd = kdb.Region(wells[0]), kdb.Region(wells[1])
+    # both halves, two dummies and the tail tap
+    pair = region(layout, "Activ").interacting(tail)
+    assert pair.count() == 2 * sizing["comparator"]["pair_fingers"] + 3
+    assert tail.separation_check(avdd, 1800).is_empty()

@@ -37,19 +37,26 @@ class SquareLaw:
             return np.full(np.broadcast(vgs, vds).shape, 5e-15 * w * l)
         if quantity == "vth":
             return np.full(np.broadcast(vgs, vds).shape, 0.4)
+        if quantity == "gm":
+            return (self.values("id", l, w, vgs + 1e-4, vds, vsb) - self.values("id", l, w, vgs - 1e-4, vds, vsb)) / 2e-4
         assert quantity == "id"
         over = np.maximum(vgs - 0.4, 0.0)
         channel = 200e-6 * w / l * 0.13 / 2.0 * over ** 2 + 1e-12 * w * np.exp((vgs - 0.4) / 0.04)
         return (channel + self.leak * w) * (1 - np.exp(-vds / 0.026))
 
     def __call__(self, quantity, l, w, vgs, vds, vsb=0.0):
+        if quantity == "gm_id":
+            return self("gm", l, w, vgs, vds, vsb) / self("id", l, w, vgs, vds, vsb)
         return float(self.values(quantity, l, w, vgs, vds, vsb))
 
 
 @pytest.fixture()
 def lookups():
-    return {(device, process, temp): SquareLaw(0.0 if device == "sg13_hv_nmos" else 1e-9) for device in size.DEVICES
+    ends = {(device, process, temp): SquareLaw(0.0 if device == "sg13_hv_nmos" else 1e-9) for device in size.DEVICES
             for process, temp in (("ss", -40.0), ("ff", 85.0))}
+    typical = {(device, "tt", temp): SquareLaw(1e-12) for device in ("sg13_lv_nmos", "sg13_lv_pmos")
+               for temp in (-40.0, 27.0, 85.0)}
+    return ends | typical
 
 
 # ------------------------------------------------------------------------------

@@ -5,8 +5,8 @@ from pathlib import Path
 
 from .. import ROOT, decks, render
 from ..kit import Kit, read_corners
-from ..sizing import tables
-from . import hold, prediction, share, switch
+from ..sizing import comparator as comparator_sizing, tables
+from . import comparator, hold, prediction, share, switch
 
 LIMITS     = "signoff/dlsar.limits.toml"
 SIGNOFF    = Path("build/signoff/dlsar")
@@ -97,6 +97,28 @@ def subtraction_window(point):
     return prediction.subtraction_deck(point.setup())
 
 
+def comparator_search(point):
+    spec = point.spec
+    return comparator.deck(point.setup("comparator"), spec, point.sizing, spec.comparator["levels_v"], delay=True,
+                           energy=True)
+
+
+def comparator_ones(point):
+    setup, sizing = point.setup("comparator"), point.sizing
+    code = 2 ** (int(sizing["comparator"]["trim_bits"]) - 1)
+    sigma = sizing["prediction"]["comparator"]["noise_uv"] * 1e-6
+    return comparator.ones_deck(setup.header, setup.netlist, point.spec, sizing, setup.vdd, code, 0.0, sigma)[0]
+
+
+def comparator_noise(point):
+    spec, cells = point.spec, point.sizing["comparator"]
+    lookups = {device: tables.Lookup(tables.load(device, point.corner.process, point.corner.temp))
+               for device in (comparator_sizing.NMOS, comparator_sizing.PMOS)}
+    vsg = comparator_sizing.bias(lookups, cells, point.corner.vdd)["vsg_v"]
+    level = spec.comparator["search_level_v"]
+    return comparator_sizing.noise_deck(point.kit, point.corner, cells, vsg, level)
+
+
 BUILDERS = {
     "table_sweep":        table_sweep,
     "charge_share":       charge_share,
@@ -108,6 +130,9 @@ BUILDERS = {
     "halving_current":    halving_current,
     "halving_window":     halving_window,
     "subtraction_window": subtraction_window,
+    "comparator_search":  comparator_search,
+    "comparator_ones":    comparator_ones,
+    "comparator_noise":   comparator_noise,
 }
 
 

@@ -20,6 +20,7 @@ class Schematic:
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist, self.vdd = folder / "models.spice", folder / "cells.spice", corner.vdd
+        self.temp = corner.temp
         self.header.write_text(decks.ENVIRONMENT.get_template(f"{decks.FOLDER}/models.j2").render(
             about=f"{corner.process} {corner.temp:g} C, cap_{corner.cap}", models=kit.model_lines(corner, thick=True),
             temp=corner.temp))

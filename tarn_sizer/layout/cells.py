@@ -4,10 +4,11 @@
 from pathlib import Path
 
 from ..render import read_sizing
-from . import capacitors, switch
+from . import capacitors, comparator, switch
 
 CELLS = {
     "dlsar_capacitors": capacitors.draw,
+    "dlsar_comparator": comparator.draw,
     "dlsar_switch":     switch.draw,
 }
 

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from .. import render
-from . import boost, capacitor, switch, tables
+from . import boost, capacitor, comparator, switch, tables
 
 GENERATOR = "tarn-sizer size"
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
@@ -21,6 +21,10 @@ def load_lookups(spec, folder):
     for device in DEVICES:
         for process, temp in (("ss", spec.cold), ("ff", spec.hot)):
             lookups[(device, process, temp)] = tables.Lookup(tables.load(device, process, temp, folder))
+    # the comparator at the typical corner over the temperature range
+    for device in (comparator.NMOS, comparator.PMOS):
+        for temp in (spec.cold, 27.0, spec.hot):
+            lookups[(device, "tt", temp)] = tables.Lookup(tables.load(device, "tt", temp, folder))
     return lookups
 
 
@@ -78,7 +82,7 @@ def choose(spec, candidates):
     return "hv_boosted", f"no candidate meets all three; hv_boosted misses {switch.misses(candidates['hv_boosted'], spec)}"
 
 
-def sizing(spec, lookups):
+def sizing(spec, lookups, kit=None, work=Path("build/size")):
     """The sizing tables: chosen values, then predictions and every candidate."""
     unit = capacitor.size(spec)
     side = unit["side_um"]
@@ -152,6 +156,18 @@ def sizing(spec, lookups):
             "dummy_gate_v":         figure(drawn["dummy_gate_v"]),
         }
         result["candidate"][name] = {kind: candidate_table(spec, candidates[name][kind]) for kind in switch.KINDS}
+
+    cells, predicted, curve, trims, choice = comparator.size(spec, lookups, list(render.COMPARATOR_KEYS),
+                                                             spec.comparator_limit_mv)
+    result["comparator"] = {key: (figure(cells[key]) if isinstance(cells[key], float) else cells[key])
+                            for key in render.COMPARATOR_KEYS}
+    if kit is not None:
+        predicted |= comparator.noise(kit, spec, lookups, cells, Path(work))
+    result["prediction"]["comparator"] = {key: figure(value) for key, value in predicted.items()}
+    result["prediction"]["comparator_correction"] = {key: figure(value) for key, value in curve.items()}
+    result["choice"]["comparator"] = choice
+    result["candidate"]["comparator"] = {kind: {key: (figure(value) if isinstance(value, float) else value)
+                                                for key, value in record.items()} for kind, record in trims.items()}
     render.check_sizing(result)
     return result
 
@@ -173,7 +189,12 @@ HEADER = [
     "# opening (worst over the held range at each end of the corner range, and at",
     "# ss and temp_min_c with the node held at the low and the high end of its",
     "# range), and the booster's gate levels at vdd_v and at the low end.",
-    "# [candidate.*] holds every switch the sizer weighed and [choice.*] its pick.",
+    "# [comparator] is read by its template and layout. [prediction.comparator]",
+    "# gives its bias, pair, offset sigma before trim, trim step and range, and",
+    "# input-referred noise at tt and 27 C, and [prediction.comparator_correction]",
+    "# the correction of one trim step at each bench level, level_0_mv at the",
+    "# lowest. [candidate.*] holds every switch and trim the sizer weighed and",
+    "# [choice.*] its pick.",
 ]
 
 
@@ -207,18 +228,20 @@ def text(result):
         lines += table_lines(f"switch.{name}", result["switch"][name])
     for name in render.SWITCHES:
         lines += table_lines(f"boost.{name}", result["boost"][name])
+    lines += table_lines("comparator", result["comparator"])
     for name, table in result["prediction"].items():
         lines += table_lines(f"prediction.{name}", table)
-    for name in render.SWITCHES:
+    for name in (*render.SWITCHES, "comparator"):
         lines += table_lines(f"choice.{name}", result["choice"][name])
-    for name in render.SWITCHES:
+    for name in (*render.SWITCHES, "comparator"):
         for kind, table in result["candidate"][name].items():
             lines += table_lines(f"candidate.{name}.{kind}", table)
     return "\n".join(lines) + "\n"
 
 
 def main(spec, out, table_folder):
-    result = sizing(spec, load_lookups(spec, table_folder))
+    from ..kit import Kit
+    result = sizing(spec, load_lookups(spec, table_folder), Kit(spec.kit))
     written = text(result)
     if tomllib.loads(written) != result:
         raise RuntimeError("the sizing does not read back as written")
@@ -235,4 +258,10 @@ def main(spec, out, table_folder):
               f"{figures['droop_budget_lsb']:g}, steps {figures['injection_lsb']:g} LSB on opening")
         for kind, table in result["candidate"][name].items():
             print(f"size:   {kind:<11} misses {table['misses']}")
+    chosen, figures = result["comparator"], prediction["comparator"]
+    print(f"size: comparator pair {chosen['pair_fingers']} fingers, gate {figures['gate_ff']:g} fF, offset sigma "
+          f"{figures['sigma_mv']:g} mV, tail {figures['tail_ua']:g} uA, trim {chosen['trim_bits']} bits of "
+          f"{figures['step_mv']:g} mV, {result['choice']['comparator']['kind']} trim")
+    for kind, table in result["candidate"]["comparator"].items():
+        print(f"size:   {kind:<11} residual {table['residual_mv']:g} mV, misses {table['misses']}")
     print(f"size: wrote {out}")

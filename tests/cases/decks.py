@@ -10,9 +10,9 @@ import sys
 from pathlib import Path
 
 from tarn_sizer import ROOT, decks, render, spec as specification
-from tarn_sizer.benches import hold, prediction, share
+from tarn_sizer.benches import comparator, hold, prediction, share
 from tarn_sizer.kit import Corner, Kit
-from tarn_sizer.sizing import tables
+from tarn_sizer.sizing import comparator as comparator_sizing, tables
 
 CASES    = Path(__file__).parent
 FOLDER   = CASES / "decks"
@@ -25,6 +25,9 @@ CRA_F    = 1.07e-12
 CRB_F    = 1.07e-12
 S1_OHMS  = 800.0
 
+# gate of the comparator's bias diode at the fixed point
+COMPARATOR_VSG_V = 0.458
+
 
 class Fixed:
     """A prediction setup on placeholder paths, which need not exist."""
@@ -32,6 +35,7 @@ class Fixed:
     header  = SIGNOFF / "header.spice"
     netlist = SIGNOFF / "cells.spice"
     vdd     = 1.2
+    temp    = 27.0
 
     def context(self):
         return {"header": self.header, "netlist": self.netlist, "vdd": self.vdd}
@@ -41,7 +45,9 @@ def snapshots(kit=None):
     """Every deck at the fixed point, by template name."""
     kit = kit or Kit("ihp-sg13g2")
     spec = specification.read(ROOT / "design" / "dlsar.toml")
-    side = render.read_sizing(CASES / "sizing.toml")["capacitor"]["w_um"]
+    sizing = render.read_sizing(CASES / "sizing.toml")
+    side = sizing["capacitor"]["w_um"]
+    typical = Corner("tt", "tt", 1.2, 27.0)
     setup = Fixed()
     texts = {
         "table_sweep":        tables.sweep_deck(kit, "sg13_lv_pmos", COLD, -40.0, 0.3),
@@ -56,6 +62,11 @@ def snapshots(kit=None):
         "halving_current":    prediction.current_plan(setup, spec, CRA_F, CRB_F)[1],
         "halving_window":     prediction.window_deck(setup, spec, S1_OHMS, CRA_F, CRB_F),
         "subtraction_window": prediction.subtraction_deck(setup),
+        "comparator_search":  comparator.deck(setup, spec, sizing, spec.comparator["levels_v"], delay=True,
+                                              energy=True, carried_temp=85.0),
+        "comparator_ones":    comparator.ones_deck(setup.header, setup.netlist, spec, sizing, 1.2, 64, 0.0,
+                                                   0.7e-3)[0],
+        "comparator_noise":   comparator_sizing.noise_deck(kit, typical, sizing["comparator"], COMPARATOR_VSG_V, 0.3),
     }
     return {name: text.replace(str(kit.root), "$PDK_ROOT") for name, text in texts.items()}
 

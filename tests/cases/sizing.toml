@@ -49,3 +49,44 @@ first_pmos_um     = 1.0
 second_nmos_um    = 1.0
 second_pmos_um    = 2.0
 lv_l_um           = 0.13
+
+[comparator]
+setter_w_um       = 0.15
+setter_l_um       = 16.0
+mirror_fingers    = 2
+decouple_w_um     = 4.0
+decouple_l_um     = 4.0
+tail_w_um         = 1.0
+tail_l_um         = 1.0
+tail_fingers      = 10
+pair_w_um         = 1.0
+pair_l_um         = 0.13
+pair_fingers      = 4
+latch_w_um        = 1.0
+latch_l_um        = 0.5
+clamp_w_um        = 0.5
+recovery_w_um     = 0.3
+lv_l_um           = 0.13
+second_tail_w_um  = 0.4
+second_input_w_um = 2.0
+second_input_l_um = 0.5
+second_latch_w_um = 0.5
+second_reset_w_um = 0.3
+gate_nmos_um      = 0.3
+gate_pmos_um      = 0.6
+out_nmos_um       = 1.0
+out_pmos_um       = 2.0
+trim_bits         = 7
+unit_w_um         = 0.215
+unit_l_um         = 1.0
+steer_w_um        = 0.3
+tap_w_um          = 0.3
+sink_w_um         = 0.5
+sink_l_um         = 1.0
+trim_diode_w_um   = 5.0
+delay_l_um        = 0.13
+
+[prediction.comparator]
+noise_uv        = 700.0
+source_rms_uv  = 1850.0
+source_step_ps = 73.0

@@ -1,0 +1,260 @@
+# ==============================================================================
+# comparator.py    trim search, residual offset, delay and energy
+# ==============================================================================
+import sys
+
+import numpy as np
+from scipy.stats import norm
+
+from .. import decks, render, runner, spec as specification
+from ..kit import Kit
+from .prediction import Setup
+from .waveform import read_columns
+
+SIZING   = "design/sizing.toml"
+STEP_PS  = 5.0
+MAX_PS   = 50.0
+EDGE_PS  = 20.0
+# the sample of a decision is taken this long before the end of its enabled time
+SAMPLE_PS = 20.0
+# step of the noise source while it is off; a step that divides the enable edges
+# stops ngspice on a timestep too small
+QUIET_STEP_PS = 73.0
+# cycles run before the one a trial decides in
+WARM = 0
+
+
+class OutOfRange(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading the deck's values
+# ------------------------------------------------------------------------------
+def trim_code(values, bits):
+    """The code the search ended on; a code at either end of the range is no code."""
+    if "code" not in values:
+        raise runner.SimulationError("comparator: the search printed no code")
+    code = values["code"]
+    if code != int(code) or not 0 <= code < 2 ** bits:
+        raise runner.SimulationError(f"comparator: code {code!r} is not one of {2 ** bits}")
+    if code in (0, 2 ** bits - 1):
+        raise OutOfRange(f"comparator: the search ended at code {int(code)}, the end of the trim range")
+    return int(code)
+
+
+def balance(values, index, span_mv):
+    """Residual offset at one level in volts; a bisection that ends on its span is out of range."""
+    names = (f"residual{index}_v", f"lower{index}_v", f"upper{index}_v")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise runner.SimulationError(f"comparator: no value for {', '.join(missing)}")
+    span = span_mv * 1e-3
+    if values[names[1]] <= -span * (1 - 1e-9) or values[names[2]] >= span * (1 - 1e-9):
+        raise OutOfRange(f"comparator: the balance point at level {index} lies beyond +-{span_mv:g} mV")
+    return values[names[0]]
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the largest of")
+    return max(values, key=abs)
+
+
+def decision_time(times, values, start, vdd):
+    """Time from start to the first fall of out through half the supply, or None if it does not fall."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 2 or times.shape != values.shape or not np.all(np.isfinite(values)):
+        raise runner.SimulationError("comparator: the decision waveform is empty or garbled")
+    after = times >= start
+    if not after.any() or values[after][0] < vdd / 2:
+        raise runner.SimulationError("comparator: out is not high when the decision starts")
+    index = np.flatnonzero(after & (values < vdd / 2))
+    if index.size == 0:
+        return None
+    last = index[0]
+    before, below = values[last - 1] - vdd / 2, values[last] - vdd / 2
+    return times[last - 1] + (times[last] - times[last - 1]) * before / (before - below) - start
+
+
+def delays(folder, count, start, vdd, window):
+    """Longest decision over the levels; a level that does not decide counts as its whole window."""
+    longest, undecided = 0.0, []
+    for index in range(count):
+        path = folder / f"decision{index}.txt"
+        if not path.is_file():
+            raise runner.SimulationError(f"comparator: no decision waveform {path.name}")
+        table = read_columns(path, 1)
+        time = decision_time(table[:, 0], table[:, 1], start, vdd)
+        if time is None:
+            undecided.append(index)
+            time = window
+        longest = max(longest, time)
+    return longest, undecided
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def deck(setup, spec, sizing, levels, code=None, delay=False, energy=False, noise=True, span_mv=None,
+         halvings=None, warm=None, carried_temp=None, skip_at_ends=False):
+    bench, entry = spec.comparator, sizing["comparator"]
+    noise_table = sizing.get("prediction", {}).get("comparator", {})
+    if noise and not {"source_rms_uv", "source_step_ps"} <= set(noise_table):
+        raise ValueError("comparator: the sizing holds no noise source ([prediction.comparator] source_rms_uv "
+                         "and source_step_ps)")
+    bits = int(entry["trim_bits"])
+    cycle = bench["reset_ns"] + bench["enable_ns"]
+    return decks.render(
+        "comparator_search", header=setup.header, netlist=setup.netlist, vdd=setup.vdd, code=code,
+        bits=list(range(bits)), trim_ports=" ".join(f"trim{bit}" for bit in reversed(range(bits))),
+        carried_temp=carried_temp, skip_at_ends=skip_at_ends, warm=WARM if warm is None else warm,
+        noise_rms=noise_table["source_rms_uv"] * 1e-6 if noise else 0.0,
+        noise_step_ps=noise_table["source_step_ps"] if noise else QUIET_STEP_PS,
+        search_level=bench["search_level_v"], levels=list(levels), majority=bench["majority"],
+        reset_ns=bench["reset_ns"], enable_ns=bench["enable_ns"], cycle_ns=cycle,
+        sample_ns=cycle - SAMPLE_PS / 1000, edge_ps=EDGE_PS, load_ff=bench["load_ff"],
+        step_ps=STEP_PS, max_step_ps=MAX_PS, span_mv=span_mv or bench["span_mv"],
+        halvings=halvings or bench["halvings"], delay=delay, overdrive_mv=bench["overdrive_lsb"] * spec.lsb * 1e3,
+        energy=energy, energy_level=bench["energy_level_v"], energy_overdrive_mv=bench["energy_overdrive_mv"],
+        loop_half_ns=bench["loop_ns"] / 2)
+
+
+def search_ns(spec, sizing, warm=WARM):
+    """Search time: each bit a majority of comparisons after the cycles not counted."""
+    bench = spec.comparator
+    cycle = bench["reset_ns"] + bench["enable_ns"]
+    return int(sizing["comparator"]["trim_bits"]) * (bench["majority"] + warm) * cycle
+
+
+def write_curve(path, levels, offsets):
+    """The residual offset against level, for the behavioural model."""
+    lines = ["level_v,offset_mv"] + [f"{level:g},{offset * 1e3:.4f}" for level, offset in zip(levels, offsets)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def carried_from(spec, temp):
+    """The temperature whose code a run carries: the other end of the range."""
+    return spec.cold if temp > (spec.cold + spec.hot) / 2 else spec.hot
+
+
+def carried_balance(values, spec):
+    """Balance point at the search level with the code carried to the other end of the range."""
+    names = {"residual0_v": "carried_v", "lower0_v": "carried_lower_v", "upper0_v": "carried_upper_v"}
+    missing = [name for name in names.values() if name not in values]
+    if missing:
+        raise runner.SimulationError(f"comparator: no value for {', '.join(missing)}")
+    return balance({key: values[name] for key, name in names.items()}, 0, spec.comparator["span_mv"])
+
+
+def residuals(values, spec, count):
+    return [balance(values, index, spec.comparator["span_mv"]) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def main(environment=None):
+    setup = Setup(environment)
+    spec = specification.read()
+    sizing = render.read_sizing(SIZING)
+    kit = Kit(spec.kit)
+    folder = setup.folder / "comparator"
+    bits = int(sizing["comparator"]["trim_bits"])
+    levels = spec.comparator["levels_v"]
+    sample = "_mismatch" in setup.header.read_text()
+
+    # the search at this temperature, then every level; delay and energy on the nominal device only;
+    # in a sample at either end of the range, the code used at the other end
+    carried = carried_from(spec, setup.temp) if sample and setup.temp in (spec.cold, spec.hot) else None
+    values, cpu = runner.run_timed(kit, deck(setup, spec, sizing, levels, delay=not sample, energy=not sample,
+                                             carried_temp=carried, skip_at_ends=sample), folder / "search")
+    figures, code = {}, None
+    try:
+        code = trim_code(values, bits)
+        offsets = residuals(values, spec, len(levels))
+        figures["offset_mv"] = abs(largest(offsets)) * 1e3
+        figures["code"] = code
+        write_curve(folder / "offset_curve.csv", levels, offsets)
+    except OutOfRange as error:
+        print(error, file=sys.stderr)
+        figures["offset_mv"] = spec.comparator["span_mv"]
+    figures["trim_search_ns"] = search_ns(spec, sizing)
+    if not sample:
+        bench = spec.comparator
+        cycle = bench["reset_ns"] + bench["enable_ns"]
+        start = (WARM * cycle + bench["reset_ns"]) * 1e-9 + EDGE_PS * 0.5e-12
+        longest, undecided = delays(folder / "search", len(levels), start, setup.vdd, bench["enable_ns"] * 1e-9)
+        if undecided:
+            print(f"comparator: no decision within {bench['enable_ns']:g} ns at levels {undecided}; the delay "
+                  f"is given as the whole enabled time", file=sys.stderr)
+        figures["delay_ns"] = longest * 1e9
+        if values.get("energy_j", 0.0) <= 0:
+            raise runner.SimulationError("comparator: no energy of the loop cycle")
+        figures["energy_fj"] = values["energy_j"] * 1e15
+    if carried is not None:
+        try:
+            if code is None:
+                raise OutOfRange("comparator: no code to carry")
+            figures["offset_carried_mv"] = abs(carried_balance(values, spec)) * 1e3
+        except OutOfRange as error:
+            print(error, file=sys.stderr)
+            figures["offset_carried_mv"] = spec.comparator["span_mv"]
+    figures["cpu_s"] = cpu
+
+    width = max(len(name) for name in figures)
+    for name, value in figures.items():
+        print(f"{name:<{width}} = {value:.6g}")
+    sys.stdout.flush()
+
+
+# ------------------------------------------------------------------------------
+# Transient noise against the noise analysis
+# ------------------------------------------------------------------------------
+NOISE_STEPS  = (-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)
+NOISE_CYCLES = 24
+
+
+def ones_deck(header, netlist, spec, sizing, vdd, code, balance_v, sigma_v):
+    bench, entry = spec.comparator, sizing["comparator"]
+    noise_table = sizing["prediction"]["comparator"]
+    bits = int(entry["trim_bits"])
+    cycle = bench["reset_ns"] + bench["enable_ns"]
+    steps, samples, time = [], [], 0.0
+    differences = [balance_v + step * sigma_v for step in NOISE_STEPS]
+    for difference in differences:
+        steps += [(time, bench["search_level_v"] + difference), (time + cycle * NOISE_CYCLES - 0.01,
+                                                                 bench["search_level_v"] + difference)]
+        samples += [time + index * cycle + cycle - SAMPLE_PS / 1000 for index in range(NOISE_CYCLES)]
+        time += cycle * NOISE_CYCLES
+    text = decks.render(
+        "comparator_ones", header=header, netlist=netlist, vdd=vdd, code=code, bits=list(range(bits)),
+        trim_ports=" ".join(f"trim{bit}" for bit in reversed(range(bits))), level=bench["search_level_v"],
+        steps=steps, noise_rms=noise_table["source_rms_uv"] * 1e-6, noise_step_ps=noise_table["source_step_ps"],
+        reset_ns=bench["reset_ns"], enable_ns=bench["enable_ns"], cycle_ns=cycle, edge_ps=EDGE_PS,
+        load_ff=bench["load_ff"], step_ps=STEP_PS, max_step_ps=MAX_PS, stop_ns=time, samples=samples,
+        cycles=NOISE_CYCLES)
+    return text, differences
+
+
+def fraction_high(values, vdd, points, cycles):
+    names = [f"decision{index}_v" for index in range(points * cycles)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise runner.SimulationError(f"comparator: no decision for {', '.join(missing[:3])}")
+    return [sum(values[names[point * cycles + index]] > vdd / 2 for index in range(cycles)) / cycles
+            for point in range(points)]
+
+
+def fitted_sigma(differences, fractions, cycles):
+    """Sigma of a cumulative normal through the fractions of high decisions, by probit regression."""
+    if len(differences) != len(fractions) or len(differences) < 3:
+        raise ValueError("a noise fit needs three points or more, each with its fraction")
+    clipped = [min(max(fraction, 0.5 / cycles), 1 - 0.5 / cycles) for fraction in fractions]
+    scores = norm.ppf(clipped)
+    slope, _ = np.polyfit(scores, differences, 1)
+    if slope <= 0:
+        raise ValueError("the fraction of high decisions does not rise with the input difference")
+    return float(slope)

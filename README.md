@@ -20,17 +20,22 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | step | does |
 |---|---|
 | `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
-| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch candidate with its figures, and the choice |
+| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch and comparator trim candidate with its figures, the choice, and the comparator's noise from one .noise run |
 | `tarn-sizer benches` | runs the sizing's own ngspice benches on the schematic and prints each prediction beside its simulation |
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
 
-`tarn-sizer prediction` and `tarn-sizer hold` are benches that signoff starts; they need
-signoff's environment. The hold bench samples and holds through S0 and S1 and their gate boosters
-on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1, switch_settling_s0 and
-switch_settling_s1.
+`tarn-sizer prediction`, `tarn-sizer hold` and `tarn-sizer comparator` are benches that signoff
+starts; they need signoff's environment. The hold bench samples and holds through S0 and S1 and
+their gate boosters on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1,
+switch_settling_s0 and switch_settling_s1. The comparator bench runs the trim search on the
+extracted dlsar_comparator with its noise source on, then measures the residual offset at every
+level from 0 to 0.6 V, the decision time and the energy of one loop cycle, and gives the rows
+comparator_offset, comparator_delay, comparator_energy, trim_search_ns and the stretch row
+comparator_offset_carried. It writes the residual against level into its run folder as
+offset_curve.csv, for the behavioural model.
 
 Every deck that the tool runs is rendered from a template in templates/decks, and
 `tarn-sizer deck` writes any of them with the `.spiceinit` that the tool's runs use. The decks of
@@ -63,8 +68,8 @@ apt-get and the Python packages with pip.
 | templates/ | Jinja2 netlist templates, and the bench deck templates in templates/decks |
 | netlist/ | rendered schematic netlists, committed with their generator named |
 | tarn_sizer/ | kit interface, specification reader, ngspice runner and deck rendering |
-| tarn_sizer/sizing/ | gm/ID tables, equations, capacitor and switch sizing, the size command |
-| tarn_sizer/benches/ | the sizing's own benches, the prediction and hold benches, the deck command |
+| tarn_sizer/sizing/ | gm/ID tables, equations, capacitor, switch and comparator sizing, the size command |
+| tarn_sizer/benches/ | the sizing's own benches, the prediction, hold and comparator benches, the deck command |
 | tarn_sizer/layout/ | laygo2 layout generators |
 | signoff/ | sign-off configuration, the specification table and the pending list |
 | doc/ | design notes, the sizing note and the review table |
