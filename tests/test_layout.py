@@ -311,6 +311,45 @@ def test_comparator_matched_nets_routed_alike(sizing):
         assert len(centres) <= 1
 
 
+def test_comparator_stacked_pairs_have_no_neighbour_outside(sizing):
+    plan, router = comparator_plan(sizing)
+    comparator.stack(plan)
+    for zone in router.zones:
+        stacked = [pair for pair in comparator.MATCHED
+                   if set(pair) <= set(zone.tracks) and zone.tracks[pair[0]] != zone.tracks[pair[1]]]
+        if not stacked:
+            continue
+        outer = max(track for pair in stacked for track in (zone.tracks[pair[0]], zone.tracks[pair[1]]))
+        outer_net = next(net for pair in stacked for net in pair if zone.tracks[net] == outer)
+        lo, hi = zone.spans[outer_net]
+        for net, track in zone.tracks.items():
+            if track == outer + 1:
+                other_lo, other_hi = zone.spans[net]
+                assert other_hi <= lo or hi <= other_lo, (zone.index, net)
+
+        # inner half's Metal1 on to the outer half's track
+        for first, second in comparator.RISERS:
+            if first in zone.tracks and second in zone.tracks:
+                assert zone.reach(first) == zone.reach(second)
+
+
+@pytest.mark.parametrize("change", [{}, {"trim_bits": 5, "pair_fingers": 2, "tail_fingers": 7}],
+                         ids=["sizing", "five_bits"])
+def test_comparator_stubs_run_on_from_track_ends(sizing, change):
+    sizing["comparator"].update(change)
+    plan, router = comparator_plan(sizing)
+    zone = plan.core_n.gate_zone
+    assert set(zone.stubs) <= set(comparator.STUBS)
+    for net, (lo, hi) in zone.stubs.items():
+        track_lo, track_hi = zone.spans[net]
+        assert hi == track_lo or lo == track_hi
+        assert hi - lo <= comparator.STUBS[net]
+        for other, track in zone.tracks.items():
+            if other != net and track == zone.tracks[net]:
+                other_lo, other_hi = zone.spans[other]
+                assert other_hi + comparator.TRACK_GAP <= lo or hi + comparator.TRACK_GAP <= other_lo
+
+
 def test_comparator_tail_well_apart_from_avdd_well(sizing, tmp_path):
     layout = comparator_layout(sizing, tmp_path)
     wells = sorted(region(layout, "NWell").merged().each(), key=lambda polygon: polygon.area())

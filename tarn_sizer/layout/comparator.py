@@ -34,8 +34,16 @@ LABEL        = 1000
 # nets routed alike: mirrored columns with no neighbour, tracks of one span nested about a centre
 MATCHED = (("inn", "inp"), ("da", "db"), ("qa", "qb"), ("oa", "ob"))
 
+# pairs whose inner half carries its Metal1 on to the outer half's track; da and db swap sides from zone to zone instead
+RISERS  = (("qa", "qb"),)
+PARTNER = {net: other for pair in RISERS for net, other in (pair, pair[::-1])}
+
 # the dummies' avdd track between the inputs, so that both couple to it alike
 BETWEEN = {("inn", "inp"): "avdd"}
+
+# Metal2 on past the end of a track between the stages, on the lighter half of a pair whose neighbours cannot be
+# mirrored: qb passes the ends of oa and ob, and ob runs beside e2, e1 and en_b. Lengths (nm) set from the extracted cell.
+STUBS = {"qa": 3400, "oa": 4200}
 
 # contact heads on diffusions too narrow for a contact
 NARROW_W  = t.CONT + 2 * t.CONT_ACTIV
@@ -218,6 +226,7 @@ class Zone:
         self.fixed = None
         self.track_y = None
         self.tie = None
+        self.stubs = {}
 
     @property
     def adjacent(self):
@@ -225,6 +234,17 @@ class Zone:
 
     def y(self, net):
         return self.fixed if self.rail is not None else self.track_y(self.tracks[net])
+
+    def reach(self, net):
+        """y of the track farther from the row, of a net and of its matched partner.
+
+        A stacked pair puts one net on an inner track, so its Metal1 runs on past its via to the partner's track
+        and both nets carry the same Metal1 over the same tracks.
+        """
+        partner = PARTNER.get(net)
+        if partner not in self.tracks:
+            return self.y(net)
+        return self.track_y(max(self.tracks[net], self.tracks[partner]))
 
 
 class Terminal:
@@ -551,6 +571,7 @@ class Router:
         self.columns, self.taken = {}, {}
         self.place_columns()
         self.pack_tracks()
+        self.place_stubs(plan.core_n.gate_zone)
 
     # --------------------------------------------------------------------------
     # Columns
@@ -666,20 +687,39 @@ class Router:
                 first = second
             row_side[first] = row_side.get(first, 0) + length(zone.spans[first])
 
-        # stacked pairs nested about a free track or the net between them, beside pairs next
+        # stacked pairs nested about a free track or the nets between them, beside pairs next
         for zone in self.zones:
             tracks = []
             stacked, beside = stacks[zone]
             if zone in flipped:
                 stacked = [(second, first) for first, second in stacked]
             if stacked:
-                middle = BETWEEN.get(stacks[zone][0][0]) if BETWEEN.get(stacks[zone][0][0]) in zone.spans else None
-                nested = [first for first, _ in reversed(stacked)] + [middle] + [second for _, second in stacked]
-                for index, net in enumerate(nested):
-                    if net is None:
-                        tracks.append([])
-                    else:
+                between = BETWEEN.get(stacks[zone][0][0])
+                middle  = [between] if between in zone.spans else []
+
+                # a net across the outer pair runs beside only one half of it, so it goes between the halves, or else
+                # beyond the far half past a free track
+                beyond, outer = [], zone.spans[stacked[-1][0]]
+                for net in sorted(zone.spans, key=lambda net: (zone.spans[net][0], net)):
+                    if net in matched or net == between or not overlaps(zone.spans[net], outer):
+                        continue
+                    if fits([[zone.spans[other] for other in middle]], 0, zone.spans[net]):
+                        middle.append(net)
+                        continue
+                    spans = [[zone.spans[other] for other in nets] for nets in beyond]
+                    index = next(index for index in range(len(beyond) + 1) if fits(spans, index, zone.spans[net]))
+                    if index == len(beyond):
+                        beyond.append([])
+                    beyond[index].append(net)
+
+                nested = [[first] for first, _ in reversed(stacked)] + [middle] + [[second] for _, second in stacked]
+                if beyond:
+                    nested += [[]] + beyond
+                for index, nets in enumerate(nested):
+                    tracks.append([])
+                    for net in nets:
                         put(zone, tracks, net, index)
+
             for first, second in beside:
                 index = next(index for index in range(len(tracks) + 1)
                              if fits(tracks, index, zone.spans[first]) and fits(tracks, index, zone.spans[second]))
@@ -693,9 +733,31 @@ class Router:
                                             if fits(tracks, index, zone.spans[net])))
             zone.count = len(tracks)
 
+    # --------------------------------------------------------------------------
+    # Stubs
+    # --------------------------------------------------------------------------
+    def place_stubs(self, zone):
+        """Each stub from the end of its net's track on the side of its column, as far as the track is free."""
+        for net, run in STUBS.items():
+            if net not in zone.tracks:
+                continue
+            lo, hi = zone.spans[net]
+            others = [zone.spans[other] for other, track in zone.tracks.items()
+                      if track == zone.tracks[net] and other != net]
+            if self.columns[net] < self.plan.axis:
+                span = (max([right + TRACK_GAP for _, right in others if right < lo] + [lo - run]), lo)
+            else:
+                span = (hi, min([left - TRACK_GAP for left, _ in others if left > hi] + [hi + run]))
+            if length(span) > 0:
+                zone.stubs[net] = span
+
 
 def length(span):
     return span[1] - span[0]
+
+
+def overlaps(span, other):
+    return span[0] < other[1] and other[0] < span[1]
 
 
 def fits(tracks, index, span):
@@ -740,15 +802,16 @@ def tap_box(tap, layer):
     return x0 + x, y0 + y, x1 + x, y1 + y
 
 
-def connect(canvas, terminal, y):
-    """Metal1 from a strip or a gate bar to its track, and the Via1 there."""
+def connect(canvas, terminal, y, reach):
+    """Metal1 from a strip or a gate bar on to reach, and the Via1 on its track at y."""
     device, x = terminal.device, terminal.x
+    low, high = min(y, reach) - LANDING, max(y, reach) + LANDING
     if terminal.pin == "gate":
         bar = device.y + device.bar
-        canvas.rect("Metal1", x - STRIP // 2, min(bar, y - LANDING), x + STRIP // 2, max(bar, y + LANDING))
+        canvas.rect("Metal1", x - STRIP // 2, min(bar, low), x + STRIP // 2, max(bar, high))
     else:
         (x0, y0), (x1, y1) = Canvas.pin(device.instance, terminal.pin)
-        canvas.rect("Metal1", x0, min(y0, y - LANDING), x1, max(y1, y + LANDING))
+        canvas.rect("Metal1", x0, min(y0, low), x1, max(y1, high))
     cut(canvas, "Via1", x, y)
 
 
@@ -802,7 +865,7 @@ def draw(sizing):
             if terminal.direct:
                 tie(canvas, terminal)
             elif terminal.net in zone.tracks:
-                connect(canvas, terminal, zone.y(terminal.net))
+                connect(canvas, terminal, zone.y(terminal.net), zone.reach(terminal.net))
 
     # Metal2 tracks and Metal3 columns
     tracks = {}
@@ -812,6 +875,9 @@ def draw(sizing):
             box = (lo - LANDING, y - LANDING, hi + LANDING, y + LANDING)
             tracks.setdefault(net, box)
             canvas.rect("Metal2", *box)
+        for net, (lo, hi) in zone.stubs.items():
+            y = zone.y(net)
+            canvas.rect("Metal2", lo - LANDING, y - LANDING, hi + LANDING, y + LANDING)
     for net, x in router.columns.items():
         ys = [zone.y(net) for zone in router.presence[net]]
         canvas.rect("Metal3", x - LANDING, min(ys) - LANDING, x + LANDING, max(ys) + LANDING)
