@@ -479,32 +479,37 @@ The comparator's rows are given below.
      - result
    * - comparator_offset
      - 0.47 mV
-     - Not met. Extracted cell at tt and -40 C, samples 1 and 2: the search ends at codes 11
-       and 0 and every level lies beyond 1 mV. Schematic: 0.06 to 1.7 mV over the samples run.
+     - Not met. Extracted cell at tt and -40 C, samples 1 and 2: the search ends at codes 74
+       and 67, and the residual grows from 0.13 to 0.63 mV at 0 V to beyond 1 mV from 0.15 to
+       0.6 V. The nominal extracted cell gives 0.375 mV at tt and 27 C.
    * - comparator_delay
      - 0.35 ns
-     - Not met. Extracted at tt and 27 C: no decision within the 1.6 ns enable. Schematic:
-       0.52 ns at tt and 27 C, 0.45 ns at ff and -40 C, 0.61 ns at ss and -40 C.
+     - Not met. Extracted: 1.32 ns at tt and 27 C, 0.98 ns at ff and -40 C, 1.48 ns at ss and
+       -40 C. Schematic: 0.52 ns at tt and 27 C.
    * - comparator_energy
      - 40 fJ
-     - Not met. Extracted at tt and 27 C: 65.5 fJ. Schematic: 44 fJ at tt and 27 C, 80 fJ at ff
-       and -40 C.
+     - Not met. Extracted: 65.4 fJ at tt and 27 C, 80.5 fJ at ff and -40 C, 57.2 fJ at ss and
+       -40 C. Schematic: 44 fJ at tt and 27 C.
    * - trim_search_ns
      - 1000 ns
      - 70 ns.
    * - comparator_offset_carried
      - 0.47 mV (stretch)
-     - Not met where measured; the carried code is out of range on the extracted cell.
+     - Extracted at tt and -40 C with the code used at 85 C: 0.375 mV in sample 2, beyond 1 mV
+       in sample 1.
 
 The runs named above were made on 2026-12-25 on the working tree before commit, with ``signoff
 sim`` and with the bench command on the extracted netlist of ``signoff extract``. CI prints the
 figures of every run.
 
-The extracted cell balances 30 mV off at mid-code, beyond the trim range, where the schematic
-balances within 1.4 mV. The second-stage nodes qa and qb carry 7.51 and 6.18 fF of wiring, and
-1.33 fF added to qb in the extracted netlist moves the balance to 2.3 mV. The second stage starts
-before the first has gained much, so its balance sets the comparator's, and its layout must be
-matched to a small fraction of a femtofarad.
+The first drawing of the cell balanced 30 mV off at mid-code after extraction, beyond the trim
+range, where the schematic balances within 1.4 mV. Its second-stage nodes qa and qb carried 7.51
+and 6.18 fF of wiring, and 1.33 fF added to qb in the extracted netlist moved the balance to 2.3
+mV. The second stage starts before the first has gained much, so its balance sets the
+comparator's. The drawn cell matches qa and qb within 0.03 fF (6.70 and 6.73 fF) and oa and ob
+within 0.03 fF, and balances 2.1 mV off at mid-code, with the codes reaching +27.3 mV and
+-24.6 mV, 0.41 mV a code. The extracted wiring also slows the decision from 0.52 ns to 1.32 ns at
+tt and 27 C, most of it in the start of the second stage.
 
 Three designs of the trim were built and run on the schematic. With the tail switched by the
 enable, as in the paper, a fixed trim current moved the balance by 70 % more at 0.6 V than at
