@@ -479,28 +479,30 @@ The comparator's rows are given below.
      - result
    * - comparator_offset
      - 0.47 mV
-     - Not met. Extracted cell at tt and -40 C, samples 1 and 2: the search ends at codes 74
-       and 67, and the residual grows from 0.13 to 0.63 mV at 0 V to beyond 1 mV from 0.15 to
-       0.6 V. The nominal extracted cell gives 0.375 mV at tt and 27 C.
+     - Not met. 36 of the 120 runs within the limit, the others from 0.5 mV to out of range.
+       By hand, samples 1 and 2 at -40 C: the residual grows from 0.13 to 0.63 mV at 0 V to
+       beyond 1 mV towards 0.6 V. The nominal cell gives 0.375 mV at tt and 27 C.
    * - comparator_delay
      - 0.35 ns
-     - Not met. Extracted: 1.32 ns at tt and 27 C, 0.98 ns at ff and -40 C, 1.48 ns at ss and
-       -40 C. Schematic: 0.52 ns at tt and 27 C.
+     - Not met. 0.985 to 1.6 ns over the corners, with no decision within the 1.6 ns enable at
+       ss and 85 C. By hand 1.32 ns at tt and 27 C; the schematic gives 0.52 ns.
    * - comparator_energy
      - 40 fJ
-     - Not met. Extracted: 65.4 fJ at tt and 27 C, 80.5 fJ at ff and -40 C, 57.2 fJ at ss and
-       -40 C. Schematic: 44 fJ at tt and 27 C.
+     - Not met. 51.1 to 80.5 fJ over the corners, the most at ff and -40 C. The schematic gives
+       44 fJ at tt and 27 C.
    * - trim_search_ns
      - 1000 ns
-     - 70 ns.
+     - Met, 70 ns.
    * - comparator_offset_carried
      - 0.47 mV (stretch)
-     - Extracted at tt and -40 C with the code used at 85 C: 0.375 mV in sample 2, beyond 1 mV
-       in sample 1.
+     - 47 of the 80 runs within 0.47 mV, the others up to out of range.
 
-The runs named above were made on 2026-12-25 on the working tree before commit, with ``signoff
-sim`` and with the bench command on the extracted netlist of ``signoff extract``. CI prints the
-figures of every run.
+The first figure of each row comes from ``.ci/run`` on a clean clone of commit 7d3073d on the
+8-core machine of this project, on the Magic-extracted cell with RC parasitics. The figures marked
+by hand came from the bench command on the netlist of ``signoff extract`` on the working tree of
+that commit, and those of the schematic from ``signoff sim`` and the bench command on
+netlist/dlsar_comparator.spice. The comparator bench took 10831 CPU s over its 129 runs in that CI
+run, about 97 s a run, and the whole of ``.ci/run`` 1941 s of wall time.
 
 The first drawing of the cell balanced 30 mV off at mid-code after extraction, beyond the trim
 range, where the schematic balances within 1.4 mV. Its second-stage nodes qa and qb carried 7.51
