@@ -480,12 +480,12 @@ The comparator's rows are given below.
    * - comparator_offset
      - 0.47 mV
      - Not met. 36 of the 120 runs within the limit, the others from 0.5 mV to out of range.
-       By hand, samples 1 and 2 at -40 C: the residual grows from 0.13 to 0.63 mV at 0 V to
+       In single bench runs, samples 1 and 2 at -40 C: the residual grows from 0.13 to 0.63 mV at 0 V to
        beyond 1 mV towards 0.6 V. The nominal cell gives 0.375 mV at tt and 27 C.
    * - comparator_delay
      - 0.35 ns
      - Not met. 0.985 to 1.6 ns over the corners, with no decision within the 1.6 ns enable at
-       ss and 85 C. By hand 1.32 ns at tt and 27 C; the schematic gives 0.52 ns.
+       ss and 85 C. A single run gives 1.32 ns at tt and 27 C; the schematic gives 0.52 ns.
    * - comparator_energy
      - 40 fJ
      - Not met. 51.1 to 80.5 fJ over the corners, the most at ff and -40 C. The schematic gives
@@ -498,9 +498,9 @@ The comparator's rows are given below.
      - 47 of the 80 runs within 0.47 mV, the others up to out of range.
 
 The first figure of each row comes from ``.ci/run`` on a clean clone of commit 7d3073d on the
-8-core machine of this project, on the Magic-extracted cell with RC parasitics. The figures marked
-by hand came from the bench command on the netlist of ``signoff extract`` on the working tree of
-that commit, and those of the schematic from ``signoff sim`` and the bench command on
+8-core machine of this project, on the Magic-extracted cell with RC parasitics. The figures of
+single runs came from the bench command on the netlist of ``signoff extract`` on the working tree
+of that commit, and those of the schematic from ``signoff sim`` and the bench command on
 netlist/dlsar_comparator.spice. The comparator bench took 10831 CPU s over its 129 runs in that CI
 run, about 97 s a run, and the whole of ``.ci/run`` 1941 s of wall time.
 
