@@ -31,13 +31,13 @@ class SizingError(ValueError):
 # ------------------------------------------------------------------------------
 # Operating points from the tables
 # ------------------------------------------------------------------------------
-def gate_for(lookup, current, l, w, vds, vsb=0.0, low=0.0, high=1.2):
-    """Gate-source voltage at which the device carries current, by bisection on the table."""
-    if not lookup("id", l, w, low, vds, vsb) < current < lookup("id", l, w, high, vds, vsb):
-        raise SizingError(f"{current:.3g} A is outside what W {w:g} um L {l:g} um carries at VDS {vds:g} V")
+def root(function, low, high, fails):
+    """The point between low and high where a rising function crosses zero, by bisection."""
+    if function(low) > 0 or function(high) < 0:
+        raise SizingError(fails)
     for _ in range(60):
         middle = (low + high) / 2
-        if lookup("id", l, w, middle, vds, vsb) < current:
+        if function(middle) < 0:
             low = middle
         else:
             high = middle
@@ -68,16 +68,7 @@ def bias(lookups, cells, vdd):
         setter = current(nmos, longest, cells["setter_w_um"], vdd, vdd - vsg) * longest / cells["setter_l_um"]
         return current(pmos, cells["tail_l_um"], diode_w, vsg, vsg) - setter
 
-    low, high = 0.2, 1.1
-    if mismatch(low) > 0 or mismatch(high) < 0:
-        raise SizingError("the bias branch has no operating point inside the tables")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if mismatch(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    vsg = (low + high) / 2
+    vsg = root(mismatch, 0.2, 1.1, "the bias branch has no operating point inside the tables")
     setter = current(nmos, longest, cells["setter_w_um"], vdd, vdd - vsg) * longest / cells["setter_l_um"]
     return {"bias_a": setter, "vsg_v": vsg}
 
@@ -94,16 +85,7 @@ def pair_point(lookups, cells, vdd, level, vsg_bias):
         drawn = 2 * current(pmos, cells["pair_l_um"], pair_w, vsg, max(level + vsg - DECISION_V, tables.VDS[0]))
         return drawn - supplied
 
-    low, high = 0.05, min(1.2, vdd - level - tables.VDS[0])
-    if excess(low) > 0 or excess(high) < 0:
-        raise SizingError(f"the pair has no operating point at {level:g} V")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    vsg = (low + high) / 2
+    vsg = root(excess, 0.05, min(1.2, vdd - level - tables.VDS[0]), f"the pair has no operating point at {level:g} V")
     vds = max(level + vsg - DECISION_V, tables.VDS[0])
     inside = table_w(pair_w)
     gm = pmos("gm", cells["pair_l_um"], inside, vsg, vds) * pair_w / inside
