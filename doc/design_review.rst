@@ -471,7 +471,7 @@ no simulation. Its findings are below, numbered on from the cases of Section 3.
      - The .noise density is weighted by the window of the first stage's integration, and the
        trnoise source is checked against a run of decisions with its noise on.
      - ``test_comparator.py`` (``test_transient_noise_against_the_noise_analysis``), which fits
-       1.76 mV against 0.72 mV and stays in as an expected failure
+       2.66 mV against 0.72 mV and stays in as an expected failure
        (``tarn:miss:comparator_noise``). The noise line of the budget is not written.
    * - C11
      - One step of the steered trim moves two units, so a half unit on one side is a quarter
@@ -505,3 +505,131 @@ The reviewer found these parts sound: the choice of the current trim among the t
 candidates, the constant total trim current, the continuous first stage that keeps the tail and
 the input capacitance still through the loop, the output held high while disabled, and the
 search at every enable with the noise source on.
+
+8 Review of a comparator revision, not built
+============================================
+
+A revision of the comparator was worked out on the schematic after the measurements of Section
+6.4 of the sizing note, and reviewed three times before any layout, each time by one fresh
+reviewer given the plan, the specification table and a description of the change with its
+schematic figures at tt and 27 C. The reviewers worked by hand and ran no simulation. Each
+version answered the findings on the one before. None of the three reviewers would have built
+the version put to them, and the revision was not built. The cell as drawn stays as it was.
+
+The three versions shared two parts.
+
+- Cascoded trim. Each side's trim sources drive a node (ta, tb) that a PMOS cascode passes on
+  to da or db, and a fixed source of 32 units on each node keeps both cascodes conducting. The
+  swing of da and db then no longer reaches the gates of the trim sources.
+- Completion. An output ``ready`` rises once the second stage has decided, and two clamps then
+  hold da and db at ground, so that the first-stage latch cannot turn the decision over.
+
+The first version also turned the second-stage tail off once decided, and the third started the
+second stage on en_b itself instead of two gates later. The findings are given below, numbered
+on from Section 7. "Caused" marks a failure that the change would bring, "left" one that it
+would leave as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 40
+
+   * - id
+     - failing case
+     - severity
+     - answer
+   * - C15
+     - With the tail off after a decision, the high output discharges through both input devices
+       and the floating tail node, and the stage decides again or oscillates (caused).
+     - serious
+     - The tail was kept on in the later versions. Two 7.8 ns enables at three corners and two
+       temperatures then gave one edge of out and ready a cycle.
+   * - C16
+     - ready can fire before the latch has separated qa and qb (caused).
+     - serious
+     - Open; see C30 and C41.
+   * - C17, C27, C42
+     - The decision time at 0.25 LSB rises from 0.70 to 0.84 ns at ss and -40 C, beyond the 0.7 ns
+       of the whole loop (caused); the loop must be checked at ss and 85 C as well.
+     - serious
+     - Starting the second stage on en_b (third version) took it to 0.76 ns; the delay row fails
+       in every version.
+   * - C18, C35, C39
+     - About 2 mV of noise a decision leaves more than 1 mV after a majority of five, and the
+       stops of the subtraction carry it into later bits (left).
+     - serious
+     - Open, ``tarn:miss:comparator_noise``.
+   * - C19
+     - The noise alone puts ENOB near 7.1 b, or 6.2 b with the subtraction stops counted
+       (estimate; left).
+     - serious
+     - Open; the behavioural model with the noise sources is not built.
+   * - C20, C29
+     - ready came two gates after qa and out three, so a sequencer could latch an old out
+       (caused).
+     - moderate
+     - ready was moved after oc and od; it then rose 56 to 94 ps after out at tt, ss and ff and
+       -40, 27 and 85 C, with 5 fF on each.
+   * - C21, C43, C34
+     - The trim gates switched between avdd and vbt kick vbt at each code change, and vbt, on
+       about 0.37 pF, settles over tens of nanoseconds; the fixed sources add 40 % to it.
+     - serious
+     - A fourth form, with every source's gate held at vbt and its drain steered to ta or tb,
+       was simulated but not reviewed.
+   * - C22, C36, C41
+     - The completion gates load oa and ob, or oc and od, unequally at 20 mV per fF of
+       imbalance on qa and qb (caused).
+     - moderate
+     - Open; a dummy inverter on od and ready as an exclusive OR of oc and od were simulated in
+       the fourth form but not reviewed.
+   * - C23, C28, C46
+     - The hold current after a decision rises from 14 to 69 uA to 44 to 78 uA over tt, ss and
+       ff and three temperatures, so a 7.8 ns phase-one enable costs up to 0.7 pJ (caused).
+     - moderate
+     - Open; the enable of phase one must end on ready.
+   * - C24, C33, C44
+     - The least drop across the trim sources, 0.17 V, is shown only at tt and at ss and -40 C;
+       at 85 C the sources need about 0.12 V (estimate).
+     - moderate
+     - Open.
+   * - C25
+     - The ready clamps kick about 0.36 to 0.5 fC back onto the inputs mid-enable (estimate;
+       caused).
+     - minor
+     - Open, with ``tarn:miss:comparator_kickback``.
+   * - C26, C40
+     - The evidence was at code 64, tt and 27 C only; with the second stage started on en_b its
+       own mismatch may reach the input through a gain that moves with level (caused).
+     - serious
+     - Open; the residual against level in 40 samples was not run for the revision.
+   * - C30, C31
+     - ready could fire on a slow decision with qa and qb both past the threshold, and fell
+       only 0.4 ns after en_b rose at ss and 85 C, so the clamps held da and db into the next
+       decision (caused).
+     - moderate
+     - The clamps were put in series with a device gated by en_b inverted, which lets go one
+       gate after en_b rises.
+   * - C32, C38
+     - At the end codes the two cascodes carry 160 and 32 units, and a first decision and the
+       later ones still differ by 1.2 to 1.3 mV at codes 8 and 120 (left, reduced from 4.1 to
+       4.5 mV).
+     - serious
+     - Open. In the fourth form, longer cascodes (1 um instead of 0.13 um) took it to 1.0 to
+       1.1 mV, and holding the second-stage tail node low through the reset to 0.6 to 0.9 mV.
+   * - C37
+     - The balance moves with the length of the enable, by 0.6 mV at code 64 and 1.3 to 2.4 mV at
+       codes 8 and 120 between 0.7 and 1.6 ns (left, reduced).
+     - serious
+     - Open, ``tarn:miss:comparator_enable_length``.
+   * - C45
+     - A trim unit of 0.215 um2 in weak inversion mismatches by about 9 %, so the step from code 63
+       to 64 has a sigma near 0.22 mV (estimate; left).
+     - moderate
+     - Open; the trim transfer over 40 samples is not run.
+
+The reviewers found the revision better than the drawn cell for the memory between decisions,
+the gain of the trim (0.298 mV a code against the sizer's 0.301 mV, where the drawn cell gives
+0.43 to 0.52 mV a code towards the ends), the cycle energy (34 against 42 fJ at tt and 27 C) and
+the kickback, and worse for the decision time and the hold current. The figures of this section
+came from single transient runs of the comparator bench command and of its search deck, with
+scratch netlists of each version outside the repository, on the schematic.
+

@@ -445,13 +445,16 @@ The noise figure is the .noise density of the pair and its tail at the decision 
 outputs at 0.15 V), from 1 MHz, below which noise moves the offset between searches, weighted by
 the window of the first stage's integration. The benches take it as a trrandom source on inp,
 held for 73 ps at a time, because trnoise does not repeat from run to run and trrandom draws
-from the run's seed. The source is checked once against 168 decisions with it on, at seven input differences, at tt
-and 27 C (``test_transient_noise_against_the_noise_analysis``). The fitted sigma was 1.76 mV
-against 0.72 mV, a ratio of 2.45, outside the factor of two that the test holds, so the test stays
-in as an expected failure (``tarn:miss:comparator_noise``). With the 0.9 ns enable of an earlier
-bench the ratio was 1.78. Most of the gap is the window: the second stage decides well before the
-502 ps of the sizer's integration, so the comparator's own noise a decision is larger than the
-sizer's figure, and the source, white over its 73 ps steps, carries the same density.
+from the run's seed. The source is checked once against 168 decisions with it on, at seven input
+differences, at tt and 27 C (``test_transient_noise_against_the_noise_analysis``). The fit is a
+binomial maximum likelihood of a cumulative normal; an earlier regression on the probits of the
+fractions, with the fractions of 0 and 1 clipped, flattened on a wide grid and gave 1.76 mV on
+this one. The maximum-likelihood fit gives 2.66 mV against 0.72 mV, a ratio of 3.7, outside the
+factor of two that the test holds, so the test stays in as an expected failure
+(``tarn:miss:comparator_noise``). The decisions of that run are not independent: the balance
+moves with the decision before (Section 6.4), and the fractions do not centre on the balance found
+without noise. The second stage also decides well before the 502 ps of the sizer's integration,
+so the comparator's own noise a decision is larger than the sizer's figure.
 
 The trim step of the sizer is compared with the bench in ``test_trim_step_against_the_sizer``,
 from the balance points at codes 56 and 72 at 0.3 V, tt and 27 C. The bench gave 0.246 mV a code
@@ -526,6 +529,89 @@ decision against a majority of five, the memory of 1.6 to 2.0 mV between a first
 decision, and the extracted imbalance of the second stage. The energy and the decision time trade
 against each other through the second-stage tail: in a scan at tt and 27 C with the steered trim,
 a tail of 1 um gave 0.52 ns and 74 fJ, and one of 0.4 um 0.56 ns and 39 fJ.
+
+6.4 Memory, enable length and noise
+-----------------------------------
+
+Two tests on the schematic at tt and 27 C hold the balance at code 64 and 0.3 V, found by eleven
+halvings without noise, against the timing of the trial. ``test_first_decision_against_the_second``
+compares a first decision after a settled operating point with the one after it, and
+``test_balance_over_the_enable_length`` the balance after four decisions at the bench's 1.6 ns
+enable with that at one 0.7 ns loop cycle. Both hold the difference within a quarter of the offset
+limit, 0.117 mV, and both stay in as expected failures, listed as ``tarn:miss:comparator_memory``
+and ``tarn:miss:comparator_enable_length``. The table below gives their balance points, with those
+of single runs of the same search deck at codes 8 and 120.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - trial
+     - code 64
+     - code 8
+     - code 120
+   * - first decision, 1.6 ns
+     - 1.59 mV
+     - 25.7 mV
+     - -24.1 mV
+   * - second decision, 1.6 ns
+     - -1.18 mV
+     - 29.8 mV
+     - -28.7 mV
+   * - fifth decision, 1.6 ns
+     - 1.59 mV
+     - 30.7 mV
+     - -27.6 mV
+   * - fifth decision, 0.7 ns
+     - 0.26 mV
+     - 26.4 mV
+     - -26.7 mV
+
+Three causes were found in single runs of the search deck with scratch netlists. The trim sources
+of up to 13.8 um have their gates switched to vbt through 0.3 um devices, and the swing of da and
+db kicks those gates through the overlap; they recover over tens of nanoseconds through vbt. With
+every trim gate held by an ideal 20 pF, a first and a tenth decision differ by 0.2 mV instead of
+1.35 mV. The same kicks raise the gain of the trim towards the ends of the range, 0.43 to 0.52 mV
+a code from code 64 to codes 8 and 120 against the sizer's 0.301 mV. The tail node of the second
+stage floats while the comparator is reset, and starts a decision at 0.19 V after a settled
+operating point and at 0.54 V after a 0.4 ns reset. A decision near the balance that has not
+settled within a 0.7 ns enable is read as high, which moves the balance read at that enable.
+
+The noise of one decision is bounded by the pair's transconductance and the time the comparator
+integrates before it commits. The input-referred density of the pair and tail at the decision
+point is 5.2e-16 V2/Hz at 5.94 uA (the 717 uV of Section 6.2 over 502 ps), and an average of
+white noise over a window T has a variance of that density over 2T. At the 0.35 ns of the
+comparator_delay row the noise is therefore at least 0.86 mV, and 0.2 mV would take a window of
+6.5 ns or a tail 18 times larger, near 110 uA, against the 16 uW that the plan gives the
+comparator. A revision worked out on the schematic (cascoded trim, a completion output and
+clamps that hold the decision) gave 0.95 to 1.16 mV on the same fit and is described, with the
+three reviews that stopped it, in Section 8 of the design review.
+
+The decision time and the cycle energy of the drawn cell were also run on the schematic with
+single changes, at tt and 27 C, ss and -40 C, ff and -40 C and ss and 85 C. None meets 0.35 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - change
+     - decision time (ns)
+     - cycle energy (fJ)
+   * - none (drawn cell)
+     - 0.64, 0.70, 0.49, 0.81
+     - 42, 38, 76, 34
+   * - second-stage tail 0.8 um, with the cascoded trim of the design review, Section 8
+     - 0.61, 0.70, 0.46, 0.75
+     - 47, 41, 82, 38
+   * - delay gates twice as wide, on the second version in the design review, Section 8
+     - 0.72, 0.82, not run, 0.88
+     - 44, 40, not run, 37
+   * - second-stage inputs 3 um, on the second version in the design review, Section 8
+     - 0.76, 0.88, not run, 0.94
+     - 39, 34, not run, 31
+   * - third version in the design review, Section 8
+     - 0.67, 0.76, 0.51, 0.83
+     - 34, 31, 50, 27
 
 7 Run time
 ==========

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_comparator.py    comparator sizing, trim search reading and noise
 # ==============================================================================
+import dataclasses
 import tomllib
 
 import numpy as np
@@ -273,6 +274,27 @@ def test_fit_recovers_a_known_sigma():
     assert bench.fitted_sigma(differences, fractions, 1000) == pytest.approx(0.8e-3, rel=0.02)
 
 
+def test_fit_on_a_wide_grid_keeps_its_sigma():
+    from scipy.stats import norm
+    differences = [-6e-3, -4e-3, -2e-3, 0.0, 2e-3, 4e-3, 6e-3]
+    fractions = [round(float(norm.cdf(value / 1e-3)) * 1000) / 1000 for value in differences]
+    assert fractions[0] == 0.0 and fractions[-1] == 1.0
+    assert bench.fitted_sigma(differences, fractions, 1000) == pytest.approx(1e-3, rel=0.05)
+
+
+def test_fit_with_no_fraction_between_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        bench.fitted_sigma([-1e-3, 0.0, 1e-3, 2e-3], [0.0, 0.0, 1.0, 1.0], 24)
+
+
+@pytest.mark.parametrize("differences, fractions", [([-1e-3, 0.0, 1e-3], [0.1, 1.2, 0.9]),
+                                                    ([-1e-3, float("nan"), 1e-3], [0.1, 0.5, 0.9]),
+                                                    ([-1e-3, 1e-3], [0.1, 0.9])])
+def test_garbled_fit_input_fails(differences, fractions):
+    with pytest.raises(ValueError):
+        bench.fitted_sigma(differences, fractions, 24)
+
+
 def test_fit_that_falls_fails():
     with pytest.raises(ValueError, match="does not rise"):
         bench.fitted_sigma([-1e-3, 0.0, 1e-3], [0.9, 0.5, 0.1], 24)
@@ -295,11 +317,15 @@ class Typical:
         self.header, self.netlist, self.vdd, self.temp = header, netlist, vdd, 27.0
 
 
-def balance_at(kit, setup, spec, sizing, code, folder):
+def balance_at(kit, setup, spec, sizing, code, folder, warm=None):
     """Balance point at the search level to 16 uV, noise off."""
     values = runner.run(kit, bench.deck(setup, spec, sizing, [spec.comparator["search_level_v"]], code=code,
-                                        noise=False, span_mv=16.0, halvings=11), folder)
+                                        noise=False, span_mv=16.0, halvings=11, warm=warm), folder)
     return bench.balance(values, 0, 16.0)
+
+
+# a quarter of the residual offset limit, 0.1 LSB
+HELD_MV = 0.117
 
 
 def test_trim_step_against_the_sizer(typical, spec, sizing):
@@ -327,3 +353,25 @@ def test_transient_noise_against_the_noise_analysis(typical, spec, sizing):
     fractions = bench.fraction_high(values, spec.vdd, len(differences), bench.NOISE_CYCLES)
     fitted = bench.fitted_sigma(differences, fractions, bench.NOISE_CYCLES)
     assert 0.5 < fitted / sigma < 2.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed as tarn:miss:comparator_memory: a first decision and the one after "
+                                       "it differ by more than a quarter of the offset limit")
+def test_first_decision_against_the_second(typical, spec, sizing):
+    kit, header, netlist, folder = typical
+    setup = Typical(header, netlist, spec.vdd)
+    first = balance_at(kit, setup, spec, sizing, 64, folder / "first", warm=0)
+    later = balance_at(kit, setup, spec, sizing, 64, folder / "later", warm=1)
+    assert abs(first - later) * 1e3 < HELD_MV
+
+
+@pytest.mark.xfail(strict=True, reason="listed as tarn:miss:comparator_enable_length: the balance at an enable "
+                                       "of one 0.7 ns loop cycle differs from the bench's 1.6 ns by more than a "
+                                       "quarter of the offset limit")
+def test_balance_over_the_enable_length(typical, spec, sizing):
+    kit, header, netlist, folder = typical
+    setup = Typical(header, netlist, spec.vdd)
+    loop = dataclasses.replace(spec, comparator=spec.comparator | {"enable_ns": spec.comparator["loop_ns"]})
+    bench_enable = balance_at(kit, setup, spec, sizing, 64, folder / "bench_enable", warm=4)
+    loop_enable = balance_at(kit, setup, loop, sizing, 64, folder / "loop_enable", warm=4)
+    assert abs(bench_enable - loop_enable) * 1e3 < HELD_MV

@@ -1,9 +1,11 @@
 # ==============================================================================
 # comparator.py    trim search, residual offset, delay and energy
 # ==============================================================================
+import math
 import sys
 
 import numpy as np
+from scipy.optimize import minimize
 from scipy.stats import norm
 
 from .. import decks, render, runner, spec as specification
@@ -249,12 +251,31 @@ def fraction_high(values, vdd, points, cycles):
 
 
 def fitted_sigma(differences, fractions, cycles):
-    """Sigma of a cumulative normal through the fractions of high decisions, by probit regression."""
+    """Sigma of a cumulative normal through the fractions of high decisions, by binomial maximum likelihood.
+
+    A regression on the probits of clipped fractions would give the points at 0 and 1
+    a probit they do not have, which flattens the fit on a wide grid."""
     if len(differences) != len(fractions) or len(differences) < 3:
         raise ValueError("a noise fit needs three points or more, each with its fraction")
-    clipped = [min(max(fraction, 0.5 / cycles), 1 - 0.5 / cycles) for fraction in fractions]
-    scores = norm.ppf(clipped)
-    slope, _ = np.polyfit(scores, differences, 1)
-    if slope <= 0:
+    differences, fractions = np.asarray(differences, dtype=float), np.asarray(fractions, dtype=float)
+    if not np.all(np.isfinite(differences)) or np.any((fractions < 0) | (fractions > 1)):
+        raise ValueError("a noise fit needs finite differences and fractions from 0 to 1")
+    highs = np.round(fractions * cycles)
+    inside = (fractions > 0) & (fractions < 1)
+    if np.count_nonzero(inside) < 1 or highs[np.argmax(differences)] <= highs[np.argmin(differences)]:
         raise ValueError("the fraction of high decisions does not rise with the input difference")
-    return float(slope)
+
+    def cost(point):
+        centre, sigma = point[0], math.exp(point[1])
+        score = (differences - centre) / sigma
+        return -float(np.sum(highs * norm.logcdf(score) + (cycles - highs) * norm.logsf(score)))
+
+    spread = float(np.ptp(differences))
+    start = (float(np.mean(differences[inside])), math.log(spread / 4))
+    result = minimize(cost, start, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-9, "maxiter": 4000})
+    if not result.success:
+        raise ValueError(f"the noise fit did not converge: {result.message}")
+    sigma = math.exp(result.x[1])
+    if not spread / 1e3 < sigma < spread * 1e3:
+        raise ValueError(f"the noise fit ended at a sigma of {sigma:.3g}, outside the grid's reach")
+    return sigma
