@@ -614,7 +614,7 @@ would leave as it is.
        4.5 mV).
      - serious
      - Open. In the fourth form, longer cascodes (1 um instead of 0.13 um) took it to 1.0 to
-       1.1 mV, and holding the second-stage tail node low through the reset to 0.6 to 0.9 mV.
+       1.1 mV, and holding the second-stage tail node low through the reset to 0.5 to 0.9 mV.
    * - C37
      - The balance moves with the length of the enable, by 0.6 mV at code 64 and 1.3 to 2.4 mV at
        codes 8 and 120 between 0.7 and 1.6 ns (left, reduced).
@@ -625,6 +625,16 @@ would leave as it is.
        to 64 has a sigma near 0.22 mV (estimate; left).
      - moderate
      - Open; the trim transfer over 40 samples is not run.
+
+A fourth form answers C21, C41 and part of C38 and has not been reviewed. Each trim bit has one
+source with its gate held at vbt, and two 0.3 um PMOS switches steer its drain to ta or tb, so a
+code change moves no gate; the search unit is steered to ta or to ground. The cascodes are 4 um
+by 1 um, against the short-channel drain effect that moves ta and tb with da and db. ready is the
+exclusive OR of oc and od (an AND-OR-invert of oc, ob, od and oa, then an inverter), od drives a
+copy of the out inverter, and an NMOS holds the second-stage tail node at ground through the
+reset. On the schematic at tt and 27 C a first decision and the second to fifth differ by up to
+0.13 mV at code 64 and by 0.5 to 0.9 mV at codes 8 and 120, where the balance still drifts over
+tens of nanoseconds with the cascode gate vbc.
 
 The reviewers found the revision better than the drawn cell for the memory between decisions,
 the gain of the trim (0.298 mV a code against the sizer's 0.301 mV, where the drawn cell gives
