@@ -585,10 +585,13 @@ comparator_delay row the noise is therefore at least 0.86 mV, and 0.2 mV would t
 6.5 ns or a tail 18 times larger, near 110 uA, against the 16 uW that the plan gives the
 comparator. A revision worked out on the schematic (cascoded trim, a completion output and
 clamps that hold the decision) gave 0.95 to 1.16 mV on the same fit and is described, with the
-three reviews that stopped it, in Section 8 of the design review.
+three reviews that stopped it, in Section 8 of the design review. In 40 mismatch samples at tt
+and 27 C, the whole bench on the schematic left 5 samples within 0.47 mV with the drawn cell and 8
+with the fourth form of that revision, the others up to out of range: a majority of five
+decisions does not take out 1 to 2.7 mV of noise.
 
-The decision time and the cycle energy of the drawn cell were also run on the schematic with
-single changes, at tt and 27 C, ss and -40 C, ff and -40 C and ss and 85 C. None meets 0.35 ns.
+The decision time and the cycle energy were also run on schematics with the changes below, at
+tt and 27 C, ss and -40 C, ff and -40 C and ss and 85 C, in that order. None meets 0.35 ns.
 
 .. list-table::
    :header-rows: 1
@@ -633,3 +636,45 @@ table. The earlier build of the 18 low-voltage tables took 455.9 s of CPU and 67
    * - wall time
      - 112.1 s
      - sweeps, reading and writing of the tables
+
+The comparator bench ran about 97 CPU s a run on the cell extracted with resistance and
+capacitance, 129 runs in CI, which alone passed the 90 CPU minutes that the plan allows all
+benches. As the plan provides, the comparator is now extracted with capacitance only, and the
+difference was run once at two corners. The table below gives single nominal bench runs on the
+two netlists of the same layout, four runs side by side on the 8-core machine while a CI run of
+another commit used the other cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt 27 C, rc
+     - tt 27 C, c
+     - ss -40 C, rc
+     - ss -40 C, c
+   * - CPU time of the run
+     - 140.7 s
+     - 27.0 s
+     - 141.0 s
+     - 28.2 s
+   * - decision time
+     - 1.315 ns
+     - 1.298 ns
+     - 1.479 ns
+     - 1.471 ns
+   * - cycle energy
+     - 65.39 fJ
+     - 65.70 fJ
+     - 57.18 fJ
+     - 57.61 fJ
+   * - code found
+     - 68
+     - 68
+     - 66
+     - 66
+
+The decision time moves by 1.3 % and the energy by 0.8 % at most. The residual offset is left out
+of the table, because with the noise source on it moves by a bisection step between any two runs.
+The other two cells keep their resistance.
+
