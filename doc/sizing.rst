@@ -482,30 +482,33 @@ The comparator's rows are given below.
      - result
    * - comparator_offset
      - 0.47 mV
-     - Not met. 36 of the 120 runs within the limit, the others from 0.5 mV to out of range.
+     - Not met. 38 of the 120 runs within the limit, the others from 0.625 mV to out of range.
        In single bench runs, samples 1 and 2 at -40 C: the residual grows from 0.13 to 0.63 mV at 0 V to
        beyond 1 mV towards 0.6 V. The nominal cell gives 0.375 mV at tt and 27 C.
    * - comparator_delay
      - 0.35 ns
-     - Not met. 0.985 to 1.6 ns over the corners, with no decision within the 1.6 ns enable at
+     - Not met. 0.980 to 1.6 ns over the corners, with no decision within the 1.6 ns enable at
        ss and 85 C. A single run gives 1.32 ns at tt and 27 C; the schematic gives 0.52 ns.
    * - comparator_energy
      - 40 fJ
-     - Not met. 51.1 to 80.5 fJ over the corners, the most at ff and -40 C. The schematic gives
+     - Not met. 51.5 to 80.9 fJ over the corners, the most at ff and -40 C. The schematic gives
        44 fJ at tt and 27 C.
    * - trim_search_ns
      - 1000 ns
      - Met, 70 ns.
    * - comparator_offset_carried
      - 0.47 mV (stretch)
-     - 47 of the 80 runs within 0.47 mV, the others up to out of range.
+     - 48 of the 80 runs within 0.47 mV, the others up to out of range.
 
-The first figure of each row comes from ``.ci/run`` on a clean clone of commit 7d3073d on the
-8-core machine of this project, on the Magic-extracted cell with RC parasitics. The figures of
-single runs came from the bench command on the netlist of ``signoff extract`` on the working tree
-of that commit, and those of the schematic from ``signoff sim`` and the bench command on
-netlist/dlsar_comparator.spice. The comparator bench took 10831 CPU s over its 129 runs in that CI
-run, about 97 s a run, and the whole of ``.ci/run`` 1941 s of wall time.
+The first figure of each row comes from ``.ci/run`` on a clean clone of commit 1bbf3e7 on the
+8-core machine of this project, on the Magic-extracted cell with capacitance only (Section 7).
+The figures of single runs came from the bench command on the netlist of ``signoff extract``,
+with resistance and capacitance, on the working tree of commit 7d3073d, and those of the schematic
+from ``signoff sim`` and the bench command on netlist/dlsar_comparator.spice. The comparator bench
+took 3372 CPU s over its 129 runs in that CI run, about 26 s a run, and the whole of ``.ci/run``
+1179 s of wall time. The earlier CI run of commit 7d3073d, with resistance extracted, gave 36 and
+47 runs within the offset and carried limits, 0.985 to 1.6 ns and 51.1 to 80.5 fJ, and its
+comparator bench took 10831 CPU s.
 
 The first drawing of the cell balanced 30 mV off at mid-code after extraction, beyond the trim
 range, where the schematic balances within 1.4 mV. Its second-stage nodes qa and qb carried 7.51
@@ -676,5 +679,7 @@ another commit used the other cores.
 
 The decision time moves by 1.3 % and the energy by 0.8 % at most. The residual offset is left out
 of the table, because with the noise source on it moves by a bisection step between any two runs.
-The other two cells keep their resistance.
+The other two cells keep their resistance. In the CI run of commit 1bbf3e7 the benches took 5268
+CPU s together (prediction 149 s, hold 1747 s, comparator 3372 s), 87.8 CPU minutes against the
+plan's 90.
 
