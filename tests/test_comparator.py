@@ -340,8 +340,8 @@ def test_trim_step_against_the_sizer(typical, spec, sizing):
     assert 0.5 < measured_mv / predicted_mv < 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed as tarn:miss:comparator_noise: the fitted noise is 2.45 times the "
-                                       "sizer's figure")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed as tarn:miss:comparator_noise: the fitted noise is 3.7 times the sizer's figure")
 def test_transient_noise_against_the_noise_analysis(typical, spec, sizing):
     kit, header, netlist, folder = typical
     setup = Typical(header, netlist, spec.vdd)
@@ -355,8 +355,9 @@ def test_transient_noise_against_the_noise_analysis(typical, spec, sizing):
     assert 0.5 < fitted / sigma < 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed as tarn:miss:comparator_memory: a first decision and the one after "
-                                       "it differ by more than a quarter of the offset limit")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed as tarn:miss:comparator_memory: a first decision and the one after it differ by "
+                          "more than a quarter of the offset limit")
 def test_first_decision_against_the_second(typical, spec, sizing):
     kit, header, netlist, folder = typical
     setup = Typical(header, netlist, spec.vdd)
@@ -365,9 +366,9 @@ def test_first_decision_against_the_second(typical, spec, sizing):
     assert abs(first - later) * 1e3 < HELD_MV
 
 
-@pytest.mark.xfail(strict=True, reason="listed as tarn:miss:comparator_enable_length: the balance at an enable "
-                                       "of one 0.7 ns loop cycle differs from the bench's 1.6 ns by more than a "
-                                       "quarter of the offset limit")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed as tarn:miss:comparator_enable_length: the balance at an enable of one 0.7 ns "
+                          "loop cycle differs from the bench's 1.6 ns by more than a quarter of the offset limit")
 def test_balance_over_the_enable_length(typical, spec, sizing):
     kit, header, netlist, folder = typical
     setup = Typical(header, netlist, spec.vdd)

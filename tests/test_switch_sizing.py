@@ -297,7 +297,7 @@ def test_prediction_within_a_factor_of_two_of_its_bench(measured, name, figure):
     assert 0.5 <= ratio <= 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss tarn:miss:injection_model")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss tarn:miss:injection_model")
 @pytest.mark.parametrize("name, figure", [("s0", "injection_high_lsb"), ("s0", "injection_hot_lsb")])
 def test_injection_prediction_at_the_high_end_and_hot(measured, name, figure):
     prediction, bench = measured
