@@ -51,8 +51,10 @@ signoff: tables netlists layout
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-benchmark: venv
+benchmark: tables netlists layout
 	$(VENV)/bin/python benchmarks/tables.py
+	signoff extract $(CONFIG)
+	$(VENV)/bin/python benchmarks/benches.py
 
 clean:
 	rm -rf build

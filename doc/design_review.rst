@@ -100,7 +100,8 @@ that covers it.
      - Windows start from stored states, each bench run stays under 20 CPU minutes, and only the
        conversion, slowest and residues benches run whole conversions. The budget is 90 CPU
        minutes.
-     - ``.ci/run`` prints the CI wall time. The prediction bench prints ``halving_cpu_s`` and
+     - ``.ci/run`` prints the CPU and wall time of each of its stages and of each signoff bench,
+       read from the bench's run folders. The prediction bench prints ``halving_cpu_s`` and
        ``subtraction_cpu_s``, the CPU time of one halving and one subtraction window on the
        extracted cells (Section 4). The cost of a whole conversion is not yet measured.
    * - R8

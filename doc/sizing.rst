@@ -467,7 +467,17 @@ The comparator bench (``tarn-sizer comparator``, started by signoff on the extra
 trim search at 0.3 V with the noise source on, a majority of 5 comparisons of 2 ns a bit, then
 turns the noise and the search unit off and finds the balance point at each of 0, 5, 20, 75, 150,
 300, 450 and 600 mV by three halvings over +-1 mV. A balance beyond that span, or a search that
-ends at code 0 or 127, is reported as out of range and given as the span. In the nominal runs it
+ends at code 0 or 127, is reported as out of range and given as the span. The transient of each
+search bit pauses once three comparisons are in and after each one past them, and ends as soon as
+either side holds the majority, so a bit takes three to five comparisons. The level nearest the
+search level is balanced by bisection, and each other level, outwards from it, starts from the
+balance of its neighbour and steps out by one, two and four bins until the balance is bracketed,
+then bisects. Every trial starts afresh with the noise off, so wherever the decision is monotonic
+in the input the bin found is the one that bisection alone finds, in fewer trials where
+neighbouring levels balance close together; the bench
+fails a level whose search ends wider than one bin. The deck skips direct iteration for the reset
+operating point of each trial, which it never finds, and goes straight to gmin stepping
+(``.option noopiter``). In the nominal runs it
 also gives the decision time at 0.25 LSB past each balance point and the energy of one 0.7 ns
 loop cycle at 10 mV of overdrive. In a mismatch sample at -40 or 85 C, the code is then carried to
 the other end of the range and the balance found again at 0.3 V. The search itself takes 70 ns.

@@ -46,6 +46,12 @@ def main(argv=None):
     deck.add_argument("--out", default="build/decks")
     deck.add_argument("--schematic", action="store_true", help="the schematic netlists in place of the extracted cells")
 
+    budget = commands.add_parser("budget", help="CPU and wall time of each CI stage and signoff bench")
+    budget.add_argument("--stages", default="build/ci/stages.txt")
+    budget.add_argument("--expect", default="", help="stages that must have a time, comma-separated")
+    budget.add_argument("--runs", default="build/signoff/dlsar/spec")
+    budget.add_argument("--config", default="signoff/dlsar.toml")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlists":
@@ -74,6 +80,10 @@ def main(argv=None):
         elif arguments.command == "prediction":
             from .benches import prediction
             prediction.main()
+        elif arguments.command == "budget":
+            from . import budget
+            budget.main(arguments.stages, [name for name in arguments.expect.split(",") if name], arguments.runs,
+                        arguments.config)
         elif arguments.command == "deck":
             from . import spec
             from .benches import deck

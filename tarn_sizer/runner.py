@@ -5,6 +5,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -47,6 +48,12 @@ def run_timed(kit, deck, folder, expect=(), minutes=20.0):
     if returncode is None:
         raise SimulationError(f"{path}: ngspice did not finish within {minutes:g} minutes")
     return parse(output.read_text(), expect, path, returncode), cpu
+
+
+def children_cpu():
+    """CPU seconds of every child process that has ended and been waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def wait(process, seconds):

@@ -44,19 +44,26 @@ def test_missing_or_garbled_code_fails(values):
 
 def test_balance_inside_its_span():
     values = {"residual2_v": 3.1e-4, "lower2_v": 2.5e-4, "upper2_v": 3.75e-4}
-    assert bench.balance(values, 2, 2.0) == pytest.approx(3.1e-4)
+    assert bench.balance(values, 2, 2.0, 5) == pytest.approx(3.1e-4)
+
+
+@pytest.mark.parametrize("lower, upper", [(2.5e-4, 5e-4), (2.5e-4, 3.125e-4), (3.75e-4, 2.5e-4)])
+def test_balance_search_not_closed_to_one_bin_fails(lower, upper):
+    values = {"residual0_v": (lower + upper) / 2, "lower0_v": lower, "upper0_v": upper}
+    with pytest.raises(runner.SimulationError, match="not one bin"):
+        bench.balance(values, 0, 2.0, 5)
 
 
 @pytest.mark.parametrize("lower, upper", [(-2e-3, -1.875e-3), (1.875e-3, 2e-3)])
 def test_balance_on_the_end_of_its_span_is_out_of_range(lower, upper):
     values = {"residual0_v": (lower + upper) / 2, "lower0_v": lower, "upper0_v": upper}
     with pytest.raises(bench.OutOfRange, match="beyond"):
-        bench.balance(values, 0, 2.0)
+        bench.balance(values, 0, 2.0, 5)
 
 
 def test_balance_without_its_bounds_fails():
     with pytest.raises(runner.SimulationError, match="no value"):
-        bench.balance({"residual0_v": 1e-4}, 0, 2.0)
+        bench.balance({"residual0_v": 1e-4}, 0, 2.0, 5)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -140,9 +147,26 @@ def test_search_deck_with_its_noise_source_renders(spec, sizing):
     assert "trrandom(2 73p 0 {noise_rms} 0)" in text and "tarn residual1_v" in text
 
 
+def test_levels_start_at_the_search_level_and_go_outwards():
+    order = bench.level_order([0.0, 0.005, 0.3, 0.15, 0.6, 0.45], 0.3)
+    assert [entry["index"] for entry in order] == [2, 5, 4, 3, 1, 0]
+    assert [entry["guess"] for entry in order] == [None, 2, 5, 2, 3, 1]
+
+
+def test_levels_start_nearest_a_search_level_between_them():
+    order = bench.level_order([0.6, 0.0, 0.2], 0.25)
+    assert [entry["index"] for entry in order] == [2, 0, 1]
+    assert [entry["guess"] for entry in order] == [None, 2, 2]
+
+
+def test_no_levels_fail():
+    with pytest.raises(ValueError, match="no levels"):
+        bench.level_order([], 0.3)
+
+
 def test_carried_balance_is_read():
-    values = {"carried_v": -3e-4, "carried_lower_v": -3.5e-4, "carried_upper_v": -2.5e-4}
-    assert bench.carried_balance(values, Spec()) == pytest.approx(-3e-4)
+    values = {"carried_v": -3.125e-4, "carried_lower_v": -3.75e-4, "carried_upper_v": -2.5e-4}
+    assert bench.carried_balance(values, Spec()) == pytest.approx(-3.125e-4)
 
 
 @pytest.mark.parametrize("values", [{}, {"carried_v": -3e-4, "carried_lower_v": -1e-3, "carried_upper_v": -8.75e-4}])
@@ -152,7 +176,7 @@ def test_carried_balance_missing_or_on_its_span_fails(values):
 
 
 class Spec:
-    comparator = {"span_mv": 1.0}
+    comparator = {"span_mv": 1.0, "halvings": 4}
 
 
 def test_carried_code_comes_from_the_other_end(spec):
@@ -321,7 +345,7 @@ def balance_at(kit, setup, spec, sizing, code, folder, warm=None):
     """Balance point at the search level to 16 uV, noise off."""
     values = runner.run(kit, bench.deck(setup, spec, sizing, [spec.comparator["search_level_v"]], code=code,
                                         noise=False, span_mv=16.0, halvings=11, warm=warm), folder)
-    return bench.balance(values, 0, 16.0)
+    return bench.balance(values, 0, 16.0, 11)
 
 
 # a quarter of the residual offset limit, 0.1 LSB

@@ -211,20 +211,33 @@ def test_sweep_deck_of_a_process_the_kit_lacks_fails(kit):
         tables.sweep_deck(kit, NMOS, Corner("sf", "sf", 1.2, 27.0), 27.0, 0.0)
 
 
-def sweep_text(device, blocks=None, gate_shift=0.0, word=None):
+def sweep_text(device, blocks=None, gate_shift=0.0, word=None, names=None):
+    """A sweep as ngspice writes it with wrdata all: the scale, the scale again as the
+    plot's first vector, then the probes in the plot's order, which is not the table's:
+    each device's quantities come in alphabetical order."""
     sign = 1 if device.endswith("nmos") else -1
     devices = len(tables.LENGTHS) * len(tables.WIDTHS)
-    columns = devices * len(tables.QUANTITIES)
+    order = [(index, quantity) for index in range(devices) for quantity in sorted(tables.QUANTITIES.values())]
+    names = names or [tables.probe_name(device, index, quantity) for index, quantity in order]
+    position = {quantity: place for place, quantity in enumerate(tables.QUANTITIES.values())}
     lines = []
     for block in range(len(tables.VDS) if blocks is None else blocks):
-        lines.append("v-sweep " + " ".join(f"q{index}" for index in range(columns)))
+        lines.append("v-sweep v-sweep " + " ".join(names))
         for row, gate in enumerate(tables.VGS):
-            values = [f"{sign * (gate + gate_shift):.6g}"]
-            values += [f"{sign * (1 + block + row * 1e-3 + index * 1e-6):.9g}" for index in range(columns)]
+            values = [f"{sign * (gate + gate_shift):.6g}"] * 2
+            values += [f"{sign * (1 + block + row * 1e-3 + (index * len(position) + position[quantity]) * 1e-6):.9g}"
+                       for index, quantity in order]
             lines.append(" ".join(values))
     if word is not None:
-        lines[2] = lines[2].replace(lines[2].split()[5], word)
+        tokens = lines[2].split()
+        tokens[5] = word
+        lines[2] = " ".join(tokens)
     return "\n".join(lines) + "\n"
+
+
+def renamed(text, old, new):
+    header, rest = text.split("\n", 1)
+    return header.replace(old, new, 1) + "\n" + rest
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
@@ -249,6 +262,8 @@ def test_sweep_reader_orders_rows_by_axes(tmp_path, device):
     (lambda: sweep_text(NMOS, word="nan"), "not a number"),
     (lambda: sweep_text(NMOS).replace("v-sweep", "x-sweep", 1), "before the first header"),
     (lambda: "\n".join(sweep_text(NMOS).splitlines()[:-1]) + "\n", "block is"),
+    (lambda: renamed(sweep_text(NMOS), "@n.xm3.nsg13_lv_nmos[gm]", "@n.xm3.nsg13_lv_nmos[gx]"), "lacks @n.xm3"),
+    (lambda: renamed(sweep_text(NMOS), "@n.xm3.nsg13_lv_nmos[gm]", "@n.xm4.nsg13_lv_nmos[gm]"), "twice"),
 ])
 def test_garbled_sweep_fails(tmp_path, text, message):
     path = tmp_path / "sweep.txt"

@@ -10,6 +10,7 @@ from scipy.stats import norm
 
 from .. import decks, render, runner, spec as specification
 from ..kit import Kit
+from . import report
 from .prediction import Setup
 from .waveform import read_columns
 
@@ -45,13 +46,20 @@ def trim_code(values, bits):
     return int(code)
 
 
-def balance(values, index, span_mv):
-    """Residual offset at one level in volts; a bisection that ends on its span is out of range."""
+def balance(values, index, span_mv, halvings):
+    """Residual offset at one level in volts; a search that ends on its span is out of range,
+    and one that ends wider than one bin did not finish."""
     names = (f"residual{index}_v", f"lower{index}_v", f"upper{index}_v")
     missing = [name for name in names if name not in values]
     if missing:
         raise runner.SimulationError(f"comparator: no value for {', '.join(missing)}")
     span = span_mv * 1e-3
+    width = 2 * span / 2 ** halvings
+    # the deck echoes six digits, so a bracket is one bin to a hundredth of it
+    if abs(values[names[2]] - values[names[1]] - width) > width / 100:
+        raise runner.SimulationError(f"comparator: the balance search at level {index} ended "
+                                     f"{(values[names[2]] - values[names[1]]) * 1e3:.4g} mV wide, not one bin of "
+                                     f"{width * 1e3:.4g} mV")
     if values[names[1]] <= -span * (1 - 1e-9) or values[names[2]] >= span * (1 - 1e-9):
         raise OutOfRange(f"comparator: the balance point at level {index} lies beyond +-{span_mv:g} mV")
     return values[names[0]]
@@ -100,6 +108,26 @@ def delays(folder, count, start, vdd, window):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+def level_order(levels, start_level):
+    """Levels as the deck measures them: the one nearest start_level by bisection, then
+    outwards, each from the balance of its neighbour nearer the start."""
+    levels = [float(level) for level in levels]
+    if not levels:
+        raise ValueError("comparator: no levels to measure")
+    first = min(range(len(levels)), key=lambda index: (abs(levels[index] - start_level), index))
+    above = sorted((index for index in range(len(levels)) if levels[index] >= levels[first] and index != first),
+                   key=lambda index: levels[index])
+    below = sorted((index for index in range(len(levels)) if levels[index] < levels[first]),
+                   key=lambda index: -levels[index])
+    order = [{"index": first, "level": levels[first], "guess": None}]
+    for side in (above, below):
+        guess = first
+        for index in side:
+            order.append({"index": index, "level": levels[index], "guess": guess})
+            guess = index
+    return order
+
+
 def deck(setup, spec, sizing, levels, code=None, delay=False, energy=False, noise=True, span_mv=None,
          halvings=None, warm=None, carried_temp=None, skip_at_ends=False):
     bench, entry = spec.comparator, sizing["comparator"]
@@ -115,7 +143,8 @@ def deck(setup, spec, sizing, levels, code=None, delay=False, energy=False, nois
         carried_temp=carried_temp, skip_at_ends=skip_at_ends, warm=WARM if warm is None else warm,
         noise_rms=noise_table["source_rms_uv"] * 1e-6 if noise else 0.0,
         noise_step_ps=noise_table["source_step_ps"] if noise else QUIET_STEP_PS,
-        search_level=bench["search_level_v"], levels=list(levels), majority=bench["majority"],
+        search_level=bench["search_level_v"], levels=level_order(levels, bench["search_level_v"]),
+        majority=bench["majority"],
         reset_ns=bench["reset_ns"], enable_ns=bench["enable_ns"], cycle_ns=cycle,
         sample_ns=cycle - SAMPLE_PS / 1000, edge_ps=EDGE_PS, load_ff=bench["load_ff"],
         step_ps=STEP_PS, max_step_ps=MAX_PS, span_mv=span_mv or bench["span_mv"],
@@ -148,11 +177,12 @@ def carried_balance(values, spec):
     missing = [name for name in names.values() if name not in values]
     if missing:
         raise runner.SimulationError(f"comparator: no value for {', '.join(missing)}")
-    return balance({key: values[name] for key, name in names.items()}, 0, spec.comparator["span_mv"])
+    return balance({key: values[name] for key, name in names.items()}, 0, spec.comparator["span_mv"],
+                   spec.comparator["halvings"])
 
 
 def residuals(values, spec, count):
-    return [balance(values, index, spec.comparator["span_mv"]) for index in range(count)]
+    return [balance(values, index, spec.comparator["span_mv"], spec.comparator["halvings"]) for index in range(count)]
 
 
 # ------------------------------------------------------------------------------
@@ -171,8 +201,8 @@ def main(environment=None):
     # the search at this temperature, then every level; delay and energy on the nominal device only;
     # in a sample at either end of the range, the code used at the other end
     carried = carried_from(spec, setup.temp) if sample and setup.temp in (spec.cold, spec.hot) else None
-    values, cpu = runner.run_timed(kit, deck(setup, spec, sizing, levels, delay=not sample, energy=not sample,
-                                             carried_temp=carried, skip_at_ends=sample), folder / "search")
+    values = runner.run(kit, deck(setup, spec, sizing, levels, delay=not sample, energy=not sample,
+                                  carried_temp=carried, skip_at_ends=sample), folder / "search")
     figures, code = {}, None
     try:
         code = trim_code(values, bits)
@@ -204,12 +234,7 @@ def main(environment=None):
         except OutOfRange as error:
             print(error, file=sys.stderr)
             figures["offset_carried_mv"] = spec.comparator["span_mv"]
-    figures["cpu_s"] = cpu
-
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"{name:<{width}} = {value:.6g}")
-    sys.stdout.flush()
+    report(figures)
 
 
 # ------------------------------------------------------------------------------

@@ -1,22 +1,21 @@
 # ==============================================================================
 # hold.py    settling and hold of S0 and S1 on the extracted cells
 # ==============================================================================
-import sys
-
 import numpy as np
 
 from .. import decks, runner, spec as specification
 from ..kit import Kit
-from . import stimulus
+from . import report, stimulus
 from .prediction import Setup
 from .waveform import read_columns, settle_to, settling_time
 
-FAR_DELAY   = 10.0
-HOLD_DELAY  = 13.0
-STEP_PS     = 20.0
-MAX_STEP_PS = 50.0
-HALVING_NS  = 50.0
-EXPECT      = ["injection_lsb", "feedthrough_lsb", "droop_lsb"]
+FAR_DELAY    = 10.0
+HOLD_DELAY   = 13.0
+STEP_PS      = 20.0
+MAX_STEP_PS  = 50.0
+HOLD_STEP_NS = 1.0
+HALVING_NS   = 50.0
+EXPECT       = ["injection_lsb", "feedthrough_lsb", "droop_lsb"]
 
 # S0: sampled level from a start at the other end, then held against the start level
 S0_CASES = (("rise", 0.0, 1.0), ("fall", 1.0, 0.0))
@@ -41,7 +40,7 @@ def s0_deck(setup, spec, start, target, far):
     return decks.render("hold_s0", **setup.context(), vref=spec.vref, start=start, target=target, far=far, phi=phi,
                         phi_b=phi_b, input=drive, sample_start=begin, sample_end=end, far_delay=FAR_DELAY,
                         hold_start=hold_start, hold_ns=spec.conversion_ns, stop_ns=stop, step_ps=STEP_PS,
-                        max_step_ps=MAX_STEP_PS, lsb=spec.lsb)
+                        max_step_ps=MAX_STEP_PS, hold_step_ns=HOLD_STEP_NS, lsb=spec.lsb)
 
 
 def s1_deck(setup, spec, vra, vrbt, far):
@@ -54,7 +53,7 @@ def s1_deck(setup, spec, vra, vrbt, far):
     return decks.render("hold_s1", **setup.context(), vref=spec.vref, vra=vra, vrbt=vrbt, far=far, force=force,
                         far_on=far_on, phi=phi, phi_b=phi_b, halving_start=begin, halving_end=end,
                         far_delay=FAR_DELAY, hold_start=hold_start, hold_ns=spec.conversion_ns, stop_ns=stop,
-                        step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, lsb=spec.lsb)
+                        step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, hold_step_ns=HOLD_STEP_NS, lsb=spec.lsb)
 
 
 def jobs(setup, spec, folder):
@@ -124,10 +123,6 @@ def main(environment=None):
     kit = Kit(spec.kit)
     folder = setup.folder / "hold"
     cases = jobs(setup, spec, folder)
-    outcomes, cpu = runner.run_many(kit, list(cases.values()), timed=True)
+    outcomes = runner.run_many(kit, list(cases.values()))
     results = dict(zip(cases, outcomes))
-    values = figures(spec, results, {key: job[1] for key, job in cases.items()}) | {"hold_cpu_s": cpu}
-    width = max(len(name) for name in values)
-    for name, value in values.items():
-        print(f"{name:<{width}} = {value:.6g}")
-    sys.stdout.flush()
+    report(figures(spec, results, {key: job[1] for key, job in cases.items()}))

@@ -2,7 +2,6 @@
 # prediction.py    halving and subtraction equations against ngspice
 # ==============================================================================
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +9,7 @@ import numpy as np
 from .. import decks, runner, spec as specification
 from ..kit import Kit
 from ..sizing import capacitor, equations, tables
-from . import capacitance, stimulus
+from . import capacitance, report, stimulus
 from .waveform import error_pct, read_columns, settling_time
 
 # ports of the wrapper of each phase
@@ -298,7 +297,4 @@ def main(environment=None):
     folder.mkdir(parents=True, exist_ok=True)
     figures = (devices(kit, setup, folder) | halving(kit, setup, spec, folder)
                | subtraction(kit, setup, spec, folder))
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"{name:<{width}} = {value:.6g}")
-    sys.stdout.flush()
+    report(figures)

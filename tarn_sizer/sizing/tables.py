@@ -74,6 +74,11 @@ def sweep_deck(kit, device, corner, temp, vsb):
                         gate_start=sign * gates[0], gate_stop=sign * gates[-1], gate_step=sign * (gates[1] - gates[0]))
 
 
+def probe_name(device, index, quantity):
+    """The vector that the sweep saves of one quantity of device index."""
+    return f"@n.xm{index}.n{device}[{quantity}]"
+
+
 def read_sweep(path, device, vsb):
     """Frame of one deck's sweep, every block checked against the axes."""
     sign = 1 if device.endswith("nmos") else -1
@@ -86,7 +91,7 @@ def read_sweep(path, device, vsb):
     for line in lines:
         if line.lstrip().startswith("v-sweep"):
             block = []
-            blocks.append(block)
+            blocks.append((line.split(), block))
         elif line.strip():
             if block is None:
                 raise TableError(f"{path}: values before the first header")
@@ -94,20 +99,30 @@ def read_sweep(path, device, vsb):
     if len(blocks) != len(VDS):
         raise TableError(f"{path}: {len(blocks)} VDS blocks, not {len(VDS)}")
 
+    # columns by name, device by device, each with its quantities in table order
     sizes, gates = lengths(device), gate_axis(device)
     devices = len(sizes) * len(WIDTHS)
-    columns = 1 + devices * len(QUANTITIES)
+    wanted = [probe_name(device, index, quantity) for index in range(devices) for quantity in QUANTITIES.values()]
     stack = []
-    for drain, block in zip(VDS, blocks):
+    for drain, (header, block) in zip(VDS, blocks):
+        # the plot's scale comes first and again among its vectors
+        place = {name: column for column, name in enumerate(header)}
+        twice = [name for name in wanted if header.count(name) > 1]
+        if twice:
+            raise TableError(f"{path}: VDS {drain:g} V block names {twice[0]} twice")
+        missing = [name for name in wanted if name not in place]
+        if missing:
+            raise TableError(f"{path}: VDS {drain:g} V block lacks {missing[0]}")
         try:
             values = np.loadtxt(block, ndmin=2)
         except ValueError as error:
             raise TableError(f"{path}: unreadable values at VDS {drain:g} V: {error}") from None
-        if values.shape != (len(gates), columns):
-            raise TableError(f"{path}: VDS {drain:g} V block is {values.shape}, not {(len(gates), columns)}")
+        if values.shape != (len(gates), len(header)):
+            raise TableError(f"{path}: VDS {drain:g} V block is {values.shape}, not {(len(gates), len(header))}")
         if not np.allclose(sign * values[:, 0], gates, atol=1e-6):
             raise TableError(f"{path}: VGS points at VDS {drain:g} V are not the swept axis")
-        stack.append(values[:, 1:].reshape(len(gates), devices, len(QUANTITIES)))
+        chosen = values[:, [place[name] for name in wanted]]
+        stack.append(chosen.reshape(len(gates), devices, len(QUANTITIES)))
 
     # rows ordered by l, w, vgs, vds
     quantities = np.abs(np.array(stack)).transpose(2, 1, 0, 3).reshape(-1, len(QUANTITIES))

@@ -24,10 +24,13 @@ set wr_vecnames
 set appendwrite
 option numdgt=8
 save{{ probes() }}
+
+* every saved vector in the order of the plot, each block headed by their names;
+* naming them all again on the wrdata line costs a third of the run
 foreach drain {{ drains|map("g")|join(" ") }}
   alter vd dc = $drain
   dc vg {{ gate_start|g }} {{ gate_stop|g }} {{ gate_step|g }}
-  wrdata sweep.txt{{ probes() }}
+  wrdata sweep.txt all
   destroy all
 end
 echo "tarn done = 1"

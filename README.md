@@ -25,7 +25,7 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
-| `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time |
+| `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time, then runs each signoff bench once at tt and 27 C (the comparator also in two mismatch samples) and prints the CPU seconds of each run |
 
 `tarn-sizer prediction`, `tarn-sizer hold` and `tarn-sizer comparator` are benches that signoff
 starts; they need signoff's environment. The hold bench samples and holds through S0 and S1 and
