@@ -492,7 +492,7 @@ The comparator's rows are given below.
      - result
    * - comparator_offset
      - 0.47 mV
-     - Not met. 38 of the 120 runs within the limit, the others from 0.625 mV to out of range.
+     - Not met. 45 of the 120 runs within the limit, the others from 0.625 mV to out of range.
        In single bench runs, samples 1 and 2 at -40 C: the residual grows from 0.13 to 0.63 mV at 0 V to
        beyond 1 mV towards 0.6 V. The nominal cell gives 0.375 mV at tt and 27 C.
    * - comparator_delay
@@ -508,17 +508,22 @@ The comparator's rows are given below.
      - Met, 70 ns.
    * - comparator_offset_carried
      - 0.47 mV (stretch)
-     - 48 of the 80 runs within 0.47 mV, the others up to out of range.
+     - 47 of the 80 runs within 0.47 mV, the others up to out of range.
 
-The first figure of each row comes from ``.ci/run`` on a clean clone of commit 1bbf3e7 on the
-8-core machine of this project, on the Magic-extracted cell with capacitance only (Section 7).
+The first figure of each row comes from ``.ci/run`` on a clean clone of commit fca7bfa held to
+two cores, on the Magic-extracted cell with capacitance only (Section 7). The delay, energy and
+search time are those of the CI run of commit 1bbf3e7 to the printed digits. The offset counts
+moved with the bench's faster search (38 and 48 runs within the limits in the CI run of 1bbf3e7).
+The early exit and the skipped direct iteration change the numerical path of each transient, so a
+decision near a bin edge of a noisy search can fall the other way; the runs were not traced one
+by one. The nominal run at tt and 27 C gives the same code and residuals with either bench.
 The figures of single runs came from the bench command on the netlist of ``signoff extract``,
 with resistance and capacitance, on the working tree of commit 7d3073d, and those of the schematic
 from ``signoff sim`` and the bench command on netlist/dlsar_comparator.spice. The comparator bench
-took 3372 CPU s over its 129 runs in that CI run, about 26 s a run, and the whole of ``.ci/run``
-1179 s of wall time. The earlier CI run of commit 7d3073d, with resistance extracted, gave 36 and
-47 runs within the offset and carried limits, 0.985 to 1.6 ns and 51.1 to 80.5 fJ, and its
-comparator bench took 10831 CPU s.
+took 3372 CPU s over its 129 runs in the CI run of commit 1bbf3e7, about 26 s a run, and the whole
+of ``.ci/run`` 1179 s of wall time; in the CI run of fca7bfa it took 1624 CPU s. The earlier CI run
+of commit 7d3073d, with resistance extracted, gave 36 and 47 runs within the offset and carried
+limits, 0.985 to 1.6 ns and 51.1 to 80.5 fJ, and its comparator bench took 10831 CPU s.
 
 The first drawing of the cell balanced 30 mV off at mid-code after extraction, beyond the trim
 range, where the schematic balances within 1.4 mV. Its second-stage nodes qa and qb carried 7.51
@@ -693,3 +698,77 @@ The other two cells keep their resistance. In the CI run of commit 1bbf3e7 the b
 CPU s together (prediction 149 s, hold 1747 s, comparator 3372 s), 87.8 CPU minutes against the
 plan's 90.
 
+``.ci/run`` prints the CPU and wall time of each of its stages and of each signoff bench, the
+latter read from the bench's run folders (``tarn-sizer budget``). The benches were made cheaper
+without dropping a corner, temperature, sample, level or row. The hold bench runs each case as
+two transients, the phase and the opening of the switch on the 50 ps step up to 1 ns into the
+hold, then the whole window again on a step of up to 1 ns for the droop, a slow leak; at ff and
+85 C on the extracted cells the droop moved from 0.01233 to 0.01225 LSB (S0) and from 0.00681 to
+0.00676 LSB (S1) in single runs, while a 1 ns step over the whole run moved the settling of S1
+from 4.85 to 4.21 ns and was not taken. The comparator bench leaves each search bit once a
+majority is in and finds each level's balance from its neighbour's (Section 6.3), and the table
+sweeps write every saved vector with one ``wrdata`` (the 27 tables are equal to those of the
+earlier deck, frame by frame). The table below gives two clean-clone runs of ``.ci/run`` with an
+empty HOME, one held to two cores by ``taskset -c 0,1`` and one on all eight. The figures before
+come from clean-clone runs of commit 513223e (stages timed from the log, two cores) and from the
+CI run of commit 1bbf3e7 (benches, eight cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - stage
+     - before, 2 cores
+     - fca7bfa, 2 cores
+     - before, 8 cores
+     - fca7bfa, 8 cores
+   * - venv
+     - 33 s
+     - 29.8 s
+     -
+     - 25.6 s
+   * - tables (CPU)
+     - 343 s
+     - 278.5 s (545 s)
+     -
+     - 77.6 s (552 s)
+   * - size, netlists, layout
+     - 38 s
+     - 33.6 s
+     -
+     - 26.8 s
+   * - tests (CPU)
+     - 316 s
+     - 174.9 s (200 s)
+     -
+     - 140.2 s (187 s)
+   * - signoff (CPU)
+     - about 2000 s
+     - 1243.1 s (2463 s)
+     -
+     - 321.3 s (2503 s)
+   * - prediction bench, 9 runs (CPU)
+     -
+     - 159.5 s (238 s)
+     - (149 s)
+     - 97.5 s (269 s)
+   * - hold bench, 9 runs (CPU)
+     -
+     - 199.7 s (361 s)
+     - (1747 s)
+     - 68.0 s (418 s)
+   * - comparator bench, 129 runs (CPU)
+     -
+     - 920.2 s (1624 s)
+     - (3372 s)
+     - 240.3 s (1573 s)
+   * - whole run (CPU)
+     - 2736 s (5204 s)
+     - 1760 s (3270 s)
+     - 1205 s (6319 s)
+     - 591 s (3295 s)
+
+Both runs of fca7bfa gave the same value for every row and run (values.csv compared whole), the
+verdict SIGNOFF OPEN and the same rows met and pending as before. A bench figure moved only where
+the search of a noisy comparator moved (Section 6.3). On two cores signoff is 71 % of the wall
+time, and the comparator's 120 mismatch runs, about 11 CPU s each, are most of it.
