@@ -55,6 +55,7 @@ benchmark: tables netlists layout
 	$(VENV)/bin/python benchmarks/tables.py
 	signoff extract $(CONFIG)
 	$(VENV)/bin/python benchmarks/benches.py
+	$(VENV)/bin/python benchmarks/model.py
 
 clean:
 	rm -rf build

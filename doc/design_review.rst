@@ -472,8 +472,10 @@ no simulation. Its findings are below, numbered on from the cases of Section 3.
      - The .noise density is weighted by the window of the first stage's integration, and the
        trnoise source is checked against a run of decisions with its noise on.
      - ``test_comparator.py`` (``test_transient_noise_against_the_noise_analysis``), which fits
-       2.66 mV against 0.72 mV and stays in as an expected failure
-       (``tarn:miss:comparator_noise``). The noise line of the budget is not written.
+       0.94 mV (0.71 to 1.28 mV at 90 %) from 84 independent first decisions against 0.72 mV and
+       passes. An earlier fit of 168 decisions in one transient gave 2.66 mV, its later decisions
+       carrying the memory. The noise line of the budget is not written; the search model
+       carries the noise into DNL and INL (model note, Section 5).
    * - C11
      - One step of the steered trim moves two units, so a half unit on one side is a quarter
        step and the code does not round.
@@ -558,7 +560,9 @@ would leave as it is.
      - About 2 mV of noise a decision leaves more than 1 mV after a majority of five, and the
        stops of the subtraction carry it into later bits (left).
      - serious
-     - Open, ``tarn:miss:comparator_noise``.
+     - Open. Fitted from independent decisions the noise is 0.94 mV; the trim search's error
+       stands in comparator_offset (pending), and the stops in the search model (model note,
+       Section 5).
    * - C19
      - The noise alone puts ENOB near 7.1 b, or 6.2 b with the subtraction stops counted
        (estimate; left).
@@ -644,3 +648,72 @@ the kickback, and worse for the decision time and the hold current. The figures 
 came from single transient runs of the comparator bench command and of its search deck, with
 scratch netlists of each version outside the repository, on the schematic.
 
+
+9 Review of the loop budget
+===========================
+
+The comparator bench measured 0.98 to 1.6 ns a decision after extraction, 51 to 81 fJ a cycle and
+a memory of several millivolts between a first and a later decision, and the plan's loop
+allocation was withdrawn. One reviewer with no part in the change was given the requirements,
+the plan, the change, the comparator section of the sizing note and the numpy estimate behind
+the new figures, and ran short numpy cases of the discharge law. Its findings are given below,
+with the test or run of this repository that covers each as far as the search model, first form,
+covers it (model note, Sections 4 and 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 22 29
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The step of the active subtraction is a fixed fraction of Vcin + Vcrb (eq. 15), so the
+       pulse count depends on Vi/Vr, not on Vr, and grows without bound as Vi/Vr nears 1. In the
+       reviewer's estimate the worst input of a ramp takes 1656 pulses at a fraction of 0.0035.
+     - serious
+     - Counts from eq. 15 over a fine ramp and the slowest inputs, with break, acceleration
+       (strength and threshold in loop cycles, per step) and a time-out per step.
+     - ``test_pulse_count_against_the_geometric_decay_of_eq_15`` (Vi/Vr = 1.33 and 1.02, the
+       closed form of the decay). ``tarn-sizer model --ideal`` gives 1656 pulses at the worst ramp
+       input and 2050 at the worst input of the sine without noise. The discharge_prediction and
+       conversion_time rows are not yet built.
+   * - E2
+     - Near the end of a subtraction the step is a fraction of the residue, so comparator noise
+       stops it early. With 1.0 mV a decision the reviewer's estimate gives |DNL| 0.53 LSB.
+     - serious
+     - The DNL lines are combined in the search model with the noise, offset curve and memory
+       of the comparator and the discharge law.
+     - ``tarn-sizer model`` with noise on (model note, Section 5): on the ideal array |DNL| 0.62
+       LSB and ENOB 7.49 b at 1.0 mV a decision. The loop budget in design/sizing.toml is not
+       yet set from it.
+   * - E3
+     - The comparator's static current was counted only during its cycles.
+     - serious
+     - The static current counts over the whole period.
+     - Not covered by the model. The analog_power row of the conversion deck is not yet built.
+   * - E4
+     - Checks with noise off and a hand ENOB cannot see E2, since ENOB moves 0.06 b where |DNL|
+       moves 0.3 LSB.
+     - moderate
+     - The model's stops are held once against a transistor-level subtraction with noise on, 100
+       or more seeds at step 5 and Vi/Vr = 1.02.
+     - Not yet built; it needs the S6 driver. The model's halving and passive subtraction are held
+       against the prediction bench (``test_halving_and_passive_subtraction_against_the_prediction_bench``).
+   * - E5
+     - A quarter-width S6 driver could end a step with a wrong code instead of an overrun if the
+       threshold were in elapsed time.
+     - moderate
+     - The timing model counts the on-time of S6 (the fraction grows with its square) and the
+       acceleration threshold in loop cycles.
+     - ``test_fraction_grows_with_the_square_of_the_on_time`` and
+       ``test_time_out_gives_an_overrun_not_a_code``. The driver_quarter fault entry comes with
+       the core.
+   * - E6
+     - The estimate entered the offset with the wrong sign in the subtraction.
+     - minor
+     - Cin and Crb end at e + Voff and Voff (Section 4.1 of the paper).
+     - ``test_forced_offset_leaves_crb_at_the_offset`` and
+       ``test_offset_moves_the_bit_decision_by_its_sign``, each with both signs.

@@ -445,16 +445,8 @@ The noise figure is the .noise density of the pair and its tail at the decision 
 outputs at 0.15 V), from 1 MHz, below which noise moves the offset between searches, weighted by
 the window of the first stage's integration. The benches take it as a trrandom source on inp,
 held for 73 ps at a time, because trnoise does not repeat from run to run and trrandom draws
-from the run's seed. The source is checked once against 168 decisions with it on, at seven input
-differences, at tt and 27 C (``test_transient_noise_against_the_noise_analysis``). The fit is a
-binomial maximum likelihood of a cumulative normal; an earlier regression on the probits of the
-fractions, with the fractions of 0 and 1 clipped, flattened on a wide grid and gave 1.76 mV on
-this one. The maximum-likelihood fit gives 2.66 mV against 0.72 mV, a ratio of 3.7, outside the
-factor of two that the test holds, so the test stays in as an expected failure
-(``tarn:miss:comparator_noise``). The decisions of that run are not independent: the balance
-moves with the decision before (Section 6.4), and the fractions do not centre on the balance found
-without noise. The second stage also decides well before the 502 ps of the sizer's integration,
-so the comparator's own noise a decision is larger than the sizer's figure.
+from the run's seed. The source is checked against independent decisions with it on, as given in
+Section 6.4.
 
 The trim step of the sizer is compared with the bench in ``test_trim_step_against_the_sizer``,
 from the balance points at codes 56 and 72 at 0.3 V, tt and 27 C. The bench gave 0.246 mV a code
@@ -595,6 +587,52 @@ stage floats while the comparator is reset, and starts a decision at 0.19 V afte
 operating point and at 0.54 V after a 0.4 ns reset. A decision near the balance that has not
 settled within a 0.7 ns enable is read as high, which moves the balance read at that enable.
 
+The noise of one decision is fitted from first decisions, each in its own ngspice run of the
+comparator_decision deck (``comparator.decision_noise``). A run settles the reset operating point
+at a fixed code and input difference with the noise source of Section 6.2 on, drawn from the
+run's own ``.option seed``, and reads out 20 ps before the end of its first 1.6 ns enable. The
+input differences are the balance of a first decision, found without noise as in the table above,
+and 1, 2 and 3 times the sizer's 717 uV on either side of it. Each difference is run at 12 seeds,
+and no seed is used at two differences, because a seed draws the same noise at every difference.
+A cumulative normal is fitted to the counts of high decisions by binomial maximum likelihood, with
+its centre free. The 90 % interval of sigma is the profile likelihood: every sigma whose
+likelihood, with the centre fitted again, lies within half the 90 % chi-square quantile of one
+degree of freedom (1.35) of the best. A regression on the probits of the fractions, with the
+fractions of 0 and 1 clipped, is not used because it flattens on a wide grid.
+
+The results at code 64 and 0.3 V on netlist/dlsar_comparator.spice at tt and 27 C are given
+below. They were made by ``taskset -c 4-7 tarn-sizer benches`` on the working tree after commit
+fca7bfa, four ngspice runs at a time. ``test_transient_noise_against_the_noise_analysis`` runs
+the same decks and seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - figure
+     - result
+   * - balance of a first decision, noise off
+     - 1.586 mV
+   * - balance of a second decision, noise off
+     - -1.180 mV
+   * - high decisions of 12 at -3 to +3 sigma
+     - 0, 2, 1, 7, 10, 11, 12
+   * - fitted centre
+     - 1.520 mV
+   * - noise of one decision, 90 % interval
+     - 0.937 mV, 0.711 to 1.279 mV
+   * - against the sizer's 716.9 uV
+     - 1.31, 0.99 to 1.78
+   * - cost
+     - 84 runs in 48.2 CPU s, and 8.3 CPU s for the two balances
+
+The interval is 1.8 times as high at its top as at its bottom, so it tells a sigma from twice
+that sigma, and it lies within the factor of two that the test holds. The test passes. The
+fitted noise is larger than the sizer's figure because the second stage decides well before the
+502 ps of the sizer's integration. An earlier fit took 24 decisions at each difference from one
+long transient and gave 2.66 mV, 3.7 times the sizer's figure. Its decisions were not
+independent: each balance moved with the decision before, as the table above shows.
+
 The noise of one decision is bounded by the pair's transconductance and the time the comparator
 integrates before it commits. The input-referred density of the pair and tail at the decision
 point is 5.2e-16 V2/Hz at 5.94 uA (the 717 uV of Section 6.2 over 502 ps), and an average of
@@ -602,11 +640,12 @@ white noise over a window T has a variance of that density over 2T. At the 0.35 
 comparator_delay row the noise is therefore at least 0.86 mV, and 0.2 mV would take a window of
 6.5 ns or a tail 18 times larger, near 110 uA, against the 16 uW that the plan gives the
 comparator. A revision worked out on the schematic (cascoded trim, a completion output and
-clamps that hold the decision) gave 0.95 to 1.16 mV on the same fit and is described, with the
-three reviews that stopped it, in Section 8 of the design review. In 40 mismatch samples at tt
-and 27 C, the whole bench on the schematic left 5 samples within 0.47 mV with the drawn cell and 8
-with the fourth form of that revision, the others up to out of range: a majority of five
-decisions does not take out 1 to 2.7 mV of noise.
+clamps that hold the decision) gave 0.95 to 1.16 mV on the one-transient fit and is described,
+with the three reviews that stopped it, in Section 8 of the design review. In 40 mismatch samples
+at tt and 27 C, the whole bench on the schematic left 5 samples within 0.47 mV with the drawn
+cell and 8 with the fourth form of that revision, the others up to out of range. A majority of
+five decisions does not take out the noise and memory that the one-transient fit put at 1 to
+2.7 mV.
 
 The decision time and the cycle energy were also run on schematics with the changes below, at
 tt and 27 C, ss and -40 C, ff and -40 C and ss and 85 C, in that order. None meets 0.35 ns.
@@ -697,6 +736,7 @@ of the table, because with the noise source on it moves by a bisection step betw
 The other two cells keep their resistance. In the CI run of commit 1bbf3e7 the benches took 5268
 CPU s together (prediction 149 s, hold 1747 s, comparator 3372 s), 87.8 CPU minutes against the
 plan's 90.
+
 
 ``.ci/run`` prints the CPU and wall time of each of its stages and of each signoff bench, the
 latter read from the bench's run folders (``tarn-sizer budget``). The benches were made cheaper

@@ -5,6 +5,14 @@ import argparse
 import sys
 
 
+def temperature(text):
+    from .kit import KitError, check_temperature
+    try:
+        return check_temperature(text, "--temp")
+    except KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tarn-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,7 +48,7 @@ def main(argv=None):
     deck = commands.add_parser("deck", help="write one rendered deck and its run folder for a hand run")
     deck.add_argument("name")
     deck.add_argument("--corner", required=True)
-    deck.add_argument("--temp", type=float, required=True)
+    deck.add_argument("--temp", type=temperature, required=True)
     deck.add_argument("--spec", default="design/dlsar.toml")
     deck.add_argument("--sizing", default="design/sizing.toml")
     deck.add_argument("--out", default="build/decks")
@@ -51,6 +59,22 @@ def main(argv=None):
     budget.add_argument("--expect", default="", help="stages that must have a time, comma-separated")
     budget.add_argument("--runs", default="build/signoff/dlsar/spec")
     budget.add_argument("--config", default="signoff/dlsar.toml")
+
+    model = commands.add_parser("model", help="the search model: linearity, ENOB and conversion time")
+    from .model import command as model_command
+    model_command.add_arguments(model)
+
+    inputs = commands.add_parser("model-inputs", help="write the model's inputs from a signoff run and the noise fit")
+    inputs.add_argument("--runs", nargs="+", default=["build/signoff/dlsar/spec"],
+                        help="signoff spec folders, searched in order for each bench's run")
+    inputs.add_argument("--corner", default="tt_temp_27.0", help="run folder of the corner, such as tt_temp_27.0")
+    inputs.add_argument("--out", default="design/model_inputs.toml")
+    inputs.add_argument("--spec", default="design/dlsar.toml")
+    inputs.add_argument("--sizing", default="design/sizing.toml")
+    inputs.add_argument("--work", default="build/model/noise")
+    inputs.add_argument("--noise", type=float, help="the decision noise, mV rms, in place of the fit")
+    inputs.add_argument("--memory", type=float, help="memory, mV, in place of the fit")
+    inputs.add_argument("--source", help="where the given noise and memory come from")
 
     arguments = parser.parse_args(argv)
     try:
@@ -84,6 +108,13 @@ def main(argv=None):
             from . import budget
             budget.main(arguments.stages, [name for name in arguments.expect.split(",") if name], arguments.runs,
                         arguments.config)
+        elif arguments.command == "model":
+            from . import render, spec
+            model_command.main(arguments, spec.read(arguments.spec), render.read_sizing(arguments.sizing))
+        elif arguments.command == "model-inputs":
+            from . import spec
+            from . import render
+            model_command.collect_main(arguments, spec.read(arguments.spec), render.read_sizing(arguments.sizing))
         elif arguments.command == "deck":
             from . import spec
             from .benches import deck

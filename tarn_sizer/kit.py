@@ -1,6 +1,7 @@
 # ==============================================================================
 # kit.py    process kit paths, corners and model sections
 # ==============================================================================
+import math
 import os
 import re
 import tomllib
@@ -10,10 +11,23 @@ from pathlib import Path
 SUPPORTED   = ("ihp-sg13g2",)
 PROCESSES   = ("tt", "ff", "ss")
 CAP_CORNERS = ("typ", "bcs", "wcs")
+KELVIN      = 273.15
 
 
 class KitError(ValueError):
     pass
+
+
+def check_temperature(value, what="temperature"):
+    """A temperature in C as a float; one that is not a number or lies at or below
+    absolute zero is an error."""
+    try:
+        temp = float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"{what}: {value!r} is not a temperature") from None
+    if not math.isfinite(temp) or temp + KELVIN <= 0:
+        raise KitError(f"{what}: {value!r} C lies at or below absolute zero")
+    return temp
 
 
 @dataclass(frozen=True)
@@ -24,6 +38,9 @@ class Corner:
     temp: float
     cap: str = "typ"
     res: str = "typ"
+
+    def __post_init__(self):
+        check_temperature(self.temp, f"corner {self.name}")
 
     def at(self, temp=None, vdd=None):
         return Corner(self.name, self.process, self.vdd if vdd is None else vdd,

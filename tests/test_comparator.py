@@ -9,7 +9,7 @@ import pytest
 
 from tarn_sizer import ROOT, runner, spec as specification
 from tarn_sizer.benches import comparator as bench
-from tarn_sizer.kit import Corner, Kit
+from tarn_sizer.kit import Kit
 from tarn_sizer.sizing import comparator
 
 
@@ -324,6 +324,75 @@ def test_fit_that_falls_fails():
         bench.fitted_sigma([-1e-3, 0.0, 1e-3], [0.9, 0.5, 0.1], 24)
 
 
+def counts(sigma, count, steps=bench.NOISE_STEPS, scale=0.7e-3):
+    from scipy.stats import norm
+    differences = [step * scale for step in steps]
+    return differences, [round(float(norm.cdf(value / sigma)) * count) / count for value in differences]
+
+
+def test_interval_holds_the_fitted_sigma():
+    differences, fractions = counts(0.9e-3, 12)
+    sigma = bench.fitted_sigma(differences, fractions, 12)
+    low, high = bench.sigma_interval(differences, fractions, 12)
+    assert low < sigma < high and low < 0.9e-3 < high
+
+
+def test_interval_narrows_with_more_decisions():
+    few = bench.sigma_interval(*counts(0.9e-3, 12), 12)
+    many = bench.sigma_interval(*counts(0.9e-3, 1200), 1200)
+    assert many[1] / many[0] < few[1] / few[0]
+    assert many[0] == pytest.approx(0.9e-3, rel=0.1) and many[1] == pytest.approx(0.9e-3, rel=0.1)
+
+
+def test_interval_open_below_fails():
+    # one point between all-low and all-high: any narrower sigma fits as well
+    with pytest.raises(ValueError, match="open below"):
+        bench.sigma_interval([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], [0.0, 0.0, 0.5, 1.0, 1.0], 4)
+
+
+# ------------------------------------------------------------------------------
+# One decision
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("value, high", [(1.19, True), (3.9e-8, False)])
+def test_decision_is_read(value, high):
+    assert bench.decision_high({"decision_v": value}, 1.2) is high
+
+
+@pytest.mark.parametrize("values", [{}, {"other_v": 1.2}, {"decision_v": float("nan")}, {"decision_v": 5.0},
+                                    {"decision_v": -0.6}, {"decision_v": "1.2"}, {"decision_v": True}])
+def test_missing_or_garbled_decision_fails(values):
+    with pytest.raises(runner.SimulationError, match="decision_v"):
+        bench.decision_high(values, 1.2, "seed007")
+
+
+def test_decision_deck_carries_its_seed_and_difference(spec, sizing):
+    text = bench.decision_deck(Fixed(), spec, sizing, 64, 0.8e-3, 7)
+    level = spec.comparator["search_level_v"]
+    assert ".option seed=7\n" in text
+    assert f"vlevel  level  0  dc {level + 0.4e-3:.9g}\n" in text
+    assert f"vinn    inn  0  dc {level - 0.4e-3:.9g}\n" in text
+    assert "trrandom(2 73p 0 1.880000000e-03 0)" in text and "tarn decision_v" in text
+
+
+def test_two_seeds_give_two_seed_lines(spec, sizing):
+    first, second = (bench.decision_deck(Fixed(), spec, sizing, 64, 0.0, seed) for seed in (1, 2))
+    seed_lines = [[line for line in text.splitlines() if line.startswith(".option seed")] for text in (first, second)]
+    assert seed_lines == [[".option seed=1"], [".option seed=2"]]
+
+
+@pytest.mark.parametrize("code, seed", [(128, 1), (-1, 1), (64, 0), (64, 1.5), (64, True)])
+def test_decision_deck_off_its_code_or_seed_fails(spec, sizing, code, seed):
+    with pytest.raises(ValueError, match="code|seed"):
+        bench.decision_deck(Fixed(), spec, sizing, code, 0.0, seed)
+
+
+def test_decision_deck_without_its_noise_source_fails(spec, sizing):
+    table = {key: value for key, value in sizing["prediction"]["comparator"].items() if not key.startswith("source_")}
+    broken = sizing | {"prediction": sizing["prediction"] | {"comparator": table}}
+    with pytest.raises(ValueError, match="no noise source"):
+        bench.decision_deck(Fixed(), spec, broken, 64, 0.0, 1)
+
+
 # ------------------------------------------------------------------------------
 # Against ngspice, schematic at tt and 27 C
 # ------------------------------------------------------------------------------
@@ -331,21 +400,7 @@ def test_fit_that_falls_fails():
 def typical(tmp_path_factory, spec):
     kit = Kit(spec.kit)
     folder = tmp_path_factory.mktemp("comparator")
-    header = folder / "header.spice"
-    header.write_text("\n".join(kit.model_lines(Corner("tt", "tt", spec.vdd, 27.0))) + "\n.option seed=1\n.temp 27\n")
-    return kit, header, ROOT / "netlist" / "dlsar_comparator.spice", folder
-
-
-class Typical:
-    def __init__(self, header, netlist, vdd):
-        self.header, self.netlist, self.vdd, self.temp = header, netlist, vdd, 27.0
-
-
-def balance_at(kit, setup, spec, sizing, code, folder, warm=None):
-    """Balance point at the search level to 16 uV, noise off."""
-    values = runner.run(kit, bench.deck(setup, spec, sizing, [spec.comparator["search_level_v"]], code=code,
-                                        noise=False, span_mv=16.0, halvings=11, warm=warm), folder)
-    return bench.balance(values, 0, 16.0, 11)
+    return kit, bench.typical(kit, spec, folder), folder
 
 
 # a quarter of the residual offset limit, 0.1 LSB
@@ -353,10 +408,9 @@ HELD_MV = 0.117
 
 
 def test_trim_step_against_the_sizer(typical, spec, sizing):
-    kit, header, netlist, folder = typical
-    setup = Typical(header, netlist, spec.vdd)
-    low = balance_at(kit, setup, spec, sizing, 56, folder / "low")
-    high = balance_at(kit, setup, spec, sizing, 72, folder / "high")
+    kit, setup, folder = typical
+    low = bench.balance_point(kit, setup, spec, sizing, 56, folder / "low")
+    high = bench.balance_point(kit, setup, spec, sizing, 72, folder / "high")
     measured_mv = (low - high) / 16 * 1e3
     predicted_mv = sizing["prediction"]["comparator"]["step_mv"]
     # a higher code puts more current on da, so the balance point moves down
@@ -364,18 +418,12 @@ def test_trim_step_against_the_sizer(typical, spec, sizing):
     assert 0.5 < measured_mv / predicted_mv < 2.0
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed as tarn:miss:comparator_noise: the fitted noise is 3.7 times the sizer's figure")
 def test_transient_noise_against_the_noise_analysis(typical, spec, sizing):
-    kit, header, netlist, folder = typical
-    setup = Typical(header, netlist, spec.vdd)
+    kit, setup, folder = typical
     code = 2 ** (int(sizing["comparator"]["trim_bits"]) - 1)
-    centre = balance_at(kit, setup, spec, sizing, code, folder / "centre")
+    centre = bench.balance_point(kit, setup, spec, sizing, code, folder / "centre", warm=0)
     sigma = sizing["prediction"]["comparator"]["noise_uv"] * 1e-6
-    text, differences = bench.ones_deck(header, netlist, spec, sizing, spec.vdd, code, centre, sigma)
-    values = runner.run(kit, text, folder / "ones")
-    fractions = bench.fraction_high(values, spec.vdd, len(differences), bench.NOISE_CYCLES)
-    fitted = bench.fitted_sigma(differences, fractions, bench.NOISE_CYCLES)
+    fitted = bench.noise_fit(kit, setup, spec, sizing, code, folder / "decisions", centre)["sigma_v"]
     assert 0.5 < fitted / sigma < 2.0
 
 
@@ -383,10 +431,9 @@ def test_transient_noise_against_the_noise_analysis(typical, spec, sizing):
                    reason="listed as tarn:miss:comparator_memory: a first decision and the one after it differ by "
                           "more than a quarter of the offset limit")
 def test_first_decision_against_the_second(typical, spec, sizing):
-    kit, header, netlist, folder = typical
-    setup = Typical(header, netlist, spec.vdd)
-    first = balance_at(kit, setup, spec, sizing, 64, folder / "first", warm=0)
-    later = balance_at(kit, setup, spec, sizing, 64, folder / "later", warm=1)
+    kit, setup, folder = typical
+    first = bench.balance_point(kit, setup, spec, sizing, 64, folder / "first", warm=0)
+    later = bench.balance_point(kit, setup, spec, sizing, 64, folder / "later", warm=1)
     assert abs(first - later) * 1e3 < HELD_MV
 
 
@@ -394,9 +441,8 @@ def test_first_decision_against_the_second(typical, spec, sizing):
                    reason="listed as tarn:miss:comparator_enable_length: the balance at an enable of one 0.7 ns "
                           "loop cycle differs from the bench's 1.6 ns by more than a quarter of the offset limit")
 def test_balance_over_the_enable_length(typical, spec, sizing):
-    kit, header, netlist, folder = typical
-    setup = Typical(header, netlist, spec.vdd)
+    kit, setup, folder = typical
     loop = dataclasses.replace(spec, comparator=spec.comparator | {"enable_ns": spec.comparator["loop_ns"]})
-    bench_enable = balance_at(kit, setup, spec, sizing, 64, folder / "bench_enable", warm=4)
-    loop_enable = balance_at(kit, setup, loop, sizing, 64, folder / "loop_enable", warm=4)
+    bench_enable = bench.balance_point(kit, setup, spec, sizing, 64, folder / "bench_enable", warm=4)
+    loop_enable = bench.balance_point(kit, setup, loop, sizing, 64, folder / "loop_enable", warm=4)
     assert abs(bench_enable - loop_enable) * 1e3 < HELD_MV

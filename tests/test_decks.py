@@ -194,6 +194,23 @@ def test_deck_run_by_hand_gives_the_figure_of_the_tool(kit, tmp_path, monkeypatc
     assert hand != 0
 
 
+@pytest.mark.parametrize("temp", ["-300", "-273.15", "inf"])
+def test_deck_below_absolute_zero_is_refused(tmp_path, monkeypatch, capsys, temp):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["deck", "hold_s0", "--corner", "tt", "--temp", temp, "--schematic", "--out", str(tmp_path)])
+    assert stop.value.code != 0
+    assert "absolute zero" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_deck_write_below_absolute_zero_fails(tmp_path):
+    with pytest.raises(ValueError, match="absolute zero"):
+        deck.write("hold_s0", specification.read(), ROOT / "design" / "sizing.toml", "tt", -300, tmp_path,
+                   ROOT / deck.LIMITS, schematic=True)
+    assert not any(tmp_path.iterdir())
+
+
 def test_unknown_deck_fails(tmp_path):
     with pytest.raises(ValueError, match="no deck 'nokit'"):
         deck.write("nokit", specification.read(), ROOT / "design" / "sizing.toml", "tt", 27, tmp_path,

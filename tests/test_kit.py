@@ -8,6 +8,21 @@ from tarn_sizer.kit import Corner, Kit, KitError, read_corners
 
 
 # ------------------------------------------------------------------------------
+# Temperatures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("temp", [-273.15, -300.0, float("nan"), "cold"])
+def test_corner_at_or_below_absolute_zero_fails(temp):
+    with pytest.raises(KitError, match="tt"):
+        Corner("tt", "tt", 1.2, temp)
+    with pytest.raises(KitError):
+        Corner("tt", "tt", 1.2, 27.0).at(temp=temp)
+
+
+def test_corner_just_above_absolute_zero_stands():
+    assert Corner("tt", "tt", 1.2, -273.0).temp == -273.0
+
+
+# ------------------------------------------------------------------------------
 # Kit paths
 # ------------------------------------------------------------------------------
 def test_unknown_kit_fails():

@@ -155,6 +155,19 @@ def test_pair_subtraction():
     assert cix == pytest.approx(800 * FF, rel=1e-12)
 
 
+@pytest.mark.parametrize("bottom, top", [(6, 12), (12, 6)])
+def test_plate_parasitics(bottom, top):
+    # Crb 1000 fF, vrbb and vrbt each to avss, 15 fF vrbt-vcix inside the top node
+    table = maxwell(["vcin", "vrbb", "vrbt", "vcix", "avss"], [
+        [1000,  0,               0,                    0,      -1000],
+        [0,     1000 + bottom,   -1000,                0,      -bottom],
+        [0,     -1000,           1000 + 15 + top,      -15,    -top],
+        [0,     0,               -15,                  815,    -800],
+        [-1000, -bottom,         -top,                 -800,   1800 + bottom + top],
+    ])
+    assert prediction.plate_parasitics(table) == pytest.approx((bottom * FF, top * FF), rel=1e-12)
+
+
 def test_pair_halving_without_node_fails():
     table = maxwell(["vra", "avss"], [[1000, -1000], [-1000, 1000]])
     with pytest.raises(KeyError):
@@ -204,6 +217,13 @@ def test_setup_with_missing_netlist_fails(tmp_path):
 def test_setup_with_garbled_supply_fails(tmp_path):
     environment = signoff_environment(tmp_path) | {"SIGNOFF_VDD": "1.2 V"}
     with pytest.raises(ValueError):
+        prediction.Setup(environment)
+
+
+@pytest.mark.parametrize("temp", ["-300", "-273.15", "nan", "27 C"])
+def test_setup_with_a_temperature_below_absolute_zero_or_garbled_fails(tmp_path, temp):
+    environment = signoff_environment(tmp_path) | {"SIGNOFF_TEMP": temp}
+    with pytest.raises(ValueError, match="SIGNOFF_TEMP"):
         prediction.Setup(environment)
 
 

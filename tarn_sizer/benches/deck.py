@@ -103,11 +103,9 @@ def comparator_search(point):
                            energy=True)
 
 
-def comparator_ones(point):
-    setup, sizing = point.setup("comparator"), point.sizing
-    code = 2 ** (int(sizing["comparator"]["trim_bits"]) - 1)
-    sigma = sizing["prediction"]["comparator"]["noise_uv"] * 1e-6
-    return comparator.ones_deck(setup.header, setup.netlist, point.spec, sizing, setup.vdd, code, 0.0, sigma)[0]
+def comparator_decision(point):
+    code = 2 ** (int(point.sizing["comparator"]["trim_bits"]) - 1)
+    return comparator.decision_deck(point.setup("comparator"), point.spec, point.sizing, code, 0.0, 1)
 
 
 def comparator_noise(point):
@@ -120,19 +118,19 @@ def comparator_noise(point):
 
 
 BUILDERS = {
-    "table_sweep":        table_sweep,
-    "charge_share":       charge_share,
-    "hold_s0":            hold_s0,
-    "hold_s1":            hold_s1,
-    "s0_leakage":         s0_leakage,
-    "device_points":      device_points,
-    "phase_capacitance":  phase_capacitance,
-    "halving_current":    halving_current,
-    "halving_window":     halving_window,
-    "subtraction_window": subtraction_window,
-    "comparator_search":  comparator_search,
-    "comparator_ones":    comparator_ones,
-    "comparator_noise":   comparator_noise,
+    "table_sweep":         table_sweep,
+    "charge_share":        charge_share,
+    "hold_s0":             hold_s0,
+    "hold_s1":             hold_s1,
+    "s0_leakage":          s0_leakage,
+    "device_points":       device_points,
+    "phase_capacitance":   phase_capacitance,
+    "halving_current":     halving_current,
+    "halving_window":      halving_window,
+    "subtraction_window":  subtraction_window,
+    "comparator_search":   comparator_search,
+    "comparator_decision": comparator_decision,
+    "comparator_noise":    comparator_noise,
 }
 
 

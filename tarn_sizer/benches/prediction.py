@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import decks, runner, spec as specification
-from ..kit import Kit
+from ..kit import Kit, check_temperature
 from ..sizing import capacitor, equations, tables
 from . import capacitance, report, stimulus
 from .waveform import error_pct, read_columns, settling_time
@@ -53,9 +53,10 @@ class Setup:
             self.folder  = Path(environment["SIGNOFF_DIR"])
             self.vdd     = float(environment["SIGNOFF_VDD"])
             self.process = environment["SIGNOFF_PROCESS"]
-            self.temp    = float(environment["SIGNOFF_TEMP"])
+            temp         = environment["SIGNOFF_TEMP"]
         except KeyError as missing:
             raise RuntimeError(f"prediction runs under signoff; {missing} is not set") from None
+        self.temp = check_temperature(temp, "SIGNOFF_TEMP")
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise RuntimeError(f"prediction: {path} does not exist")
@@ -82,6 +83,14 @@ def pair_subtraction(maxwell):
     cin = float(maxwell.loc[first, first].values.sum()) - coupling
     cix = float(maxwell.loc[second, second].values.sum()) - coupling
     return cin, coupling, cix
+
+
+def plate_parasitics(maxwell):
+    """Capacitance of the bottom (vrbb) and top (vrbt) plate of Crb to every node but the
+    four plates of the subtraction: Cp, empty before the phase, and the top plate's share,
+    charged to Vr."""
+    plates = ["vcin", "vrbb", "vrbt", "vcix"]
+    return float(maxwell.loc["vrbb", plates].sum()), float(maxwell.loc["vrbt", plates].sum())
 
 
 def mismatch_pct(first, second):
@@ -222,6 +231,7 @@ def subtraction(kit, setup, spec, folder):
     bias = subtraction_bias(setup)
     maxwell = phase_matrix(kit, setup, spec, "subtraction", folder)
     cin, crb, cix = pair_subtraction(maxwell)
+    bottom, top = plate_parasitics(maxwell)
 
     # charge share over every extracted capacitance
     nodes = list(maxwell.index)
@@ -241,6 +251,8 @@ def subtraction(kit, setup, spec, folder):
         "cin_ff":                cin * 1e15,
         "crb_closed_ff":         crb * 1e15,
         "cix_ff":                cix * 1e15,
+        "cp_ff":                 bottom * 1e15,
+        "cpt_ff":                top * 1e15,
         "cin_crb_mismatch_pct":  mismatch_pct(cin, crb),
         "subtraction_cpu_s":     cpu,
     }

@@ -25,7 +25,9 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
-| `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time, then runs each signoff bench once at tt and 27 C (the comparator also in two mismatch samples) and prints the CPU seconds of each run |
+| `tarn-sizer model` | runs the search model on design/model_inputs.toml and prints ENOB, DNL, INL, offset, gain, TUE, pulses, decisions, conversion time and the slowest inputs; options set the noise, memory, offset, discharge fraction, acceleration and time-out, `--seeds 40` adds the Monte Carlo of the capacitor ratios and `--plot build/model` the plots |
+| `tarn-sizer model-inputs` | writes design/model_inputs.toml from the prediction, hold and comparator runs of a signoff run at one corner and the comparator's noise fit |
+| `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time, then runs each signoff bench once at tt and 27 C (the comparator also in two mismatch samples) and prints the CPU seconds of each run, then times one figure set of the search model and a 40-seed Monte Carlo beside one transistor-level subtraction window |
 
 `tarn-sizer prediction`, `tarn-sizer hold` and `tarn-sizer comparator` are benches that signoff
 starts; they need signoff's environment. The hold bench samples and holds through S0 and S1 and
@@ -64,14 +66,15 @@ apt-get and the Python packages with pip.
 
 | path | holds |
 |---|---|
-| design/ | converter targets (dlsar.toml) and the cell sizes (sizing.toml) |
+| design/ | converter targets (dlsar.toml), the cell sizes (sizing.toml) and the search model's cell figures (model_inputs.toml) |
 | templates/ | Jinja2 netlist templates, and the bench deck templates in templates/decks |
 | netlist/ | rendered schematic netlists, committed with their generator named |
 | tarn_sizer/ | kit interface, specification reader, ngspice runner and deck rendering |
 | tarn_sizer/sizing/ | gm/ID tables, equations, capacitor, switch and comparator sizing, the size command |
 | tarn_sizer/benches/ | the sizing's own benches, the prediction, hold and comparator benches, the deck command |
 | tarn_sizer/layout/ | laygo2 layout generators |
+| tarn_sizer/model/ | the behavioural model of the search, its figures and its inputs |
 | signoff/ | sign-off configuration, the specification table and the pending list |
-| doc/ | design notes, the sizing note and the review table |
+| doc/ | design notes, the sizing note, the model note and the review table |
 | tests/ | unit tests; own inputs in tests/cases/ |
 | benchmarks/ | run times of the flow's steps, printed, never judged |
