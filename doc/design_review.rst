@@ -677,8 +677,11 @@ covers it (model note, Sections 4 and 5).
      - Counts from eq. 15 over a fine ramp and the slowest inputs, with break, acceleration
        (strength and threshold in loop cycles, per step) and a time-out per step.
      - ``test_pulse_count_against_the_geometric_decay_of_eq_15`` (Vi/Vr = 1.33 and 1.02, the
-       closed form of the decay). ``tarn-sizer model --ideal`` gives 1656 pulses at the worst ramp
-       input and 2050 at the worst input of the sine without noise. The discharge_prediction and
+       closed form of the decay). The model on the ideal array at a fraction of 0.0035 without
+       noise gives 1656 pulses at the worst ramp input and 2050 at the worst input of the sine
+       (model note, Section 5). The loop design of ``tarn-sizer size`` times the ramp and the
+       slowest inputs at every corner (sizing note, Section 8: 754.8 ns at ss and 85 C);
+       ``test_design_just_past_one_line_misses_that_line_only``. The discharge_prediction and
        conversion_time rows are not yet built.
    * - E2
      - Near the end of a subtraction the step is a fraction of the residue, so comparator noise
@@ -687,13 +690,17 @@ covers it (model note, Sections 4 and 5).
      - The DNL lines are combined in the search model with the noise, offset curve and memory
        of the comparator and the discharge law.
      - ``tarn-sizer model`` with noise on (model note, Section 5): on the ideal array |DNL| 0.62
-       LSB and ENOB 7.49 b at 1.0 mV a decision. The loop budget in design/sizing.toml is not
-       yet set from it.
+       LSB and ENOB 7.49 b at 1.0 mV a decision. The loop design sets the noise at 0.72 mV with
+       |DNL| within 0.6 LSB at every corner and in the Monte Carlo (sizing note, Section 8), and
+       the comparator_noise row holds the bench to it.
    * - E3
      - The comparator's static current was counted only during its cycles.
      - serious
      - The static current counts over the whole period.
-     - Not covered by the model. The analog_power row of the conversion deck is not yet built.
+     - The loop design's power line (sizing note, Section 8: 10.74 uW static, 9.26 uW of
+       decisions, 20 uW of other lines), ``test_power_by_hand`` and
+       ``test_power_just_past_its_line_misses``. The analog_power row of the conversion deck is not
+       yet built.
    * - E4
      - Checks with noise off and a hand ENOB cannot see E2, since ENOB moves 0.06 b where |DNL|
        moves 0.3 LSB.
@@ -709,8 +716,9 @@ covers it (model note, Sections 4 and 5).
      - The timing model counts the on-time of S6 (the fraction grows with its square) and the
        acceleration threshold in loop cycles.
      - ``test_fraction_grows_with_the_square_of_the_on_time`` and
-       ``test_time_out_gives_an_overrun_not_a_code``. The driver_quarter fault entry comes with
-       the core.
+       ``test_time_out_gives_an_overrun_not_a_code``. In the model a quarter-width driver overruns
+       the designed time-outs at ss (sizing note, Section 8). The driver_quarter fault entry comes
+       with the core.
    * - E6
      - The estimate entered the offset with the wrong sign in the subtraction.
      - minor

@@ -126,10 +126,11 @@ the 4096 ramp inputs never end a subtraction (``tarn:miss:cin_crb_charge``, Sect
 =========
 
 The figures below come from ``tarn-sizer model`` on design/model_inputs.toml of the commit that
-brought the model in, each with ``--noise`` set as given. The first two groups run the ideal array
-with no switch steps, no offset and no memory (``--ideal --offset 0 --memory 0``), without and
-with an acceleration of four times the fraction after 40 loop cycles (``--strength 4 --threshold
-40``); the last group runs the extracted inputs without acceleration.
+brought the loop design in, each with ``--fraction 0.0035 --timeout 4000 --threshold 0`` and
+``--noise`` set as given. The first two groups run the ideal array with no switch steps, no
+offset and no memory (``--ideal --offset 0 --memory 0``), without and with an acceleration of four
+times the fraction after 40 loop cycles (``--strength 4 --threshold 40``); the last group runs
+the extracted inputs without acceleration.
 
 .. list-table::
    :header-rows: 1
@@ -199,25 +200,25 @@ with an acceleration of four times the fraction after 40 loop cycles (``--streng
      - 275
      -
    * - extracted, ENOB
-     - 6.63
-     - 6.47
-     - 6.38
-     - 6.22
-     - 5.99
+     - 319 overruns
+     - 4 overruns
+     - 7.26
+     - 7.00
+     - 6.45
      - b
    * - extracted, DNL
-     - 5 overruns
-     - 1.92
-     - 1.73
-     - 2.04
-     - 2.10
+     - 319 overruns
+     - 4 overruns
+     - -1.00
+     - -1.00
+     - -1.00
      - LSB
    * - extracted, INL
-     - 5 overruns
-     - 2.94
-     - 2.78
-     - 2.88
-     - 2.47
+     - 319 overruns
+     - 4 overruns
+     - 2.69
+     - 2.69
+     - 2.40
      - LSB
 
 Without noise the slowest input of the ideal array takes 2050 pulses, 3159 ns at 1.4 ns a cycle,
@@ -226,22 +227,23 @@ ends a subtraction early, and it costs DNL and INL through the stops, as finding
 review gives it. At 1.0 mV the ideal array gives |DNL| 0.62 and |INL| 0.56 LSB. The acceleration
 cuts the slowest conversion to 538 pulses without noise and about 300 with it.
 
-The extracted inputs miss in three ways. The memory of -2.77 mV eases every stop of a
-subtraction, and with the fitted noise of 0.94 mV the model gives ENOB 6.42 b, |DNL| 1.98 and
-|INL| 2.94 LSB; with the memory set to 0 it gives 7.35 b and |INL| 2.94 LSB. The extracted array
-accounts for most of the rest. Its Cin of 1011.98 fF against a Crb of 1022.53 fF (-1.03 %) and
-its Cp of 6.0 fF make the subtraction take Vr 0.45 % large and scale Vi by 0.994, so that with an
-exact stop and a quiet comparator the array alone gives |DNL| 1.37 and |INL| 3.07 LSB. An input
-less than about 1 % above its reference passes phase one with less charge on Cin than Crb gives
-up, and its subtraction never ends: with a quiet comparator 206 of the 4096 ramp inputs overrun
-at 4000 cycles. The switch steps and droop alone give 0.31 LSB of DNL. A Monte Carlo of 40 seeds
-on the extracted inputs (``--seeds 40``, unit sigma 0.039 %) gives its worst |DNL| of 2.10 LSB
-at seed 13 and |INL| of 3.09 LSB at seed 35.
+The extracted inputs fail through the array. Its Cin of 1011.98 fF against a Crb of 1022.53 fF
+(-1.03 %) and its Cp of 6.0 fF make the subtraction take Vr 0.45 % large and scale Vi by 0.994,
+so that with an exact stop and a quiet comparator the array alone gives |DNL| 1.37 and |INL| 3.07
+LSB. An input less than about 1 % above its reference passes phase one with less charge on Cin
+than Crb gives up, and its subtraction never ends: with a quiet comparator 206 of the 4096 ramp
+inputs overrun at 4000 cycles, and only a noisy decision ends such a subtraction, which is why the
+overruns fall as the noise rises. The switch steps and droop alone give 0.31 LSB of DNL. The
+comparator bench gives 0.76 mV of noise a decision and 0.016 mV of memory on the extracted cell at
+tt and 27 C (design/model_inputs.toml). An earlier fit on the schematic at code 64 gave 0.94 mV
+and a memory of 2.77 mV, with which the extracted inputs gave ENOB 6.42 b, |DNL| 1.98 and |INL|
+2.94 LSB. With the designed loop (sizing note, Section 8) the extracted inputs give 43 overruns in
+the ramp, the sine and the slowest inputs, and no linearity.
 
 6 Run time
 ==========
 
-One figure set (4096 ramp and 1024 sine conversions) takes 0.25 to 0.65 CPU s, the most where
-the slowest input takes the most pulses, and a 40-seed Monte Carlo 6.3 CPU s. One
+One figure set (4096 ramp and 1024 sine conversions) takes 0.25 to 0.7 CPU s, the most where
+the slowest input takes the most pulses, and a 40-seed Monte Carlo 5 to 15 CPU s. One
 transistor-level window of a passive subtraction on the extracted cells takes 7.3 CPU s in the
 prediction bench at tt and 27 C. ``make benchmark`` prints these figures.

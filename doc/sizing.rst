@@ -812,3 +812,170 @@ Both runs of fca7bfa gave the same value for every row and run (values.csv compa
 verdict SIGNOFF OPEN and the same rows met and pending as before. A bench figure moved only where
 the search of a noisy comparator moved (Section 6.3). On two cores signoff is 71 % of the wall
 time, and the comparator's 120 mismatch runs, about 11 CPU s each, are most of it.
+
+8 Subtraction loop
+==================
+
+``tarn-sizer size`` designs the loop of the active subtraction in the search model (model note)
+and writes it to [loop] of design/sizing.toml, with its figures in [prediction.loop], every
+candidate it weighed in [candidate.loop] and its pick in [choice.loop]. The lines and candidates
+are set in [loop] of design/dlsar.toml. A design must hold, at every corner and temperature with
+that corner's discharge fraction and the comparator bench's offset curve, a slowest conversion
+within 800 ns at ss with no overrun (over a ramp of 16 points a code, the sine and the slowest
+inputs of the conversion deck), ENOB of 7.3 b or more, |DNL| within 0.6 LSB and |INL| within 0.8
+LSB (ramp of 64 points a code, because at 16 the counts of a noisy comparator alone move the DNL
+by about 0.2 LSB), the same over the 40-seed Monte Carlo of the capacitor ratios at tt and 27 C,
+and 40 uW of analog power at tt and 27 C.
+
+The fraction a pulse follows eq. 15, 0.5 dt^2 / (tau1 tau2), with tau1 = R_S2 Cin and tau2 = R_S6
+Cix. R_S6 is read off the tables for a 1 um by 0.13 um sg13_lv_nmos with its gate at the supply,
+and R_S2, which is not drawn yet, for the drawn S1 with its boosted gate, each with 50 mV across at
+0.3 V. A candidate names its fraction at tt and 27 C; the on-time that gives it is held, and the
+fraction at every other corner follows from the resistances, from 0.59 times the typical fraction
+at ss and 85 C to 1.77 times at ff and -40 C. The array is taken ideal, because the extracted
+array's own error (``tarn:miss:cin_crb_charge``) is no line of the loop; the switch steps and
+droop are the hold bench's. The comparator's noise and memory are requirements that the design
+sets, tried loosest first, and the memory is taken with the sign that eases a flip, as the bench
+measures it. Within one requirement the candidates that hold every line at the slowest, typical
+and fastest fraction are checked in full, ordered by the dynamic energy a decision that the power
+line leaves and then by the slowest conversion, and the first that holds everywhere is taken. Each
+step's time-out is 1.5 times the most loop cycles the step took at the slowest fraction. The power
+line counts the comparator's 8.95 uA over the whole period, its dynamic energy for each decision
+of the worst conversion at tt and 27 C, and 20 uW for the delay lines and S6 driver, the switch
+gate drive, the capacitor charge and the margin of the plan's Section 7.
+
+The chosen loop is given below beside the allocation that the plan withdrew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - figure
+     - designed
+     - withdrawn allocation
+   * - loop cycle
+     - 1.4 ns
+     - 0.7 ns
+   * - comparator decision, the cycle less 0.5 ns
+     - 0.9 ns
+     - 0.35 ns
+   * - S6, on-time at tt and 27 C
+     - 1 um by 0.13 um, 0.113 ns
+     -
+   * - fraction a pulse at tt and 27 C
+     - 0.01 (0.0059 to 0.0177 over the corners)
+     - 0.0035 in the plan's estimate
+   * - acceleration
+     - four times after 80 loop cycles, every step
+     - four times after 40 pulses in the plan's estimate
+   * - time-outs, steps 1 to 8
+     - 260, 246, 273, 212, 194, 182, 165, 170 cycles
+     -
+   * - comparator noise a decision
+     - 0.72 mV
+     - 1.0 mV starting point
+   * - comparator memory
+     - 0.12 mV
+     - 0.12 mV
+   * - comparator dynamic energy a decision
+     - 34.0 fJ
+     - 40 fJ a 0.7 ns cycle, bias included
+   * - comparator static current
+     - 8.95 uA
+     - 8.95 uA
+
+The model figures of the chosen loop at every corner are given below; the slowest input is the
+one of the longest conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - corner
+     - slowest conversion
+     - its input
+     - ENOB
+     - DNL
+     - INL
+   * - tt -40 C
+     - 540.6 ns
+     - 0.693 V
+     - 7.61 b
+     - -0.53 LSB
+     - 0.60 LSB
+   * - tt 27 C
+     - 656.8 ns
+     - 0.683 V
+     - 7.65 b
+     - 0.42 LSB
+     - 0.60 LSB
+   * - tt 85 C
+     - 733.8 ns
+     - 0.772 V
+     - 7.63 b
+     - -0.56 LSB
+     - 0.58 LSB
+   * - ff -40 C
+     - 533.6 ns
+     - 1.060 V
+     - 7.55 b
+     - -0.42 LSB
+     - 0.70 LSB
+   * - ff 27 C
+     - 599.4 ns
+     - 0.796 V
+     - 7.61 b
+     - 0.42 LSB
+     - 0.56 LSB
+   * - ff 85 C
+     - 714.2 ns
+     - 1.024 V
+     - 7.62 b
+     - -0.55 LSB
+     - 0.62 LSB
+   * - ss -40 C
+     - 599.4 ns
+     - 0.696 V
+     - 7.67 b
+     - 0.44 LSB
+     - 0.56 LSB
+   * - ss 27 C
+     - 682.0 ns
+     - 0.941 V
+     - 7.63 b
+     - -0.48 LSB
+     - 0.57 LSB
+   * - ss 85 C
+     - 754.8 ns
+     - 0.995 V
+     - 7.62 b
+     - 0.50 LSB
+     - 0.54 LSB
+
+The Monte Carlo at tt and 27 C gives |DNL| 0.596 and |INL| 0.738 LSB at worst, with no overrun.
+At tt and 27 C the worst conversion takes 272 decisions, so the power lines are 10.74 uW of
+static current, 9.26 uW of decisions at 34.0 fJ each, and 20 uW of the other lines, 40 uW in all.
+The candidates of 1.0 mV of noise held every line at the screening corners but not in full, most
+of them on DNL in the Monte Carlo; with 0.72 mV and a memory allowance of 0.5 mV none held. The
+step took 70 s of wall time on six cores (``taskset -c 2-7 tarn-sizer size``), most of it in the
+156 candidates it weighed.
+
+The loop sets two new rows of the comparator bench, each read at every corner and temperature from
+84 independent first decisions and two balances without noise at the code that the search finds:
+comparator_noise at 0.72 mV and comparator_memory at 0.12 mV. The rows comparator_delay (0.35 ns)
+and comparator_energy (40 fJ a 0.7 ns cycle) keep their limits, because a limit is never eased; the
+loop needs a decision within 0.9 ns and 34.0 fJ of dynamic energy a decision, and both rows stay
+pending against their tighter limits. The loop_cycle and last_step rows come with the delay line
+and the S6 driver.
+
+With the S6 driver cut to a quarter of its width, its gate edge is taken four times slower (the
+nominal edge a fifth of the on-time, S6 conducting above 0.45 V), so S6 gets 0.40 of its on-time
+and 0.16 of its fraction, and the 0.5 ns of the loop outside the comparator grows to 2.0 ns, a
+2.9 ns cycle. At ss the model then overruns the designed time-outs in 285 (-40 C), 1249 (27 C)
+and 2420 (85 C) of the 5124 conversions, and its longest conversions reach 1824 to 2448 ns, so the
+fault shows as an overrun past 900 ns through the completion events, not as a wrong code. The
+driver is not drawn, so the edge is an assumption of [loop] in design/dlsar.toml.
+
+With the extracted array in place of the ideal one, the chosen loop overruns in 43 of the 17412
+conversions of a 64-point ramp, the sine and the slowest inputs at tt and 27 C, through the
+charge that Cin lacks against Crb (model note, Section 5).

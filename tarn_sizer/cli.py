@@ -70,10 +70,8 @@ def main(argv=None):
     inputs.add_argument("--corner", default="tt_temp_27.0", help="run folder of the corner, such as tt_temp_27.0")
     inputs.add_argument("--out", default="design/model_inputs.toml")
     inputs.add_argument("--spec", default="design/dlsar.toml")
-    inputs.add_argument("--sizing", default="design/sizing.toml")
-    inputs.add_argument("--work", default="build/model/noise")
-    inputs.add_argument("--noise", type=float, help="the decision noise, mV rms, in place of the fit")
-    inputs.add_argument("--memory", type=float, help="memory, mV, in place of the fit")
+    inputs.add_argument("--noise", type=float, help="the decision noise, mV rms, in place of the bench's")
+    inputs.add_argument("--memory", type=float, help="memory, mV, in place of the bench's")
     inputs.add_argument("--source", help="where the given noise and memory come from")
 
     arguments = parser.parse_args(argv)
@@ -113,8 +111,7 @@ def main(argv=None):
             model_command.main(arguments, spec.read(arguments.spec), render.read_sizing(arguments.sizing))
         elif arguments.command == "model-inputs":
             from . import spec
-            from . import render
-            model_command.collect_main(arguments, spec.read(arguments.spec), render.read_sizing(arguments.sizing))
+            model_command.collect_main(arguments, spec.read(arguments.spec))
         elif arguments.command == "deck":
             from . import spec
             from .benches import deck

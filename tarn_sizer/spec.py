@@ -120,6 +120,39 @@ def comparator_cells(table):
     return {key: positive(table, "comparator_cells", key, integer=key in CELL_COUNTS) for key in section}
 
 
+LOOP_NUMBERS = ("time_ns", "enob_b", "dnl_lsb", "inl_lsb", "power_uw", "other_uw", "outside_ns", "s6_w_um",
+                "s6_l_um", "timeout_margin", "node_v", "vds_v", "edge_share", "s6_vth_v")
+LOOP_LISTS   = ("fractions", "strengths", "thresholds", "cycles_ns", "noise_mv", "memory_mv")
+
+
+def loop_design(table):
+    """The lines and candidates of the loop design, or None where the table has no [loop]."""
+    section = table.get("loop")
+    if section is None:
+        return None
+    if not isinstance(section, dict):
+        raise ValueError("specification: [loop] must be a table")
+    unknown = sorted(set(section) - set(LOOP_NUMBERS) - set(LOOP_LISTS))
+    if unknown:
+        raise ValueError(f"specification: [loop] has no key {unknown[0]}")
+    loop = {key: positive(table, "loop", key) for key in LOOP_NUMBERS}
+    for key in LOOP_LISTS:
+        values = section.get(key)
+        if not isinstance(values, list) or not values or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value < 0 for value in values):
+            raise ValueError(f"specification: [loop] {key} must be a list of numbers of 0 or more, not {values!r}")
+        loop[key] = tuple(float(value) for value in values)
+    if any(value != int(value) for value in loop["thresholds"]):
+        raise ValueError("specification: [loop] thresholds are whole loop cycles")
+    loop["thresholds"] = tuple(int(value) for value in loop["thresholds"])
+    if any(value < 1 for value in loop["strengths"]):
+        raise ValueError("specification: [loop] strengths must be 1 or more")
+    if loop["timeout_margin"] < 1:
+        raise ValueError("specification: [loop] timeout_margin must be 1 or more")
+    return loop
+
+
 @dataclass(frozen=True)
 class Specification:
     """The converter's targets and the sizer's budgets, each checked once."""
@@ -161,6 +194,7 @@ class Specification:
     comparator:        dict = field(hash=False)
     comparator_cells:  dict = field(hash=False)
     source:            str = "specification"
+    loop:              dict = field(default=None, hash=False)
 
     # derived figures
     @property
@@ -232,6 +266,7 @@ class Specification:
             replica_margin_um = length(table, "trim", "replica_margin_um"),
             comparator        = comparator_bench(table),
             comparator_cells  = comparator_cells(table),
+            loop              = loop_design(table),
             source            = str(source),
         )
         spec.check()

@@ -322,9 +322,47 @@ def test_offset_curve_is_sorted_by_level(tmp_path):
     assert model_inputs.offset_curve(path) == ([0.0, 0.3, 0.6], [0.1, -0.2, 0.3])
 
 
+def bench_runs(tmp_path, comparator_log):
+    corner = tmp_path / "spec"
+    for bench in ("prediction", "hold", "comparator"):
+        (corner / bench / "tt_temp_27.0").mkdir(parents=True)
+    (corner / "prediction" / "tt_temp_27.0" / "command.log").write_text(
+        "".join(f"{key} = {value}\n" for key, value in zip(model_inputs.ARRAY_KEYS,
+                                                           (1046.6, 1046.2, 1018.0, 6.0, 1022.5, 12.3, 1032.8))))
+    (corner / "hold" / "tt_temp_27.0" / "command.log").write_text(
+        "".join(f"{key} = 0.01\n" for key in model_inputs.HOLD_KEYS))
+    (corner / "comparator" / "tt_temp_27.0" / "comparator").mkdir()
+    (corner / "comparator" / "tt_temp_27.0" / "comparator" / "offset_curve.csv").write_text(
+        "level_v,offset_mv\n0,0.125\n0.6,-0.125\n")
+    (corner / "comparator" / "tt_temp_27.0" / "command.log").write_text(comparator_log)
+    return corner
+
+
+def test_collect_takes_the_benches_figures(tmp_path):
+    runs = bench_runs(tmp_path, "offset_mv = 0.125\nnoise_mv = 0.757\nmemory_mv = 0.0156\n")
+    table = model_inputs.collect([runs], "tt_temp_27.0", 900.0, VREF)
+    assert table["array"]["cin_ff"] == pytest.approx(1012.0)
+    assert table["array"]["cix_ff"] == pytest.approx(1020.5)
+    assert table["comparator"]["noise_mv"] == pytest.approx(0.757)
+    assert table["comparator"]["memory_mv"] == pytest.approx(-0.0156)
+    assert table["hold"]["s1_levels_v"] == [0.0, VREF / 2]
+
+
+def test_collect_without_the_benches_noise_fails(tmp_path):
+    runs = bench_runs(tmp_path, "offset_mv = 0.125\nmemory_mv = 0.0156\n")
+    with pytest.raises(ModelError, match="no noise_mv"):
+        model_inputs.collect([runs], "tt_temp_27.0", 900.0, VREF)
+
+
+def test_collect_with_half_the_given_figures_fails(tmp_path):
+    runs = bench_runs(tmp_path, "noise_mv = 0.757\nmemory_mv = 0.0156\n")
+    with pytest.raises(ModelError, match="both"):
+        model_inputs.collect([runs], "tt_temp_27.0", 900.0, VREF, noise_mv=0.9)
+
+
 def test_collect_without_a_bench_run_fails(tmp_path):
     with pytest.raises(ModelError, match="no prediction run"):
-        model_inputs.collect([tmp_path], "tt_temp_27.0", 0.9, -2.0, "given", 900.0, VREF)
+        model_inputs.collect([tmp_path], "tt_temp_27.0", 900.0, VREF)
 
 
 @pytest.mark.parametrize("change, message", [

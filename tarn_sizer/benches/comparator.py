@@ -233,6 +233,15 @@ def main(environment=None):
         if values.get("energy_j", 0.0) <= 0:
             raise runner.SimulationError("comparator: no energy of the loop cycle")
         figures["energy_fj"] = values["energy_j"] * 1e15
+
+        # noise of one decision and the memory at the code found; a fit that cannot be
+        # made prints no figure, so only its own rows fail
+        try:
+            fit = decision_noise(kit, setup, spec, sizing, folder / "noise", code=code)
+            figures["noise_mv"] = fit["sigma_v"] * 1e3
+            figures["memory_mv"] = abs(fit["balance_second_v"] - fit["balance_first_v"]) * 1e3
+        except (ValueError, OutOfRange) as error:
+            print(f"comparator: no noise fit: {error}", file=sys.stderr)
     if carried is not None:
         try:
             if code is None:

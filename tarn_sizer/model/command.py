@@ -40,28 +40,58 @@ def figure_set(inputs, loop, vref, bits, hits=16, seed=NOISE_SEED, input_noise=0
     return result
 
 
+def sigmas(sizing):
+    """Relative sigma of Cin and of each other plate, from their drawn sizes."""
+    capacitor = sizing["capacitor"]
+    return (unit_sigma(capacitor["cin_w_um"], capacitor["cin_l_um"]),
+            unit_sigma(capacitor["w_um"], capacitor["l_um"]))
+
+
+def drawn_array(array, sizing, seed):
+    """The array of one mismatch sample: Cin, Cra, Crb and Cix each drawn from seed."""
+    sigma_in, sigma = sigmas(sizing)
+    draw = np.random.default_rng(seed).standard_normal(4)
+    return array.drawn(cin=1 + sigma_in * draw[0], cra=1 + sigma * draw[1], crb=1 + sigma * draw[2],
+                       cix=1 + sigma * draw[3])
+
+
+def sample_linearity(inputs, loop, vref, bits, sizing, hits, seed):
+    """(seed, DNL, INL, overruns) of the ramp of one mismatch sample, noise from the fixed
+    noise seed; a ramp with an overrun has no DNL or INL."""
+    rng = np.random.default_rng(NOISE_SEED)
+    vin = figures.ramp(vref, bits, hits)
+    result = convert(vin, drawn_array(inputs.array, sizing, seed), inputs.comparator, inputs.hold, loop, rng, bits,
+                     vref)
+    overruns = int(result.overrun.sum())
+    if overruns:
+        return seed, None, None, overruns
+    line = figures.ramp_figures(vin, result.codes, bits, vref)
+    return seed, line["dnl_lsb"], line["inl_lsb"], 0
+
+
+def worst_of(rows, sizing):
+    """The worst DNL and INL of (seed, DNL, INL, overruns) rows, each with its seed, over
+    the samples that did not overrun, and the samples that did."""
+    sigma_in, sigma = sigmas(sizing)
+    whole = [row for row in rows if not row[3]]
+    result = {"overrun_seeds": [row[0] for row in rows if row[3]], "sigma_pct": sigma * 100,
+              "sigma_in_pct": sigma_in * 100, "rows": rows}
+    if not whole:
+        return result | {"dnl_lsb": None, "dnl_seed": None, "inl_lsb": None, "inl_seed": None}
+    dnl_at, dnl = figures.worst([row[1] for row in whole])
+    inl_at, inl = figures.worst([row[2] for row in whole])
+    return result | {"dnl_lsb": dnl, "dnl_seed": whole[dnl_at][0], "inl_lsb": inl, "inl_seed": whole[inl_at][0]}
+
+
 def monte_carlo(inputs, loop, vref, bits, sizing, hits=16, seeds=SEEDS, progress=None):
     """Worst DNL and INL over fixed seeds 1 .. seeds, each drawing Cin, Cra, Crb and Cix
     from the cap_cmim mismatch of their drawn sizes."""
-    capacitor = sizing["capacitor"]
-    sigma_in = unit_sigma(capacitor["cin_w_um"], capacitor["cin_l_um"])
-    sigma = unit_sigma(capacitor["w_um"], capacitor["l_um"])
     rows = []
     for seed in range(1, seeds + 1):
-        draw = np.random.default_rng(seed).standard_normal(4)
-        array = inputs.array.drawn(cin=1 + sigma_in * draw[0], cra=1 + sigma * draw[1], crb=1 + sigma * draw[2],
-                                   cix=1 + sigma * draw[3])
-        rng = np.random.default_rng(NOISE_SEED)
-        vin = figures.ramp(vref, bits, hits)
-        result = convert(vin, array, inputs.comparator, inputs.hold, loop, rng, bits, vref)
-        line = figures.ramp_figures(vin, result.codes, bits, vref)
-        rows.append((seed, line["dnl_lsb"], line["inl_lsb"]))
+        rows.append(sample_linearity(inputs, loop, vref, bits, sizing, hits, seed))
         if progress:
             progress(seed, seeds)
-    dnl_at, dnl = figures.worst([row[1] for row in rows])
-    inl_at, inl = figures.worst([row[2] for row in rows])
-    return {"dnl_lsb": dnl, "dnl_seed": rows[dnl_at][0], "inl_lsb": inl, "inl_seed": rows[inl_at][0],
-            "sigma_pct": sigma * 100, "sigma_in_pct": sigma_in * 100, "rows": rows}
+    return worst_of(rows, sizing)
 
 
 # ------------------------------------------------------------------------------
@@ -81,11 +111,24 @@ def per_step(text, kind, name):
     return values
 
 
-def loop_from(arguments):
-    return Loop(cycle_ns=arguments.cycle, fraction=arguments.fraction,
-                strength=per_step(arguments.strength, float, "strength"),
-                threshold=per_step(arguments.threshold, int, "threshold"),
-                timeout=per_step(arguments.timeout, int, "timeout"), brake=not arguments.no_brake,
+def designed(sizing):
+    """The loop of the sizing at tt and 27 C, as options would give it; the plan's starting
+    points where the sizing holds no loop."""
+    loop = sizing.get("loop")
+    if not loop:
+        return {"cycle": Loop.cycle_ns, "fraction": Loop.fraction, "strength": "1", "threshold": "0",
+                "timeout": str(Loop.timeout[0])}
+    return {"cycle": loop["cycle_ns"], "fraction": loop["fraction"], "strength": str(loop["strength"]),
+            "threshold": str(loop["threshold"]), "timeout": ",".join(str(value) for value in loop["timeouts"])}
+
+
+def loop_from(arguments, sizing=None):
+    given = {name: getattr(arguments, name) for name in ("cycle", "fraction", "strength", "threshold", "timeout")}
+    chosen = designed(sizing or {}) | {name: value for name, value in given.items() if value is not None}
+    return Loop(cycle_ns=float(chosen["cycle"]), fraction=float(chosen["fraction"]),
+                strength=per_step(chosen["strength"], float, "strength"),
+                threshold=per_step(chosen["threshold"], int, "threshold"),
+                timeout=per_step(chosen["timeout"], int, "timeout"), brake=not arguments.no_brake,
                 exact=arguments.exact)
 
 
@@ -112,12 +155,13 @@ def add_arguments(parser):
     parser.add_argument("--memory", type=float, help="memory, mV, in place of the measured one")
     parser.add_argument("--offset", type=float, help="one offset Voff at every level, mV, in place of the curve")
     parser.add_argument("--input-noise", type=float, default=0.0, help="white noise on the sampled input, mV rms")
-    parser.add_argument("--fraction", type=float, default=Loop.fraction, help="step a pulse, share of Vcin + Vcrb")
-    parser.add_argument("--strength", default="1", help="acceleration: the fraction raised this many times, "
+    # the loop options default to the loop of the sizing at tt and 27 C
+    parser.add_argument("--fraction", type=float, help="step a pulse, share of Vcin + Vcrb")
+    parser.add_argument("--strength", help="acceleration: the fraction raised this many times, "
                         "one value or one a step separated by commas")
-    parser.add_argument("--threshold", default="0", help="acceleration threshold, loop cycles, one or one a step")
-    parser.add_argument("--timeout", default=str(Loop.timeout[0]), help="time-out, loop cycles, one or one a step")
-    parser.add_argument("--cycle", type=float, default=Loop.cycle_ns, help="loop cycle, ns")
+    parser.add_argument("--threshold", help="acceleration threshold, loop cycles, one or one a step")
+    parser.add_argument("--timeout", help="time-out, loop cycles, one or one a step")
+    parser.add_argument("--cycle", type=float, help="loop cycle, ns")
     parser.add_argument("--no-brake", action="store_true", help="the pulse in flight at the stop still runs")
     parser.add_argument("--exact", action="store_true", help="an exact subtraction in place of the pulses")
     parser.add_argument("--ideal", action="store_true",
@@ -161,7 +205,7 @@ def progress_line(seed, seeds):
 def main(arguments, spec, sizing):
     vref, bits, lsb = spec.vref, spec.bits, spec.lsb
     inputs = inputs_from(arguments, vref, lsb)
-    loop = loop_from(arguments)
+    loop = loop_from(arguments, sizing)
     array = "ideal array" if arguments.ideal else "array of " + inputs.source.get("corner", "the inputs")
     print(f"model: {arguments.inputs}, {array}, {describe(inputs, loop)}")
 
@@ -191,6 +235,7 @@ def main(arguments, spec, sizing):
               f"(Cin {carlo['sigma_in_pct']:.3g} %):")
         show(f"dnl (seed {carlo['dnl_seed']})", carlo["dnl_lsb"], "LSB")
         show(f"inl (seed {carlo['inl_seed']})", carlo["inl_lsb"], "LSB")
+        show("overrun seeds", ", ".join(str(seed) for seed in carlo["overrun_seeds"]) or "none")
         print(f"model: Monte Carlo in {time.process_time() - start:.2f} CPU s")
 
     if arguments.plot:
@@ -222,36 +267,10 @@ def plot(result, lsb, folder):
     print(f"model: plot {path}")
 
 
-def collect_main(arguments, spec, sizing):
-    if (arguments.noise is None) != (arguments.memory is None):
-        raise ModelError("model-inputs: give both --noise and --memory, or neither for the noise fit")
-    if arguments.noise is None:
-        fit = comparator_fit(spec, sizing, Path(arguments.work))
-        noise_mv, memory_mv = fit["sigma_v"] * 1e3, memory_of(fit) * 1e3
-        source = (f"fit of {fit['decisions']} independent first decisions on the schematic at tt 27 C, code "
-                  f"{fit['code']}: {noise_mv:.3g} mV ({fit['sigma_low_v'] * 1e3:.3g} to "
-                  f"{fit['sigma_high_v'] * 1e3:.3g} mV at 90 %), first and second decisions balance at "
-                  f"{fit['balance_first_v'] * 1e3:.3g} and {fit['balance_second_v'] * 1e3:.3g} mV")
-    else:
-        noise_mv, memory_mv = arguments.noise, arguments.memory
-        source = arguments.source or "given by hand"
-    table = model_inputs.collect(arguments.runs, arguments.corner, noise_mv, memory_mv, source,
-                                 spec.conversion_ns, spec.vref)
+def collect_main(arguments, spec):
+    table = model_inputs.collect(arguments.runs, arguments.corner, spec.conversion_ns, spec.vref, arguments.noise,
+                                 arguments.memory, arguments.source or "given by hand")
     model_inputs.write(arguments.out, table, f"tarn-sizer model-inputs from the signoff runs at {arguments.corner}")
-    print(f"model-inputs: {arguments.out}, decision noise {noise_mv:.4g} mV, memory {memory_mv:.4g} mV")
-
-
-def memory_of(fit):
-    """The memory from the balances of a first and a second decision at one input. The
-    first of the two lies on the side of the first balance away from the second, so the
-    second is a decision after one of the other sign, moved by the memory towards it."""
-    return -abs(fit["balance_second_v"] - fit["balance_first_v"])
-
-
-def comparator_fit(spec, sizing, folder):
-    from ..benches import comparator as bench
-    from ..kit import Kit
-
-    kit = Kit(spec.kit)
-    setup = bench.typical(kit, spec, folder)
-    return bench.decision_noise(kit, setup, spec, sizing, folder)
+    comparator = table["comparator"]
+    print(f"model-inputs: {arguments.out}, decision noise {comparator['noise_mv']:.4g} mV, "
+          f"memory {comparator['memory_mv']:.4g} mV")

@@ -144,14 +144,24 @@ def run_folder(runs, bench, corner):
     raise ModelError(f"no {bench} run at {corner} in {', '.join(str(folder) for folder in runs)}")
 
 
-def collect(runs, corner, noise_mv, memory_mv, noise_source, hold_ns, vref):
+def collect(runs, corner, hold_ns, vref, noise_mv=None, memory_mv=None, noise_source=None):
     """The inputs table of one corner from the prediction, hold and comparator runs of
-    signoff spec folders, with the noise and memory of the comparator's own fit."""
+    signoff spec folders. The noise and memory are the comparator bench's, from
+    independent decisions, unless both are given. The bench gives the memory as the
+    size of the step from a first to a second decision; the first of the two lies on the
+    side of the first balance away from the second, so the second is a decision after
+    one of the other sign moved towards it, and the model takes it as easing a flip."""
     runs = [Path(folder) for folder in runs]
     folders = {bench: run_folder(runs, bench, corner) for bench in ("prediction", "hold", "comparator")}
     prediction = bench_figures(folders["prediction"] / "command.log", list(ARRAY_KEYS))
     hold = bench_figures(folders["hold"] / "command.log", list(HOLD_KEYS))
     levels, balance = offset_curve(folders["comparator"] / "comparator" / "offset_curve.csv")
+    if (noise_mv is None) != (memory_mv is None):
+        raise ModelError("model inputs: give both the noise and the memory, or neither")
+    if noise_mv is None:
+        measured = bench_figures(folders["comparator"] / "command.log", ["noise_mv", "memory_mv"])
+        noise_mv, memory_mv = measured["noise_mv"], -abs(measured["memory_mv"])
+        noise_source = f"comparator bench at {corner}, independent first decisions"
     for name, value in (("noise_mv", noise_mv), ("memory_mv", memory_mv)):
         if not math.isfinite(value):
             raise ModelError(f"model inputs: {name} is not a number: {value!r}")

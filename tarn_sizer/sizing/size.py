@@ -3,13 +3,15 @@
 # ==============================================================================
 """The size command: the cap_cmim unit from kT/C and ratio matching, S0 and S1 from
 settling and hold leakage at the ends of the corner range, and the trims of the
-extracted cells, written with each figure the sizer predicts beside its choice."""
+extracted cells, and the subtraction loop from the search model, written with each
+figure the sizer predicts beside its choice."""
 
 import tomllib
 from pathlib import Path
 
 from .. import render
-from . import boost, capacitor, comparator, switch, tables
+from ..model import inputs as model_inputs
+from . import boost, capacitor, comparator, loop, switch, tables
 
 GENERATOR = "tarn-sizer size"
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
@@ -82,8 +84,10 @@ def choose(spec, candidates):
     return "hv_boosted", f"no candidate meets all three; hv_boosted misses {switch.misses(candidates['hv_boosted'], spec)}"
 
 
-def sizing(spec, lookups, kit=None, work=Path("build/size")):
-    """The sizing tables: chosen values, then predictions and every candidate."""
+def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None):
+    """The sizing tables: chosen values, then predictions and every candidate. With
+    loop_setup, the model's inputs and the tables of S2 and S6 at every corner, the
+    subtraction loop is designed as well."""
     unit = capacitor.size(spec)
     side = unit["side_um"]
     cin = round(side - spec.cin_shrink_um, 3)
@@ -168,6 +172,18 @@ def sizing(spec, lookups, kit=None, work=Path("build/size")):
     result["choice"]["comparator"] = choice
     result["candidate"]["comparator"] = {kind: {key: (figure(value) if isinstance(value, float) else value)
                                                 for key, value in record.items()} for kind, record in trims.items()}
+    if loop_setup is not None:
+        inputs, loop_lookups = loop_setup
+        s1 = result["switch"]["s1"]
+        stand_in = {"fingers": s1["fingers"], "finger_um": s1["finger_um"], "l_um": s1["l_um"],
+                    "gate_v": result["prediction"]["s1"]["gate_v"]}
+        static_ua = loop.static_current(result)
+        outcome = loop.design(spec, inputs, loop_lookups, stand_in, static_ua, result)
+        chosen, predicted_loop, choice_loop, weighed = loop.tables(spec, outcome, static_ua)
+        result["loop"] = chosen
+        result["prediction"]["loop"] = predicted_loop
+        result["choice"]["loop"] = choice_loop
+        result["candidate"]["loop"] = weighed
     render.check_sizing(result)
     return result
 
@@ -193,8 +209,11 @@ HEADER = [
     "# gives its bias, pair, offset sigma before trim, trim step and range, and",
     "# input-referred noise at tt and 27 C, and [prediction.comparator_correction]",
     "# the correction of one trim step at each bench level, level_0_mv at the",
-    "# lowest. [candidate.*] holds every switch and trim the sizer weighed and",
-    "# [choice.*] its pick.",
+    "# lowest. [loop] is the subtraction loop designed in the search model, with",
+    "# the comparator figures it needs, and [prediction.loop] its figures at every",
+    "# corner, in the Monte Carlo at tt and 27 C, with the extracted array, and its",
+    "# power lines. [candidate.*] holds every switch, trim and loop the sizer",
+    "# weighed and [choice.*] its pick.",
 ]
 
 
@@ -210,7 +229,11 @@ def value_text(value):
     if isinstance(value, float):
         return repr(value)
     if isinstance(value, list):
-        return "[" + ", ".join(f'"{item}"' for item in value) + "]"
+        if all(isinstance(item, str) for item in value):
+            return "[" + ", ".join(f'"{item}"' for item in value) + "]"
+        return "[" + ", ".join(value_text(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {value_text(item)}" for key, item in value.items()) + "}"
     raise ValueError(f"cannot write {value!r} into the sizing")
 
 
@@ -229,19 +252,28 @@ def text(result):
     for name in render.SWITCHES:
         lines += table_lines(f"boost.{name}", result["boost"][name])
     lines += table_lines("comparator", result["comparator"])
+    if "loop" in result:
+        lines += table_lines("loop", result["loop"])
     for name, table in result["prediction"].items():
         lines += table_lines(f"prediction.{name}", table)
-    for name in (*render.SWITCHES, "comparator"):
+    designed = (*render.SWITCHES, "comparator", *(("loop",) if "loop" in result else ()))
+    for name in designed:
         lines += table_lines(f"choice.{name}", result["choice"][name])
     for name in (*render.SWITCHES, "comparator"):
         for kind, table in result["candidate"][name].items():
             lines += table_lines(f"candidate.{name}.{kind}", table)
+    # one line a loop candidate, there are so many
+    if "loop" in result:
+        lines += table_lines("candidate.loop", result["candidate"]["loop"])
     return "\n".join(lines) + "\n"
 
 
-def main(spec, out, table_folder):
+def main(spec, out, table_folder, inputs_path=model_inputs.INPUTS):
     from ..kit import Kit
-    result = sizing(spec, load_lookups(spec, table_folder), Kit(spec.kit))
+    setup = None
+    if spec.loop is not None:
+        setup = (model_inputs.read(inputs_path, spec.vref, spec.lsb), loop.load_lookups(spec, table_folder))
+    result = sizing(spec, load_lookups(spec, table_folder), Kit(spec.kit), loop_setup=setup)
     written = text(result)
     if tomllib.loads(written) != result:
         raise RuntimeError("the sizing does not read back as written")
@@ -264,4 +296,10 @@ def main(spec, out, table_folder):
           f"{figures['step_mv']:g} mV, {result['choice']['comparator']['kind']} trim")
     for kind, table in result["candidate"]["comparator"].items():
         print(f"size:   {kind:<11} residual {table['residual_mv']:g} mV, misses {table['misses']}")
+    if "loop" in result:
+        chosen, figures = result["loop"], prediction["loop"]
+        print(f"size: loop {result['choice']['loop']['kind']}: S6 {chosen['s6_w_um']:g} um on for "
+              f"{chosen['on_ns']:g} ns, {chosen['cycle_ns']:g} ns a cycle, comparator noise {chosen['noise_mv']:g} mV, "
+              f"memory {chosen['memory_mv']:g} mV, {chosen['energy_fj']:g} fJ a decision, "
+              f"{figures['power_uw']:g} uW; misses {result['choice']['loop']['misses']}")
     print(f"size: wrote {out}")

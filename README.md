@@ -20,7 +20,7 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | step | does |
 |---|---|
 | `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
-| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch and comparator trim candidate with its figures, the choice, and the comparator's noise from one .noise run |
+| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch and comparator trim candidate with its figures, the choice, the comparator's noise from one .noise run, and the subtraction loop designed in the search model from design/model_inputs.toml, with every loop candidate it weighed |
 | `tarn-sizer benches` | runs the sizing's own ngspice benches on the schematic and prints each prediction beside its simulation |
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
@@ -34,9 +34,10 @@ starts; they need signoff's environment. The hold bench samples and holds throug
 their gate boosters on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1,
 switch_settling_s0 and switch_settling_s1. The comparator bench runs the trim search on the
 extracted dlsar_comparator with its noise source on, then measures the residual offset at every
-level from 0 to 0.6 V, the decision time and the energy of one loop cycle, and gives the rows
-comparator_offset, comparator_delay, comparator_energy, trim_search_ns and the stretch row
-comparator_offset_carried. It writes the residual against level into its run folder as
+level from 0 to 0.6 V, the decision time and the energy of one loop cycle, the noise of one
+decision from independent first decisions and the memory between a first and a second decision,
+and gives the rows comparator_offset, comparator_delay, comparator_energy, comparator_noise,
+comparator_memory, trim_search_ns and the stretch row comparator_offset_carried. It writes the residual against level into its run folder as
 offset_curve.csv, for the behavioural model.
 
 Every deck that the tool runs is rendered from a template in templates/decks, and
