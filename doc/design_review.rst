@@ -707,8 +707,11 @@ covers it (model note, Sections 4 and 5).
      - moderate
      - The model's stops are held once against a transistor-level subtraction with noise on, 100
        or more seeds at step 5 and Vi/Vr = 1.02.
-     - Not yet built; it needs the S6 driver. The model's halving and passive subtraction are held
-       against the prediction bench (``test_halving_and_passive_subtraction_against_the_prediction_bench``).
+     - The stops bench (``python -m tarn_sizer.benches.stops``) ran 100 seeds on the extracted
+       cells at tt and 27 C with a bench source for the S6 driver (sizing note, Section 8), and
+       ``test_transistor_stops_against_the_model`` holds the model's spread and mean of the stop
+       to it. The model's halving and passive subtraction are held against the prediction bench
+       (``test_halving_and_passive_subtraction_against_the_prediction_bench``).
    * - E5
      - A quarter-width S6 driver could end a step with a wrong code instead of an overrun if the
        threshold were in elapsed time.

@@ -979,3 +979,48 @@ driver is not drawn, so the edge is an assumption of [loop] in design/dlsar.toml
 With the extracted array in place of the ideal one, the chosen loop overruns in 43 of the 17412
 conversions of a 64-point ramp, the sine and the slowest inputs at tt and 27 C, through the
 charge that Cin lacks against Crb (model note, Section 5).
+
+The model's stops were held once against a transistor-level subtraction with the noise on
+(``python -m tarn_sizer.benches.stops --reset-ns 0.8 --cycle-ns 2.4 --work build/stops/cycle_2.4``
+on the working tree of commit 27977d8, 100 seeds, 2121 CPU s, 6 min 25 s on six cores). The deck
+takes the extracted capacitor array, switch and comparator at tt and 27 C, trim code 68, step 5
+of a conversion (Vr = 37.5 mV, Vi/Vr = 1.02) and an S6 of 1 um by 0.13 um whose gate a bench
+source drives to the supply for 0.2 ns each loop cycle until the comparator says stop; S0 and S1
+stand in for S2, as in the prediction bench. At the comparator bench's 0.4 ns reset the extracted
+comparator repeats its last decision for inputs up to 20 mV and the loop never stops; it follows
+its input from a 0.6 ns reset, so the run takes a 0.8 ns reset and a 2.4 ns cycle
+(``tarn:miss:comparator_reset``). The passive subtraction ends 8.4 mV above eq. 11, as in the
+prediction bench (``tarn:miss:passive_window``), and each pulse takes 0.079 to 0.082 of
+Vcin + Vcrb, where eq. 15 gives 0.031 for the same 0.2 ns (``tarn:miss:discharge_fraction``). The
+model is therefore started from the run's mean state after the passive subtraction (21.44 and
+8.23 mV) with the run's fraction, the extracted array and the comparator bench's noise, memory and
+offset curve, over 4000 draws. The two are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - transistor run, 100 seeds
+     - model, 4000 draws
+   * - Vcrb at the stop, mean
+     - -0.257 mV
+     - -0.579 mV
+   * - Vcrb at the stop, standard deviation
+     - 0.658 mV
+     - 0.677 mV
+   * - pulses, mean and standard deviation
+     - 4.80, 0.55
+     - 5.20, 0.64
+   * - noise off, stop and pulses
+     - -0.515 mV, 5
+     - -0.369 mV, 5
+
+At a fraction of 0.08 each pulse moves Crb by 1.2 to 1.5 mV, so the stops fall on four levels, one
+for each pulse count, and the spread is set by where the noise lets the comparator stop among
+them. ``test_transistor_stops_against_the_model`` holds the two spreads within a ratio of 1.5 and
+the means within three standard errors of the run plus a quarter of the model's spread (0.32 mV
+apart against 0.37 mV). Twice the noise in the model moves its spread to 1.12 mV and fails the
+test, and a swapped sign of its mean fails it too. Half the noise gives a spread of 0.43 mV, 1.54
+times smaller, only just past the ratio, and a mean 0.35 mV from the run's against a 0.30 mV
+allowance, so the test tells half the noise by a small margin on either figure.

@@ -429,3 +429,90 @@ def test_committed_inputs_read():
     inputs = model_inputs.read(ROOT / "design" / "model_inputs.toml", spec.vref, spec.lsb)
     assert inputs.array.cin > 0 and inputs.comparator.noise > 0
     assert render.read_sizing(ROOT / "design" / "sizing.toml")["capacitor"]["w_um"] > 0
+
+
+# ------------------------------------------------------------------------------
+# Stops against a transistor-level run
+# ------------------------------------------------------------------------------
+def test_stop_spread_grows_with_the_noise():
+    from tarn_sizer.model import stops
+    quiet = Comparator.constant(0.0, noise=0.5e-3)
+    loud = Comparator.constant(0.0, noise=1.0e-3)
+    low = stops.summary(*stops.distribution(IDEAL, quiet, 0.0765, 0.075, 0.0035, 400))
+    high = stops.summary(*stops.distribution(IDEAL, loud, 0.0765, 0.075, 0.0035, 400))
+    assert high["sigma_mv"] > 1.3 * low["sigma_mv"]
+
+
+def summary_of(mean, sigma, count=100):
+    return {"mean_mv": mean, "sigma_mv": sigma, "count": count}
+
+
+@pytest.mark.parametrize("run, holds", [
+    (summary_of(0.40, 0.50), True),
+    (summary_of(0.40, 1.00), False),
+    (summary_of(0.40, 0.25), False),
+    (summary_of(-0.40, 0.50), False),
+])
+def test_run_against_the_model_catches_a_noise_off_by_two_and_a_swapped_sign(run, holds):
+    from tarn_sizer.model import stops
+    assert stops.agree(summary_of(0.40, 0.50), run)[0] == holds
+
+
+def test_stop_distribution_of_one_subtraction_fails():
+    from tarn_sizer.model import stops
+    with pytest.raises(ModelError, match="two subtractions"):
+        stops.distribution(IDEAL, QUIET, 0.0765, 0.075, 0.0035, 1)
+
+
+def read_case(name):
+    import csv
+    lines = [line for line in (CASES.parent / "stops" / name).read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def transistor_run():
+    """The noise-on subtraction of the extracted cells at tt 27 C, 100 seeds, its mean
+    start after the passive subtraction and the fraction of its noise-off pulses after
+    the first, which reads the nodes before they settle."""
+    seeds = read_case("seeds_tt_27.csv")
+    steps = read_case("steps_tt_27.csv")
+    assert len(seeds) == 100 and not any(row["timed_out"] == "True" for row in seeds)
+    stops_mv = np.array([float(row["stop_vcrb_mv"]) for row in seeds])
+    start = (np.mean([float(row["passive_vcin_mv"]) for row in seeds]) * 1e-3,
+             np.mean([float(row["passive_vcrb_mv"]) for row in seeds]) * 1e-3)
+    fraction = float(np.mean([float(row["fraction"]) for row in steps[1:]]))
+    summary = {"mean_mv": float(stops_mv.mean()), "sigma_mv": float(stops_mv.std(ddof=1)), "count": len(stops_mv)}
+    return summary, start, fraction
+
+
+def model_stops(start, fraction, noise_scale=1.0, count=4000):
+    from tarn_sizer.model import stops
+    spec = specification.read()
+    inputs = model_inputs.read(ROOT / "design" / "model_inputs.toml", spec.vref, spec.lsb)
+    comparator = dataclasses.replace(inputs.comparator, noise=inputs.comparator.noise * noise_scale)
+    rng = np.random.default_rng(1)
+    done = active(inputs.array, comparator, Loop(fraction=fraction, timeout=(100,) * 8), 0,
+                  np.full(count, start[0]), np.full(count, start[1]), np.ones(count), rng)
+    assert not done.overrun.any()
+    return stops.summary(done.vcrb, done.pulses) | {"count": count}
+
+
+def test_transistor_stops_against_the_model():
+    from tarn_sizer.model import stops
+    run, start, fraction = transistor_run()
+    assert 0.075 < fraction < 0.085
+    holds, gaps = stops.agree(model_stops(start, fraction), run)
+    assert holds, gaps
+
+
+def test_transistor_stops_tell_a_model_noise_twice_too_large():
+    from tarn_sizer.model import stops
+    run, start, fraction = transistor_run()
+    assert not stops.agree(model_stops(start, fraction, noise_scale=2.0), run)[0]
+
+
+def test_transistor_stops_tell_a_swapped_sign():
+    from tarn_sizer.model import stops
+    run, start, fraction = transistor_run()
+    model = model_stops(start, fraction)
+    assert not stops.agree(model | {"mean_mv": -model["mean_mv"]}, run)[0]

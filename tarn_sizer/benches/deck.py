@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import ROOT, decks, render
 from ..kit import Kit, read_corners
 from ..sizing import comparator as comparator_sizing, tables
-from . import comparator, hold, prediction, share, switch
+from . import comparator, hold, prediction, share, stops, switch
 
 LIMITS     = "signoff/dlsar.limits.toml"
 SIGNOFF    = Path("build/signoff/dlsar")
@@ -108,6 +108,15 @@ def comparator_decision(point):
     return comparator.decision_deck(point.setup("comparator"), point.spec, point.sizing, code, 0.0, 1)
 
 
+def subtraction_loop(point):
+    setup = point.setup()
+    cells = [setup.netlist] if point.schematic else [setup.netlist, point.setup("comparator").netlist]
+    loop = stops.Loop(stops.CYCLE_NS, stops.ON_NS, point.spec.comparator["reset_ns"])
+    vr = point.spec.vref / 2 ** stops.STEP
+    return stops.loop_deck(setup.header, cells, point.spec, point.sizing, point.corner.vdd, 1, stops.RATIO * vr, vr,
+                           stops.W_UM, stops.L_UM, stops.CODE, loop)
+
+
 def comparator_noise(point):
     spec, cells = point.spec, point.sizing["comparator"]
     lookups = {device: tables.Lookup(tables.load(device, point.corner.process, point.corner.temp))
@@ -131,6 +140,7 @@ BUILDERS = {
     "comparator_search":   comparator_search,
     "comparator_decision": comparator_decision,
     "comparator_noise":    comparator_noise,
+    "subtraction_loop":    subtraction_loop,
 }
 
 

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from tarn_sizer import ROOT, decks, render, spec as specification
-from tarn_sizer.benches import comparator, hold, prediction, share
+from tarn_sizer.benches import comparator, hold, prediction, share, stops
 from tarn_sizer.kit import Corner, Kit
 from tarn_sizer.sizing import comparator as comparator_sizing, tables
 
@@ -49,6 +49,7 @@ def snapshots(kit=None):
     side = sizing["capacitor"]["w_um"]
     typical = Corner("tt", "tt", 1.2, 27.0)
     setup = Fixed()
+    comparator_cells = SIGNOFF.parent.parent / "comparator" / "tt_temp_27" / "cells.spice"
     texts = {
         "table_sweep":         tables.sweep_deck(kit, "sg13_lv_pmos", COLD, -40.0, 0.3),
         "charge_share":        share.share_deck(kit, side, side, 7),
@@ -66,6 +67,8 @@ def snapshots(kit=None):
                                                energy=True, carried_temp=85.0),
         "comparator_decision": comparator.decision_deck(setup, spec, sizing, 64, 0.7e-3, 7),
         "comparator_noise":    comparator_sizing.noise_deck(kit, typical, sizing["comparator"], COMPARATOR_VSG_V, 0.3),
+        "subtraction_loop":    stops.loop_deck(setup.header, [setup.netlist, comparator_cells], spec, sizing, 1.2, 3,
+                                               0.03825, 0.0375, 1.0, 0.13, 68, stops.Loop(2.0, 0.2, 0.4)),
     }
     return {name: text.replace(str(kit.root), "$PDK_ROOT") for name, text in texts.items()}
 
