@@ -2,7 +2,8 @@
 # model.py    benchmark of the search model
 # ==============================================================================
 """Times one full figure set of the search model and a 40-seed Monte Carlo of the
-capacitor ratios, on design/model_inputs.toml, and prints them beside the CPU time of
+capacitor ratios, on design/model_inputs.toml with the loop of design/sizing.toml, and
+prints them beside the CPU time of
 the transistor-level subtraction window that the prediction bench ran at tt and 27 C.
 A benchmark, not a test: nothing is judged."""
 
@@ -21,7 +22,11 @@ def main():
     spec = specification.read()
     inputs = model_inputs.read(model_inputs.INPUTS, spec.vref, spec.lsb)
     sizing = render.read_sizing("design/sizing.toml")
-    loop = Loop()
+    designed = command.designed(sizing)
+    loop = Loop(cycle_ns=float(designed["cycle"]), fraction=float(designed["fraction"]),
+                strength=command.per_step(designed["strength"], float, "strength"),
+                threshold=command.per_step(designed["threshold"], int, "threshold"),
+                timeout=command.per_step(designed["timeout"], int, "timeout"))
 
     start = time.process_time()
     result = command.figure_set(inputs, loop, spec.vref, spec.bits)
