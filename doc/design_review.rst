@@ -658,7 +658,8 @@ allocation was withdrawn. One reviewer with no part in the change was given the 
 the plan, the change, the comparator section of the sizing note and the numpy estimate behind
 the new figures, and ran short numpy cases of the discharge law. Its findings are given below,
 with the test or run of this repository that covers each as far as the search model, first form,
-covers it (model note, Sections 4 and 5).
+covers it (model note, Sections 4 and 5) and the loop designed from it (sizing note,
+Section 8).
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ square of the on-time.
 ========
 
 ``tarn-sizer model-inputs`` writes design/model_inputs.toml from the runs of one corner of a
-signoff run and from the comparator's noise fit. Its figures are listed below.
+signoff run. Its figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -60,15 +60,17 @@ signoff run and from the comparator's noise fit. Its figures are listed below.
      - comparator bench, offset_curve.csv of the nominal run
    * - [comparator]
      - noise_mv, memory_mv
-     - noise fit from independent decisions on the schematic (Section 6.4 of the sizing note)
+     - comparator bench, independent first decisions and the step from a first to a second
+       decision, taken as easing a flip (sizing note, Sections 6.4 and 8)
    * - [hold]
      - steps of S0 at 0 V and vref, of S1 at 0 V and vref / 2, droop of each over 900 ns
      - hold bench
 
-The loop figures are options of ``tarn-sizer model``, with the starting points of the plan as
-defaults: a 1.4 ns loop cycle, a fraction of 0.0035 a pulse, no acceleration, a time-out of 4000
-cycles a step, 12.5 ns a halving, 15.6 ns for phase one, 7.8 ns for the passive subtraction and
-7.8 ns to empty Crb.
+The loop figures are options of ``tarn-sizer model``. They default to the loop that
+``tarn-sizer size`` designs ([loop] of design/sizing.toml, sizing note, Section 8), or to the
+plan's starting points where the sizing holds none: a 1.4 ns loop cycle, a fraction of 0.0035 a
+pulse, no acceleration and a time-out of 4000 cycles a step. A halving takes 12.5 ns, phase one
+15.6 ns, the passive subtraction 7.8 ns and emptying Crb 7.8 ns.
 
 3 Figures
 =========

@@ -25,8 +25,8 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
 | `tarn-sizer layout [CELL ...]` | draws the cells into build/gds |
-| `tarn-sizer model` | runs the search model on design/model_inputs.toml and prints ENOB, DNL, INL, offset, gain, TUE, pulses, decisions, conversion time and the slowest inputs; options set the noise, memory, offset, discharge fraction, acceleration and time-out, `--seeds 40` adds the Monte Carlo of the capacitor ratios and `--plot build/model` the plots |
-| `tarn-sizer model-inputs` | writes design/model_inputs.toml from the prediction, hold and comparator runs of a signoff run at one corner and the comparator's noise fit |
+| `tarn-sizer model` | runs the search model on design/model_inputs.toml and prints ENOB, DNL, INL, offset, gain, TUE, pulses, decisions, conversion time and the slowest inputs; options set the noise, memory, offset, discharge fraction, acceleration and time-out, which default to the loop of design/sizing.toml, `--seeds 40` adds the Monte Carlo of the capacitor ratios and `--plot build/model` the plots |
+| `tarn-sizer model-inputs` | writes design/model_inputs.toml from the prediction, hold and comparator runs of a signoff run at one corner, the comparator's noise and memory included |
 | `python -m tarn_sizer.benches.stops` | outside CI: runs one active subtraction of the extracted cells with the comparator's noise on, an S6 pulsed by a bench source from the comparator's decision, over 100 seeds, and writes where it stops into build/stops (sizing note, Section 8, gives the options of the recorded run) |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time, then runs each signoff bench once at tt and 27 C (the comparator also in two mismatch samples) and prints the CPU seconds of each run, then times one figure set of the search model and a 40-seed Monte Carlo beside one transistor-level subtraction window |
 
