@@ -77,18 +77,13 @@ def candidate(fraction):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_pick_takes_the_most_energy_a_decision_in_either_order(order):
+@pytest.mark.parametrize("worse, better", [
+    (record(30.0, 700.0), record(40.0, 750.0)),   # more energy a decision wins
+    (record(30.0, 700.0), record(30.0, 650.0)),   # on equal energy, the shorter conversion
+])
+def test_pick_in_either_order(order, worse, better):
     first, second = candidate(0.005), candidate(0.007)
-    records = [record(30.0, 700.0), record(40.0, 750.0)]
-    assessed = {first: records[order[0]], second: records[order[1]]}
-    best = first if order[0] == 1 else second
-    assert loop.ranked(assessed, [first, second])[0] == best
-
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_pick_on_equal_energy_takes_the_shorter_conversion_in_either_order(order):
-    first, second = candidate(0.005), candidate(0.007)
-    records = [record(30.0, 700.0), record(30.0, 650.0)]
+    records = [worse, better]
     assessed = {first: records[order[0]], second: records[order[1]]}
     best = first if order[0] == 1 else second
     assert loop.ranked(assessed, [first, second])[0] == best

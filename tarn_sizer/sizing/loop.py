@@ -235,10 +235,6 @@ def _assess(arguments):
     return assess(*arguments)
 
 
-def _run(arguments):
-    return run(*arguments)
-
-
 def _sample(arguments):
     return model_command.sample_linearity(*arguments)
 
