@@ -9,7 +9,7 @@ import jinja2
 from . import ROOT
 
 TEMPLATES = ROOT / "templates"
-CELLS     = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator")
+CELLS     = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator", "dlsar_delay_line", "dlsar_discharge_driver")
 
 # keys of each sizing table and the type of their values
 CAPACITOR_KEYS  = {"w_um": float, "l_um": float, "cin_w_um": float, "cin_l_um": float,
@@ -27,6 +27,14 @@ COMPARATOR_KEYS = {"setter_w_um": float, "setter_l_um": float, "mirror_fingers":
                    "gate_pmos_um": float, "out_nmos_um": float, "out_pmos_um": float, "trim_bits": int,
                    "unit_w_um": float, "unit_l_um": float, "steer_w_um": float, "tap_w_um": float,
                    "sink_w_um": float, "sink_l_um": float, "trim_diode_w_um": float, "delay_l_um": float}
+DELAY_LINE_KEYS = {"gate_nmos_um": float, "gate_pmos_um": float, "l_um": float, "series_w_um": float,
+                   "series_l_um": float, "pull_w_um": float, "c_nmos_um": float, "c_l_um": float,
+                   "c_pmos_um": float, "s9_w_um": float, "s9_l_um": float}
+DRIVER_KEYS     = {"gate_nmos_um": float, "gate_pmos_um": float, "l_um": float, "a_pmos_um": float,
+                   "a_nmos_um": float, "s8_w_um": float, "s6_w_um": float, "s6_l_um": float, "s7_w_um": float,
+                   "m0_w_um": float, "m0_l_um": float}
+# the loop cells and the key that holds each one's sizes
+LOOP_CELLS      = {"dlsar_delay_line": "delay_line", "dlsar_discharge_driver": "discharge_driver"}
 SWITCHES        = ("s0", "s1")
 DRAWN           = "hv_boosted"
 DEVICES         = ("sg13_hv_nmos", "sg13_lv_nmos")
@@ -47,7 +55,7 @@ def check_table(path, name, table, keys):
             raise ValueError(f"{path}: [{name}] {key} must be a list, not {value!r}")
 
 
-def check_sizing(sizing, path="sizing", comparator=True):
+def check_sizing(sizing, path="sizing", comparator=True, loop_cells=True):
     check_table(path, "capacitor", sizing.get("capacitor"), CAPACITOR_KEYS)
     switches, boosts = sizing.get("switch"), sizing.get("boost")
     for name in SWITCHES:
@@ -62,6 +70,9 @@ def check_sizing(sizing, path="sizing", comparator=True):
         check_table(path, f"boost.{name}", (boosts or {}).get(name), BOOST_KEYS)
     if comparator:
         check_table(path, "comparator", sizing.get("comparator"), COMPARATOR_KEYS)
+    if loop_cells:
+        check_table(path, "delay_line", sizing.get("delay_line"), DELAY_LINE_KEYS)
+        check_table(path, "discharge_driver", sizing.get("discharge_driver"), DRIVER_KEYS)
     return sizing
 
 
@@ -138,7 +149,27 @@ def context(sizing, cell, generator):
             switch_view("s0", "sampling switch, vin to vcin", sizing, "vin", "vcin", "phi0", "phi0_b"),
             switch_view("s1", "halving switch, vra to vrbt", sizing, "vra", "vrbt", "phi1", "phi1_b"),
         ],
-    } | (comparator_context(sizing) if cell == "dlsar_comparator" else {})
+    } | (comparator_context(sizing) if cell == "dlsar_comparator" else {}) | loop_context(sizing, cell)
+
+
+def short_names(entry):
+    """A loop cell's sizes under their template names: _nmos_um and _pmos_um as _n
+    and _p, _um dropped, each as an SPICE length."""
+    view = {}
+    for key, value in entry.items():
+        name = key.removesuffix("_um")
+        name = name.removesuffix("_nmos") + "_n" if name.endswith("_nmos") else name
+        name = name.removesuffix("_pmos") + "_p" if name.endswith("_pmos") else name
+        view[name] = um(value)
+    return view
+
+
+def loop_context(sizing, cell):
+    if cell == "dlsar_delay_line":
+        return {"d": short_names(sizing["delay_line"])}
+    if cell == "dlsar_discharge_driver":
+        return {"r": short_names(sizing["discharge_driver"])}
+    return {}
 
 
 def comparator_context(sizing):
@@ -150,7 +181,7 @@ def comparator_context(sizing):
 
 
 def render(cell, sizing, generator="tarn-sizer netlists"):
-    check_sizing(sizing, comparator=cell == "dlsar_comparator")
+    check_sizing(sizing, comparator=cell == "dlsar_comparator", loop_cells=cell in LOOP_CELLS)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(f"{cell}.spice.j2").render(context(sizing, cell, generator))

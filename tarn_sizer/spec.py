@@ -153,6 +153,25 @@ def loop_design(table):
     return loop
 
 
+LOOP_CELL_NUMBERS = ("gate_nmos_um", "gate_pmos_um", "l_um", "series_w_um", "series_l_um", "pull_w_um", "c_nmos_um",
+                     "c_l_um", "c_pmos_um", "s9_w_um", "s9_l_um", "a_pmos_um", "a_nmos_um", "break_ratio",
+                     "m0_w_um", "m0_l_um")
+
+
+def loop_cells(table):
+    """The drawn choices of the delay line and the S6 driver, or None where the table has
+    no [loop_cells]."""
+    section = table.get("loop_cells")
+    if section is None:
+        return None
+    if not isinstance(section, dict):
+        raise ValueError("specification: [loop_cells] must be a table")
+    unknown = sorted(set(section) - set(LOOP_CELL_NUMBERS))
+    if unknown:
+        raise ValueError(f"specification: [loop_cells] has no key {unknown[0]}")
+    return {key: positive(table, "loop_cells", key) for key in LOOP_CELL_NUMBERS}
+
+
 @dataclass(frozen=True)
 class Specification:
     """The converter's targets and the sizer's budgets, each checked once."""
@@ -195,6 +214,7 @@ class Specification:
     comparator_cells:  dict = field(hash=False)
     source:            str = "specification"
     loop:              dict = field(default=None, hash=False)
+    loop_cells:        dict = field(default=None, hash=False)
 
     # derived figures
     @property
@@ -267,6 +287,7 @@ class Specification:
             comparator        = comparator_bench(table),
             comparator_cells  = comparator_cells(table),
             loop              = loop_design(table),
+            loop_cells        = loop_cells(table),
             source            = str(source),
         )
         spec.check()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import render
 from ..model import inputs as model_inputs
-from . import boost, capacitor, comparator, loop, switch, tables
+from . import boost, capacitor, comparator, loop, loop_cells, switch, tables
 
 GENERATOR = "tarn-sizer size"
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
@@ -184,7 +184,9 @@ def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None):
         result["prediction"]["loop"] = predicted_loop
         result["choice"]["loop"] = choice_loop
         result["candidate"]["loop"] = weighed
-    render.check_sizing(result)
+        if spec.loop_cells is not None:
+            result["delay_line"], result["discharge_driver"] = loop_cells.size(spec.loop_cells, chosen)
+    render.check_sizing(result, loop_cells="delay_line" in result)
     return result
 
 
@@ -212,7 +214,10 @@ HEADER = [
     "# lowest. [loop] is the subtraction loop designed in the search model, with",
     "# the comparator figures it needs, and [prediction.loop] its figures at every",
     "# corner, in the Monte Carlo at tt and 27 C, with the extracted array, and its",
-    "# power lines. [candidate.*] holds every switch, trim and loop the sizer",
+    "# power lines. [delay_line] and [discharge_driver] are read by the loop cells'",
+    "# templates and layouts: S6 is the loop's, S7 follows its strength and the",
+    "# rest are the drawn choices of [loop_cells] in design/dlsar.toml.",
+    "# [candidate.*] holds every switch, trim and loop the sizer",
     "# weighed and [choice.*] its pick.",
 ]
 
@@ -254,6 +259,9 @@ def text(result):
     lines += table_lines("comparator", result["comparator"])
     if "loop" in result:
         lines += table_lines("loop", result["loop"])
+    for name in ("delay_line", "discharge_driver"):
+        if name in result:
+            lines += table_lines(name, result[name])
     for name, table in result["prediction"].items():
         lines += table_lines(f"prediction.{name}", table)
     designed = (*render.SWITCHES, "comparator", *(("loop",) if "loop" in result else ()))

@@ -86,6 +86,32 @@ sink_l_um         = 1.0
 trim_diode_w_um   = 5.0
 delay_l_um        = 0.13
 
+[delay_line]
+gate_nmos_um = 0.3
+gate_pmos_um = 0.6
+l_um         = 0.13
+series_w_um  = 0.3
+series_l_um  = 0.5
+pull_w_um    = 0.5
+c_nmos_um    = 0.3
+c_l_um       = 0.13
+c_pmos_um    = 2.0
+s9_w_um      = 0.15
+s9_l_um      = 2.0
+
+[discharge_driver]
+gate_nmos_um = 0.3
+gate_pmos_um = 0.6
+l_um         = 0.13
+a_pmos_um    = 2.0
+a_nmos_um    = 0.5
+s8_w_um      = 2.0
+s6_w_um      = 1.0
+s6_l_um      = 0.13
+s7_w_um      = 6.0
+m0_w_um      = 0.3
+m0_l_um      = 0.5
+
 [prediction.comparator]
 noise_uv        = 700.0
 source_rms_uv  = 1850.0
