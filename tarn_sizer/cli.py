@@ -44,6 +44,7 @@ def main(argv=None):
     commands.add_parser("prediction", help="signoff command bench: equations against ngspice")
 
     commands.add_parser("comparator", help="signoff command bench: trim search, offset, delay and energy")
+    commands.add_parser("loop", help="signoff command bench: active subtraction through the drawn loop cells")
 
     deck = commands.add_parser("deck", help="write one rendered deck and its run folder for a hand run")
     deck.add_argument("name")
@@ -85,6 +86,9 @@ def main(argv=None):
         elif arguments.command == "comparator":
             from .benches import comparator
             comparator.main()
+        elif arguments.command == "loop":
+            from .benches import loop
+            loop.main()
         elif arguments.command == "hold":
             from .benches import hold
             hold.main()
@@ -94,7 +98,13 @@ def main(argv=None):
         elif arguments.command == "size":
             from . import spec
             from .sizing import size
-            size.main(spec.read(arguments.spec), arguments.out, arguments.tables)
+            from .benches import comparator, stimulus
+            specification = spec.read(arguments.spec)
+
+            # the benches' booster start and trim search on the comparator just sized
+            def wake(result):
+                return stimulus.ready(), comparator.search_ns(specification, result)
+            size.main(specification, arguments.out, arguments.tables, wake=wake)
         elif arguments.command == "benches":
             from . import spec
             from .benches import sizing

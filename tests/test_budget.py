@@ -130,7 +130,7 @@ def test_configuration_without_benches_fails(tmp_path):
 
 
 def test_every_bench_of_the_configuration_is_read():
-    assert budget.bench_names() == ["prediction", "hold", "comparator"]
+    assert budget.bench_names() == ["prediction", "hold", "comparator", "loop"]
 
 
 # ------------------------------------------------------------------------------

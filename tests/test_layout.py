@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from tarn_sizer import render
-from tarn_sizer.layout import cells, comparator, primitives, tech
+from tarn_sizer.layout import cells, comparator, delay_line, discharge_driver, primitives, tech
 from tarn_sizer.layout.canvas import Canvas
 
 
@@ -107,8 +107,8 @@ def test_layer_outside_map_fails(tmp_path):
 
 
 def test_unknown_cell_fails(cases, tmp_path):
-    with pytest.raises(ValueError, match="no layout generator for dlsar_delay_line"):
-        cells.main(cases / "sizing.toml", tmp_path, ["dlsar_delay_line"])
+    with pytest.raises(ValueError, match="no layout generator for dlsar_core"):
+        cells.main(cases / "sizing.toml", tmp_path, ["dlsar_core"])
 
 
 # ------------------------------------------------------------------------------
@@ -359,3 +359,55 @@ def test_comparator_tail_well_apart_from_avdd_well(sizing, tmp_path):
     pair = region(layout, "Activ").interacting(tail)
     assert pair.count() == 2 * sizing["comparator"]["pair_fingers"] + 3
     assert tail.separation_check(avdd, 1800).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# dlsar_delay_line and dlsar_discharge_driver
+# ------------------------------------------------------------------------------
+GATE_CELLS = {"dlsar_delay_line": ("delay_line", delay_line), "dlsar_discharge_driver": ("discharge_driver",
+                                                                                          discharge_driver)}
+
+
+def gate_cell_layout(sizing, cell, folder):
+    cells.CELLS[cell](sizing).write(folder / f"{cell}.gds")
+    return read(folder / f"{cell}.gds")
+
+
+@pytest.mark.parametrize("cell, change", [
+    ("dlsar_delay_line",       {}),
+    ("dlsar_delay_line",       {"c_pmos_um": 4.0, "series_l_um": 1.0, "s9_w_um": 0.3, "s9_l_um": 4.0}),
+    ("dlsar_delay_line",       {"gate_nmos_um": 0.15, "pull_w_um": 1.5, "c_l_um": 0.5}),
+    ("dlsar_discharge_driver", {}),
+    ("dlsar_discharge_driver", {"s7_w_um": 2.0, "s6_w_um": 4.0, "s6_l_um": 0.3, "m0_l_um": 2.0}),
+    ("dlsar_discharge_driver", {"a_pmos_um": 0.5, "s8_w_um": 0.15, "m0_w_um": 0.15}),
+], ids=["delay_line", "delay_line_wide", "delay_line_narrow", "driver", "driver_long", "driver_narrow"])
+def test_gate_cell_draws_netlist_sizes(sizing, tmp_path, cell, change):
+    section, _ = GATE_CELLS[cell]
+    sizing[section].update(change)
+    layout = gate_cell_layout(sizing, cell, tmp_path)
+    assert drawn_gates(layout) == netlist_gates(render.render(cell, sizing))
+
+
+@pytest.mark.parametrize("cell, count", [("dlsar_delay_line", 15), ("dlsar_discharge_driver", 19)])
+def test_gate_cell_device_count(sizing, cell, count):
+    _, module = GATE_CELLS[cell]
+    plan = module.plan(sizing)
+    names = [device.name for device in plan.nmos.devices + plan.pmos.devices]
+    netlist = render.render(cell, sizing)
+    assert len(names) == len(set(names)) == count
+    assert sorted(names) == sorted(re.findall(r"^(x\w+)\s", netlist, re.MULTILINE))
+
+
+@pytest.mark.parametrize("cell", sorted(GATE_CELLS))
+def test_gate_cell_pmos_in_one_avdd_well(sizing, tmp_path, cell):
+    layout = gate_cell_layout(sizing, cell, tmp_path)
+    gates = (region(layout, "GatPoly") & region(layout, "Activ")).merged()
+    well = region(layout, "NWell").merged()
+    assert well.count() == 1
+    pmos = gates.inside(well)
+    assert pmos.count() == len(re.findall(r"\bsg13_lv_pmos\b", render.render(cell, sizing)))
+    assert pmos.count() == gates.inside(region(layout, "pSD")).count()
+
+    # avdd tap in the well, avss tap outside
+    taps = region(layout, "Activ").not_interacting(region(layout, "GatPoly"))
+    assert taps.inside(well).count() == taps.outside(well).count() == 1

@@ -129,13 +129,15 @@ def flat_lookups(slow=2.0):
 STAND_IN = {"fingers": 2, "finger_um": 2.0, "l_um": 0.45, "gate_v": 1.75}
 
 
-def test_fraction_at_tt_is_the_one_asked_and_falls_with_both_resistances():
+def test_fraction_at_tt_is_the_one_asked_and_falls_with_s6():
     on_ns, by_corner, taus = loop.discharge(SPEC, flat_lookups(2.0), STAND_IN, 0.01)
     assert by_corner[("tt", 27.0)] == pytest.approx(0.01, rel=1e-12)
-    # both switches twice as resistive: a quarter of the fraction
-    assert by_corner[("ss", 27.0)] == pytest.approx(0.0025, rel=1e-12)
     tau_in, tau_ix = taus[("tt", 27.0)]
-    assert on_ns == pytest.approx(math.sqrt(2 * 0.01 * tau_in * tau_ix), rel=1e-12)
+    # settled law by hand: 3 f = 1 - exp(-dt / tau2)
+    assert on_ns == pytest.approx(-tau_ix * math.log(1 - 0.03), rel=1e-12)
+    # S6 twice as resistive: 1 - exp(-dt / 2 tau2) of a third, a little over half the fraction
+    assert by_corner[("ss", 27.0)] == pytest.approx((1 - math.sqrt(0.97)) / 3, rel=1e-12)
+    assert 0.5 * 0.01 < by_corner[("ss", 27.0)] < 0.51 * 0.01
     # S2 of two fingers at 20 uA, S6 at 50 uA, 50 mV across, 1 pF
     assert tau_in == pytest.approx(0.05 / 40e-6 * 1e-12 * 1e9, rel=1e-12)
     assert tau_ix == pytest.approx(0.05 / 50e-6 * 1e-12 * 1e9, rel=1e-12)

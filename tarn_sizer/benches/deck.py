@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import ROOT, decks, render
 from ..kit import Kit, read_corners
 from ..sizing import comparator as comparator_sizing, tables
-from . import comparator, hold, prediction, share, stops, switch
+from . import comparator, hold, loop, prediction, share, stops, switch
 
 LIMITS     = "signoff/dlsar.limits.toml"
 SIGNOFF    = Path("build/signoff/dlsar")
@@ -117,6 +117,16 @@ def subtraction_loop(point):
                            stops.W_UM, stops.L_UM, stops.CODE, loop)
 
 
+def discharge_loop(point):
+    setup = point.setup("loop")
+    netlists = [ROOT / "netlist" / f"{cell}.spice" for cell in loop.CELLS] if point.schematic else [setup.netlist]
+    design = point.sizing["loop"]
+    vr = point.spec.vref / 2 ** loop.STEP
+    ratio = dict(loop.CASES)["narrow"]
+    return loop.deck(setup.header, netlists, point.sizing, point.corner.vdd, ratio * vr, vr, int(design["threshold"]),
+                     int(design["timeouts"][loop.STEP - 1]))
+
+
 def comparator_noise(point):
     spec, cells = point.spec, point.sizing["comparator"]
     lookups = {device: tables.Lookup(tables.load(device, point.corner.process, point.corner.temp))
@@ -141,6 +151,7 @@ BUILDERS = {
     "comparator_decision": comparator_decision,
     "comparator_noise":    comparator_noise,
     "subtraction_loop":    subtraction_loop,
+    "discharge_loop":      discharge_loop,
 }
 
 

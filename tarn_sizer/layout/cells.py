@@ -4,12 +4,14 @@
 from pathlib import Path
 
 from ..render import read_sizing
-from . import capacitors, comparator, switch
+from . import capacitors, comparator, delay_line, discharge_driver, switch
 
 CELLS = {
-    "dlsar_capacitors": capacitors.draw,
-    "dlsar_comparator": comparator.draw,
-    "dlsar_switch":     switch.draw,
+    "dlsar_capacitors":       capacitors.draw,
+    "dlsar_comparator":       comparator.draw,
+    "dlsar_delay_line":       delay_line.draw,
+    "dlsar_discharge_driver": discharge_driver.draw,
+    "dlsar_switch":           switch.draw,
 }
 
 

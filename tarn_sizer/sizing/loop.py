@@ -55,14 +55,17 @@ def resistances(spec, lookups, stand_in, corner):
 
 
 def discharge(spec, lookups, stand_in, fraction):
-    """The S6 on-time that gives fraction at tt and 27 C (eq. 15, 0.5 dt^2 / (tau1 tau2)),
-    and the fraction that the same on-time gives at every corner."""
+    """The S6 on-time that gives fraction at tt and 27 C by the settled law on equal
+    plates, (1 - exp(-dt / tau2)) / 3, and the fraction that the same on-time gives at
+    every corner. The step is the one the comparator sees once the plates have shared
+    what S6 took from Cix, so tau1 sets only how fast they share it."""
     capacitance = spec.unit_pf * 1e-12
     taus = {corner: [resistance * capacitance for resistance in resistances(spec, lookups, stand_in, corner)]
             for corner in corners(spec)}
-    tau_in, tau_ix = taus[("tt", 27.0)]
-    on_s = math.sqrt(2 * fraction * tau_in * tau_ix)
-    by_corner = {corner: 0.5 * on_s ** 2 / (first * second) for corner, (first, second) in taus.items()}
+    if not 0 < 3 * fraction < 1:
+        raise LoopError(f"no pulse takes a fraction of {fraction!r}")
+    on_s = -taus[("tt", 27.0)][1] * math.log1p(-3 * fraction)
+    by_corner = {corner: -math.expm1(-on_s / second) / 3 for corner, (first, second) in taus.items()}
     return on_s * 1e9, by_corner, {corner: (first * 1e9, second * 1e9) for corner, (first, second) in taus.items()}
 
 

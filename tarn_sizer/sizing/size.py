@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .. import render
 from ..model import inputs as model_inputs
-from . import boost, capacitor, comparator, loop, loop_cells, switch, tables
+from . import boost, capacitor, comparator, discharge, loop, loop_cells, switch, tables
 
 GENERATOR = "tarn-sizer size"
 DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
@@ -84,7 +84,7 @@ def choose(spec, candidates):
     return "hv_boosted", f"no candidate meets all three; hv_boosted misses {switch.misses(candidates['hv_boosted'], spec)}"
 
 
-def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None):
+def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None, wake=None):
     """The sizing tables: chosen values, then predictions and every candidate. With
     loop_setup, the model's inputs and the tables of S2 and S6 at every corner, the
     subtraction loop is designed as well."""
@@ -185,7 +185,12 @@ def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None):
         result["choice"]["loop"] = choice_loop
         result["candidate"]["loop"] = weighed
         if spec.loop_cells is not None:
-            result["delay_line"], result["discharge_driver"] = loop_cells.size(spec.loop_cells, chosen)
+            result["delay_line"], result["discharge_driver"] = loop_cells.size(spec.loop_cells, chosen,
+                                                                                   loop_lookups, spec.vdd,
+                                                                                   spec.unit_pf * 1e-12)
+            if wake is None:
+                raise ValueError("size: the wake-up estimate needs the booster start and the trim search time")
+            result["prediction"]["discharge"] = discharge.table(spec, result, inputs.array, wake(result))
     render.check_sizing(result, loop_cells="delay_line" in result)
     return result
 
@@ -217,6 +222,9 @@ HEADER = [
     "# power lines. [delay_line] and [discharge_driver] are read by the loop cells'",
     "# templates and layouts: S6 is the loop's, S7 follows its strength and the",
     "# rest are the drawn choices of [loop_cells] in design/dlsar.toml.",
+    "# [prediction.discharge] gives the step of a pulse by eq. 13 beside eq. 15",
+    "# at every corner, the phase-two time and last step of each step at ss and",
+    "# both ends of the temperature range, and the power and wake-up estimates.",
     "# [candidate.*] holds every switch, trim and loop the sizer",
     "# weighed and [choice.*] its pick.",
 ]
@@ -276,12 +284,14 @@ def text(result):
     return "\n".join(lines) + "\n"
 
 
-def main(spec, out, table_folder, inputs_path=model_inputs.INPUTS):
+def main(spec, out, table_folder, inputs_path=model_inputs.INPUTS, wake=None):
+    """wake gives the booster start and the trim search time in ns of a sizing, which the
+    benches set."""
     from ..kit import Kit
     setup = None
     if spec.loop is not None:
         setup = (model_inputs.read(inputs_path, spec.vref, spec.lsb), loop.load_lookups(spec, table_folder))
-    result = sizing(spec, load_lookups(spec, table_folder), Kit(spec.kit), loop_setup=setup)
+    result = sizing(spec, load_lookups(spec, table_folder), Kit(spec.kit), loop_setup=setup, wake=wake)
     written = text(result)
     if tomllib.loads(written) != result:
         raise RuntimeError("the sizing does not read back as written")
@@ -310,4 +320,7 @@ def main(spec, out, table_folder, inputs_path=model_inputs.INPUTS):
               f"{chosen['on_ns']:g} ns, {chosen['cycle_ns']:g} ns a cycle, comparator noise {chosen['noise_mv']:g} mV, "
               f"memory {chosen['memory_mv']:g} mV, {chosen['energy_fj']:g} fJ a decision, "
               f"{figures['power_uw']:g} uW; misses {result['choice']['loop']['misses']}")
+    if "discharge" in prediction:
+        for line in discharge.summary(spec, prediction["discharge"]):
+            print(line)
     print(f"size: wrote {out}")

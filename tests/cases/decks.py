@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from tarn_sizer import ROOT, decks, render, spec as specification
-from tarn_sizer.benches import comparator, hold, prediction, share, stops
+from tarn_sizer.benches import comparator, hold, loop, prediction, share, stops
 from tarn_sizer.kit import Corner, Kit
 from tarn_sizer.sizing import comparator as comparator_sizing, tables
 
@@ -69,6 +69,7 @@ def snapshots(kit=None):
         "comparator_noise":    comparator_sizing.noise_deck(kit, typical, sizing["comparator"], COMPARATOR_VSG_V, 0.3),
         "subtraction_loop":    stops.loop_deck(setup.header, [setup.netlist, comparator_cells], spec, sizing, 1.2, 3,
                                                0.03825, 0.0375, 1.0, 0.13, 68, stops.Loop(2.0, 0.2, 0.4)),
+        "discharge_loop":      loop.deck(setup.header, [setup.netlist], sizing, 1.2, 0.612, 0.6, 80, 260),
     }
     return {name: text.replace(str(kit.root), "$PDK_ROOT") for name, text in texts.items()}
 

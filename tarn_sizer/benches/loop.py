@@ -1,0 +1,262 @@
+# ==============================================================================
+# loop.py    active subtraction through the drawn loop cells
+# ==============================================================================
+import math
+import sys
+import tomllib
+
+import numpy as np
+
+from .. import decks, render, runner, spec as specification
+from ..kit import Kit
+from ..model import inputs as model_inputs
+from ..sizing import discharge, tables
+from . import comparator, prediction, report, stimulus
+from .waveform import error_pct, read_columns
+
+SIZING = "design/sizing.toml"
+CELLS  = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator", "dlsar_delay_line", "dlsar_discharge_driver")
+
+# step 1 (Vr = Vref / 2), where the steps are largest, at the issue's two ratios
+CASES = (("wide", 1.33), ("narrow", 1.02))
+STEP  = 1
+
+# the comparator bench's code for the extracted cell at tt and 27 C
+CODE = 68
+
+STEP_PS     = comparator.STEP_PS
+MAX_STEP_PS = comparator.MAX_PS
+EDGE_PS     = comparator.EDGE_PS
+PASSIVE_NS  = 10.0
+# vcom low for this long in phase two ends the run as a stop; the longest cycle must
+# be well within it, or a slow cycle reads as a stop
+QUIET_NS    = 8.0
+# a loop cycle is held to this as an upper bound of the run's length
+CYCLE_BOUND_NS = 4.0
+
+# waveform columns: vcin, vcrb, vcom, en_b, out, accelerate, supply, quiet, timeout
+COLUMNS = 9
+
+
+def set_bits(number):
+    return [bit for bit in range(number.bit_length()) if number >> bit & 1]
+
+
+def timing(timeout):
+    """Phase-two start, loop start and the run's end in ns."""
+    phase_start = stimulus.ready()
+    loop_start = phase_start + PASSIVE_NS
+    return phase_start, loop_start, loop_start + (timeout + 2) * CYCLE_BOUND_NS + QUIET_NS
+
+
+def deck(header, netlists, sizing, vdd, vi, vr, threshold, timeout, code=CODE, accelerate=True):
+    """One active subtraction from plates at Vi and Vr through the drawn loop; the counter
+    raises accelerate at pulse threshold and ends the run at pulse timeout."""
+    bits = int(sizing["comparator"]["trim_bits"])
+    for name, value in (("threshold", threshold), ("timeout", timeout)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise ValueError(f"loop: {name} must be a whole number of pulses, not {value!r}")
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"loop: code {code} is not one of {2 ** bits}")
+    phase_start, loop_start, stop = timing(timeout)
+    phi, phi_b = stimulus.phases(vdd, phase_start, stop + 1.0 - phase_start, stop + 2.0)
+    edge = stimulus.EDGE_NS
+    return decks.render(
+        "discharge_loop", header=header, netlists=list(netlists), vdd=vdd, vi=vi, vr=vr, code=code,
+        plates={"vcin": vi, "vrbb": 0.0, "vrbt": vr, "vcix": 0.0}, phi=phi, phi_b=phi_b,
+        force=stimulus.held(phase_start - prediction.RELEASE_NS, stop + 2.0, vdd),
+        phase_two=[(0.0, 0.0), (phase_start, 0.0), (phase_start + edge, vdd), (stop + 2.0, vdd)],
+        phase_two_late=[(0.0, 0.0), (loop_start, 0.0), (loop_start + edge, vdd), (stop + 2.0, vdd)],
+        phase_start=phase_start, bits=list(range(bits)),
+        trim_ports=" ".join(f"trim{bit}" for bit in reversed(range(bits))),
+        threshold=threshold, timeout=timeout, threshold_bits=set_bits(threshold), timeout_bits=set_bits(timeout),
+        counter_bits=max(threshold, timeout).bit_length(), accelerate=accelerate, quiet_ns=QUIET_NS,
+        edge_ps=EDGE_PS, step_ps=STEP_PS, max_step_ps=MAX_STEP_PS, stop_ns=stop)
+
+
+# ------------------------------------------------------------------------------
+# Reading the waveform
+# ------------------------------------------------------------------------------
+def crossings(times, values, level, rising):
+    """Interpolated times at which values cross level in the given sense."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def analyse(table, vdd, lsb, loop_start_ns):
+    """Pulses, cycle, on-time, soft start, last step, time and energy of one run.
+
+    A run that ends on the time-out, or whose vcom has not been low for the quiet time at
+    its end, is a time-out and gives no step."""
+    if table.ndim != 2 or table.shape[1] < 2 * COLUMNS or table.shape[0] < 10:
+        raise runner.SimulationError(f"loop: a waveform of {table.shape} values, not {COLUMNS} signals")
+    times = table[:, 0]
+    vcin, vcrb, vcom, en_b = (table[:, 2 * index + 1] for index in range(4))
+    accelerate, supply, quiet, timeout = (table[:, 2 * index + 1] for index in range(5, 9))
+    if not np.all(np.isfinite(table)) or not np.all(np.diff(times) > 0):
+        raise runner.SimulationError("loop: the waveform is garbled")
+    half, start = vdd / 2, loop_start_ns * 1e-9
+
+    rises = crossings(times, vcom, half, True)
+    falls = crossings(times, vcom, half, False)
+    rises, falls = rises[rises > start], falls[falls > start]
+    if timeout[-1] > half:
+        return {"timed_out": True, "pulses": len(rises)}
+    if quiet[-1] < 1.0:
+        raise runner.SimulationError("loop: the run ended neither on a stop nor on its time-out")
+    if len(rises) < 2 or len(falls) != len(rises):
+        raise runner.SimulationError(f"loop: {len(rises)} rises and {len(falls)} falls of vcom before the stop")
+    if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise runner.SimulationError("loop: the edges of vcom do not alternate")
+
+    # soft start: phase two's late edge to the comparator's first enable
+    enables = crossings(times, en_b, half, False)
+    enables = enables[enables > start]
+    if not len(enables):
+        raise runner.SimulationError("loop: the comparator was never enabled")
+
+    # last step: Crb before the last pulse and when the stop is read
+    before = np.interp(rises[-1], times, vcrb)
+    after = vcrb[-1]
+    inside = (times >= rises[0]) & (times <= rises[-1])
+    energy = np.trapezoid(supply[inside], times[inside]) * vdd
+    cycles = np.diff(rises)
+    accelerated = crossings(times, accelerate, half, True)
+    widths = falls - rises
+    boosted = rises > accelerated[0] if len(accelerated) else np.zeros(len(rises), dtype=bool)
+    return {
+        "timed_out":      False,
+        "pulses":         len(rises),
+        "cycle_ns":       float(cycles.max()) * 1e9,
+        "mean_cycle_ns":  float(cycles.mean()) * 1e9,
+        "on_ns":          float(np.mean(widths[~boosted])) * 1e9,
+        "accelerated_on_ns": float(np.mean(widths[boosted])) * 1e9 if boosted.any() else None,
+        "soft_start_ns":  float(enables[0] - start) * 1e9,
+        "last_step_lsb":  float(before - after) / lsb,
+        "stop_vcrb_mv":   float(after) * 1e3,
+        "stop_vcin_mv":   float(vcin[-1]) * 1e3,
+        "time_ns":        float(falls[-1] - start) * 1e9,
+        "energy_fj":      float(energy / len(cycles)) * 1e15,
+        "accelerated_at": int(np.sum(~boosted)) if boosted.any() else None,
+    }
+
+
+def worst(results, key):
+    """The largest of a figure over the runs that stopped, and its case."""
+    stopped = {name: result for name, result in results.items() if not result["timed_out"]}
+    if not stopped:
+        raise runner.SimulationError(f"loop: no run stopped, so there is no {key}")
+    name = max(stopped, key=lambda case: stopped[case][key])
+    return stopped[name][key], name
+
+
+# ------------------------------------------------------------------------------
+# Discharge law against the run
+# ------------------------------------------------------------------------------
+LV_NMOS = "sg13_lv_nmos"
+
+
+def resistances(lookup, spec, sizing, drop):
+    """Large-signal resistance of the drawn S6, and of S6 beside the S7 pair, their gates
+    at the supply, with drop across."""
+    driver = sizing["discharge_driver"]
+    s6 = lookup("id", driver["s6_l_um"], driver["s6_w_um"], spec.vdd, drop, 0.0)
+    # each device of the series pair takes about half the drop
+    s7 = lookup("id", driver["s6_l_um"], driver["s7_w_um"], spec.vdd, drop / 2, 0.0)
+    if not (s6 > 0 and s7 > 0):
+        raise runner.SimulationError("loop: S6 or S7 conducts no current in the tables")
+    return drop / s6, drop / (s6 + s7)
+
+
+def law(spec, sizing, array, lookup, result, vi, vr):
+    """Pulses and time of the subtraction by the settled law, at the run's on-times, soft
+    start and mean cycle and the loop design's threshold. S6 discharges Cix from Vcin +
+    Vcrb, which falls from the passive share's level to the residue, so its resistance is
+    read with the mean of the two across it."""
+    cin, crb, cix = (array[key] * 1e-15 for key in ("cin_ff", "crb_closed_ff", "cix_ff"))
+    vcin, vcrb = discharge.passive_state(vi, vr, array["cp_ff"] / array["cin_ff"])
+    r_s6, r_accelerated = resistances(lookup, spec, sizing, (vcin + vcrb + vi - vr) / 2)
+    step = discharge.fraction_settled(result["on_ns"], r_s6, cin, crb, cix)
+    accelerated_ns = result["accelerated_on_ns"] or result["on_ns"]
+    strength = discharge.fraction_settled(accelerated_ns, r_accelerated, cin, crb, cix) / step
+    ratio = (array["cin_ff"] + array["cp_ff"]) / array["crb_closed_ff"]
+    stop = discharge.subtraction(vi, vr, step, strength, int(sizing["loop"]["threshold"]), result["mean_cycle_ns"],
+                                 ratio=ratio, parasitic=array["cp_ff"] / array["cin_ff"])
+    return {"pulses": stop.pulses, "time_ns": result["soft_start_ns"] + stop.time_ns, "fraction": step,
+            "strength": strength}
+
+
+def prediction_error(predicted, result):
+    """The larger error of the law's pulse count and time against one run that stopped."""
+    if result["timed_out"]:
+        raise runner.SimulationError("loop: a run that timed out has no pulse count to compare")
+    return max(error_pct(predicted["pulses"], result["pulses"]), error_pct(predicted["time_ns"], result["time_ns"]))
+
+
+def read_array(path=model_inputs.INPUTS):
+    try:
+        array = tomllib.loads(path.read_text())["array"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise runner.SimulationError(f"loop: no array in {path}: {error}") from None
+    missing = [key for key in ("cin_ff", "cix_ff", "cp_ff", "crb_closed_ff") if not array.get(key, 0) > 0]
+    if missing:
+        raise runner.SimulationError(f"loop: {path} has no {', '.join(missing)}")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def main(environment=None):
+    setup = prediction.Setup(environment)
+    spec = specification.read()
+    sizing = render.read_sizing(SIZING)
+    kit = Kit(spec.kit)
+    loop = sizing["loop"]
+    threshold, timeout = int(loop["threshold"]), int(loop["timeouts"][STEP - 1])
+    vr = spec.vref / 2 ** STEP
+    _, loop_start, _ = timing(timeout)
+
+    folder = setup.folder / "loop"
+    jobs = [(deck(setup.header, [setup.netlist], sizing, setup.vdd, ratio * vr, vr, threshold, timeout),
+             folder / name, ["end_ns"]) for name, ratio in CASES]
+    runner.run_many(kit, jobs)
+    results = {}
+    for (name, _), (_, run_folder, _) in zip(CASES, jobs):
+        results[name] = analyse(read_columns(run_folder / "loop.txt", COLUMNS), setup.vdd, spec.lsb, loop_start)
+        print(f"loop: {name}: {results[name]}", file=sys.stderr)
+
+    figures = {}
+    late = [name for name, result in results.items() if result["timed_out"]]
+    if late:
+        print(f"loop: {', '.join(late)} ran into the time-out of {timeout} pulses; no step is given for them",
+              file=sys.stderr)
+    if len(late) < len(results):
+        figures["cycle_ns"] = worst(results, "cycle_ns")[0]
+        figures["last_step_lsb"] = worst(results, "last_step_lsb")[0]
+        figures["soft_start_ns"] = worst(results, "soft_start_ns")[0]
+        figures["on_ns"] = worst(results, "on_ns")[0]
+        figures["energy_fj"] = worst(results, "energy_fj")[0]
+        for name, result in results.items():
+            if not result["timed_out"]:
+                figures[f"{name}_pulses"] = result["pulses"]
+                figures[f"{name}_time_ns"] = result["time_ns"]
+    figures["timeouts"] = len(late)
+
+    # the law at this corner against every run that stopped
+    lookup = tables.Lookup(tables.load(LV_NMOS, setup.process, setup.temp))
+    array = read_array()
+    errors = []
+    for name, ratio in CASES:
+        if not results[name]["timed_out"]:
+            predicted = law(spec, sizing, array, lookup, results[name], ratio * vr, vr)
+            errors.append(prediction_error(predicted, results[name]))
+            print(f"loop: {name}: law {predicted}", file=sys.stderr)
+    if errors:
+        figures["discharge_error_pct"] = max(errors)
+    if not math.isfinite(sum(figures.values())):
+        raise runner.SimulationError("loop: a figure is not a number")
+    report(figures)
