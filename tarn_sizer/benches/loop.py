@@ -240,6 +240,9 @@ def main(environment=None):
         figures["soft_start_ns"] = worst(results, "soft_start_ns")[0]
         figures["on_ns"] = worst(results, "on_ns")[0]
         figures["energy_fj"] = worst(results, "energy_fj")[0]
+        # where Crb stands at the stop, which an extra pulse after the balance moves by more than a step
+        figures["stop_lsb"] = max(abs(result["stop_vcrb_mv"]) for result in results.values()
+                                  if not result["timed_out"]) * 1e-3 / spec.lsb
         for name, result in results.items():
             if not result["timed_out"]:
                 figures[f"{name}_pulses"] = result["pulses"]

@@ -337,15 +337,15 @@ def effective_on(on_ns, edge_ns, vth, vdd, points=4001):
 
 def quarter_driver(spec, inputs, outcome):
     """The designed loop with the S6 driver cut to a quarter of its width, at ss: the gate
-    edge four times slower, so the on-time that S6 gets falls and the fraction with its
-    square, and the part of the loop outside the comparator four times longer. The
+    edge four times slower, so the on-time that S6 gets falls and the settled fraction
+    with it, and the part of the loop outside the comparator four times longer. The
     time-outs stay as designed."""
     loop, pick, final = spec.loop, outcome["pick"], outcome["final"]
     on_ns, by_corner, _ = outcome["fractions"][pick.fraction]
     edge = loop["edge_share"] * on_ns
     nominal = effective_on(on_ns, edge, loop["s6_vth_v"], spec.vdd)
     weak = effective_on(on_ns, 4 * edge, loop["s6_vth_v"], spec.vdd)
-    ratio = (weak / nominal) ** 2
+    ratio = weak / nominal
     cycle = pick.cycle_ns - loop["outside_ns"] + 4 * loop["outside_ns"]
     weak_pick = dataclasses.replace(pick, cycle_ns=cycle)
     comparator = pick.comparator(inputs.comparator)

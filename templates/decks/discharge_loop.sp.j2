@@ -8,10 +8,6 @@
 .include {{ netlist }}
 {% endfor %}
 
-* The run starts from an operating point, so that the comparator's bias and trim
-* gates start settled. Direct iteration never finds it and is skipped.
-.option noopiter
-
 {{ cells.subtraction() -}}
 {{ cells.sources({"vra": vr, "avdd": vdd, "avss": 0.0}) -}}
 * the loop cells on a supply of their own, for the energy of a cycle
@@ -32,7 +28,10 @@ sforce_{{ node }}  {{ node }}  force_{{ node }}  hold_on  0  benchswitch
 {{ cells.pwl("phi0_b", phi_b) -}}
 {{ cells.pwl("phi1", phi) -}}
 {{ cells.pwl("phi1_b", phi_b) -}}
-.ic{% for node, level in plates.items() %} v({{ node }})={{ level|g(6) }}{% endfor %} v(quiet)=0
+* The comparator, driver and delay line form a loop whose operating point ngspice
+* does not find at ff and ss at -40 C, so the run starts from these levels and
+* the rest at ground; the comparator's bias settles while the boosters toggle.
+.ic{% for node, level in plates.items() %} v({{ node }})={{ level|g(6) }}{% endfor %} v(quiet)=0 v(en_b)={{ vdd|g }} v(vcom)=0 v(out)={{ vdd|g }}
 
 
 * ------------------------------------------------------------------------------
@@ -88,7 +87,7 @@ bquiet  0  quiet  i = (v(vcom) < {{ (vdd / 2)|g }} && v(phi2_late) > {{ (vdd / 2
 save v(vcin) v(vrbb) v(vrbt) v(vcix) v(vcom) v(en_b) v(out) v(accelerate) v(phi2_late) i(vloop) v(quiet) v(timeout)
 stop when v(quiet) > 1
 stop when v(timeout) > {{ (vdd / 2)|g }}
-tran {{ step_ps|g }}p {{ stop_ns|g(9) }}n 0 {{ max_step_ps|g }}p
+tran {{ step_ps|g }}p {{ stop_ns|g(9) }}n 0 {{ max_step_ps|g }}p uic
 let vcrb = v(vrbt) - v(vrbb)
 let supply = -i(vloop)
 wrdata loop.txt v(vcin) vcrb v(vcom) v(en_b) v(out) v(accelerate) supply v(quiet) v(timeout)

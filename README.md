@@ -20,7 +20,7 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | step | does |
 |---|---|
 | `make tables` (`tarn-sizer tables`) | sweeps the gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ff and ss and -40, 27 and 85 C into build/tables |
-| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch and comparator trim candidate with its figures, the choice, the comparator's noise from one .noise run, and the subtraction loop designed in the search model from design/model_inputs.toml, with every loop candidate it weighed |
+| `make size` (`tarn-sizer size`) | writes design/sizing.toml from design/dlsar.toml and the tables: every switch and comparator trim candidate with its figures, the choice, the comparator's noise from one .noise run, the subtraction loop designed in the search model from design/model_inputs.toml with every loop candidate it weighed, the delay line and S6 driver drawn for it, and the phase-two budget of each step with the analog power and wake-up estimates |
 | `tarn-sizer benches` | runs the sizing's own ngspice benches on the schematic and prints each prediction beside its simulation |
 | `tarn-sizer deck NAME --corner C --temp T` | writes one bench deck and its run folder under build/decks, to be run by hand |
 | `tarn-sizer netlists` | renders netlist/ from templates/ and design/sizing.toml |
@@ -30,8 +30,8 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 | `python -m tarn_sizer.benches.stops` | outside CI: runs one active subtraction of the extracted cells with the comparator's noise on, an S6 pulsed by a bench source from the comparator's decision, over 100 seeds, and writes where it stops into build/stops (sizing note, Section 8, gives the options of the recorded run) |
 | `make benchmark` | builds the tables into a scratch folder and prints their CPU and wall time, then runs each signoff bench once at tt and 27 C (the comparator also in two mismatch samples) and prints the CPU seconds of each run, then times one figure set of the search model and a 40-seed Monte Carlo beside one transistor-level subtraction window |
 
-`tarn-sizer prediction`, `tarn-sizer hold` and `tarn-sizer comparator` are benches that signoff
-starts; they need signoff's environment. The hold bench samples and holds through S0 and S1 and
+`tarn-sizer prediction`, `tarn-sizer hold`, `tarn-sizer comparator` and `tarn-sizer loop` are
+benches that signoff starts; they need signoff's environment. The hold bench samples and holds through S0 and S1 and
 their gate boosters on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1,
 switch_settling_s0 and switch_settling_s1. The comparator bench runs the trim search on the
 extracted dlsar_comparator with its noise source on, then measures the residual offset at every
@@ -39,7 +39,11 @@ level from 0 to 0.6 V, the decision time and the energy of one loop cycle, the n
 decision from independent first decisions and the memory between a first and a second decision,
 and gives the rows comparator_offset, comparator_delay, comparator_energy, comparator_noise,
 comparator_memory, trim_search_ns and the stretch row comparator_offset_carried. It writes the residual against level into its run folder as
-offset_curve.csv, for the behavioural model.
+offset_curve.csv, for the behavioural model. The loop bench runs one active subtraction at step 1
+(Vi/Vr of 1.33 and 1.02) through the extracted comparator, delay line and S6 driver on the
+extracted array, with a counter of S6's pulses standing in for the sequencer's acceleration and
+time-out, and gives the rows loop_cycle, last_step and discharge_prediction, with the soft start,
+the on-time of S6 and the energy of a loop cycle beside them.
 
 Every deck that the tool runs is rendered from a template in templates/decks, and
 `tarn-sizer deck` writes any of them with the `.spiceinit` that the tool's runs use. The decks of
