@@ -176,3 +176,29 @@ def test_s7_at_the_least_width_where_s6_suffices():
     assert loop_cells.s7_width(linear, VDD, 0.3, 0.5, 0.5e-3, 0.3) == 0.3
     # S6 gives 0.6 mS; 0.4 mS more needs a series pair of twice 0.2 um at 0.5 um
     assert loop_cells.s7_width(linear, VDD, 0.3, 0.5, 1.0e-3, 0.15) == pytest.approx(0.4)
+
+
+def test_effective_on_time_of_square_pulses_is_their_width():
+    table = waveform(pulses=6, accelerate_at=3)
+    ns = table[:, 0] * 1e9
+    # the accelerated pulses drawn twice as long
+    for index in range(3, 6):
+        rise = START + 1.0 + index * 2.0 + 0.1
+        table[(ns >= rise) & (ns < rise + 0.6), 5] = VDD
+    full = lambda gate: np.where(gate > VDD / 2, 1.0, 0.0)
+    normal, accelerated = loop.effective_on(table, VDD, START, 3, full)
+    assert normal == pytest.approx(0.3, abs=0.03)
+    assert accelerated == pytest.approx(0.6, abs=0.03)
+    # half the conductance over the whole pulse halves it
+    normal, _ = loop.effective_on(table, VDD, START, 3, lambda gate: 0.5 * full(gate))
+    assert normal == pytest.approx(0.15, abs=0.02)
+    assert loop.effective_on(waveform(), VDD, START, None, full)[1] is None
+
+
+def test_gate_weight_rises_to_one_at_the_supply():
+    sizing = {"discharge_driver": {"s6_w_um": 0.3, "s6_l_um": 0.84}}
+    lookup = lambda _, length, width, gate, drop, bulk: max(gate - 0.4, 0.0) * width / length
+    weight = loop.gate_weight(lookup, sizing, VDD, 0.05)
+    assert weight(np.array([0.0, 0.2, 0.4, 0.8, VDD])) == pytest.approx([0.0, 0.0, 0.0, 0.5, 1.0])
+    with pytest.raises(SimulationError, match="no current"):
+        loop.gate_weight(lambda *arguments: 0.0, sizing, VDD, 0.05)

@@ -157,6 +157,12 @@ def worst(results, key):
 # Discharge law against the run
 # ------------------------------------------------------------------------------
 LV_NMOS = "sg13_lv_nmos"
+# S6's gate levels read off the tables, and the spans before the first pulse and after
+# the last that count in their on-times
+LOWEST_GATE_V = 0.3
+GATE_POINTS   = 46
+LEAD_NS       = 0.3
+TAIL_NS       = 1.0
 
 
 def resistances(lookup, spec, sizing, drop):
@@ -171,22 +177,58 @@ def resistances(lookup, spec, sizing, drop):
     return drop / s6, drop / (s6 + s7)
 
 
-def law(spec, sizing, array, lookup, result, vi, vr):
-    """Pulses and time of the subtraction by the settled law, at the run's on-times, soft
-    start and mean cycle and the loop design's threshold. S6 discharges Cix from Vcin +
-    Vcrb, which falls from the passive share's level to the residue, so its resistance is
-    read with the mean of the two across it."""
+def gate_weight(lookup, sizing, vdd, drop):
+    """S6's conductance against its gate voltage, over its conductance at the supply;
+    none below the lowest gate level of the tables."""
+    driver = sizing["discharge_driver"]
+    levels = np.linspace(LOWEST_GATE_V, vdd, GATE_POINTS)
+    current = np.array([lookup("id", driver["s6_l_um"], driver["s6_w_um"], level, drop, 0.0) for level in levels])
+    if not current[-1] > 0:
+        raise runner.SimulationError("loop: S6 conducts no current in the tables")
+    levels, share = np.concatenate([[0.0], levels]), np.concatenate([[0.0], np.clip(current / current[-1], 0, None)])
+    return lambda gate: np.interp(gate, levels, share)
+
+
+def effective_on(table, vdd, loop_start_ns, accelerated_at, weight):
+    """The on-times of S6 before and after acceleration, each pulse's integral of
+    weight(vcom) between the midpoints of the gaps around it; the accelerated one is
+    None where no pulse was accelerated."""
+    times, vcom = table[:, 0], table[:, 5]
+    start = loop_start_ns * 1e-9
+    rises = crossings(times, vcom, vdd / 2, True)
+    falls = crossings(times, vcom, vdd / 2, False)
+    rises, falls = rises[rises > start], falls[falls > start]
+    if not len(rises) or len(falls) != len(rises):
+        raise runner.SimulationError("loop: no whole pulses of vcom to weigh")
+    edges = np.concatenate([[rises[0] - LEAD_NS * 1e-9], (falls[:-1] + rises[1:]) / 2, [falls[-1] + TAIL_NS * 1e-9]])
+    shares = weight(vcom)
+    area = np.concatenate([[0.0], np.cumsum((shares[1:] + shares[:-1]) / 2 * np.diff(times))])
+    pulses = np.diff(np.interp(edges, times, area)) * 1e9
+    count = accelerated_at or len(rises)
+    return float(pulses[:count].mean()), (float(pulses[count:].mean()) if count < len(rises) else None)
+
+
+def law(spec, sizing, array, lookup, result, table, loop_start_ns, vi, vr):
+    """Pulses and time of the subtraction by the settled law, at the run's soft start and
+    mean cycle and the loop design's threshold. S6 discharges Cix from Vcin + Vcrb, which
+    falls from the passive share's level to the residue, so its resistance is read with
+    the mean of the two across it, and its on-time is the run's gate waveform weighed by
+    its conductance at each gate level, because the slow edges of vcom leave it conducting
+    for less than the time at half the supply."""
     cin, crb, cix = (array[key] * 1e-15 for key in ("cin_ff", "crb_closed_ff", "cix_ff"))
     vcin, vcrb = discharge.passive_state(vi, vr, array["cp_ff"] / array["cin_ff"])
-    r_s6, r_accelerated = resistances(lookup, spec, sizing, (vcin + vcrb + vi - vr) / 2)
-    step = discharge.fraction_settled(result["on_ns"], r_s6, cin, crb, cix)
-    accelerated_ns = result["accelerated_on_ns"] or result["on_ns"]
+    drop = (vcin + vcrb + vi - vr) / 2
+    r_s6, r_accelerated = resistances(lookup, spec, sizing, drop)
+    on_ns, accelerated_ns = effective_on(table, spec.vdd, loop_start_ns, result["accelerated_at"],
+                                         gate_weight(lookup, sizing, spec.vdd, drop))
+    step = discharge.fraction_settled(on_ns, r_s6, cin, crb, cix)
+    accelerated_ns = accelerated_ns or on_ns
     strength = discharge.fraction_settled(accelerated_ns, r_accelerated, cin, crb, cix) / step
     ratio = (array["cin_ff"] + array["cp_ff"]) / array["crb_closed_ff"]
     stop = discharge.subtraction(vi, vr, step, strength, int(sizing["loop"]["threshold"]), result["mean_cycle_ns"],
                                  ratio=ratio, parasitic=array["cp_ff"] / array["cin_ff"])
     return {"pulses": stop.pulses, "time_ns": result["soft_start_ns"] + stop.time_ns, "fraction": step,
-            "strength": strength}
+            "strength": strength, "on_ns": on_ns}
 
 
 def prediction_error(predicted, result):
@@ -224,9 +266,10 @@ def main(environment=None):
     jobs = [(deck(setup.header, [setup.netlist], sizing, setup.vdd, ratio * vr, vr, threshold, timeout),
              folder / name, ["end_ns"]) for name, ratio in CASES]
     runner.run_many(kit, jobs)
-    results = {}
+    results, waveforms = {}, {}
     for (name, _), (_, run_folder, _) in zip(CASES, jobs):
-        results[name] = analyse(read_columns(run_folder / "loop.txt", COLUMNS), setup.vdd, spec.lsb, loop_start)
+        waveforms[name] = read_columns(run_folder / "loop.txt", COLUMNS)
+        results[name] = analyse(waveforms[name], setup.vdd, spec.lsb, loop_start)
         print(f"loop: {name}: {results[name]}", file=sys.stderr)
 
     figures = {}
@@ -255,7 +298,7 @@ def main(environment=None):
     errors = []
     for name, ratio in CASES:
         if not results[name]["timed_out"]:
-            predicted = law(spec, sizing, array, lookup, results[name], ratio * vr, vr)
+            predicted = law(spec, sizing, array, lookup, results[name], waveforms[name], loop_start, ratio * vr, vr)
             errors.append(prediction_error(predicted, results[name]))
             print(f"loop: {name}: law {predicted}", file=sys.stderr)
     if errors:
