@@ -81,6 +81,28 @@ class Kit:
             raise KitError(f"section {name!r} is not in the kit's {library}")
         return f".lib {self.models / library} {name}"
 
+    def cap_scale(self, section):
+        """Area capacitance of a cornerCAP section over that of cap_typ, from the kit's
+        cap_carea of each."""
+        path = self.models / "cornerCAP.lib"
+        text = path.read_text()
+
+        def area(name):
+            block = re.search(rf"(?ims)^\.lib\s+{re.escape(name)}\s*$(.*?)^\.endl", text)
+            value = block and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE+\-*]+)\s*$", block.group(1))
+            if not value:
+                raise KitError(f"no cap_carea in section {name!r} of the kit's cornerCAP.lib")
+            factors = value.group(1).split("*")
+            try:
+                product = 1.0
+                for factor in factors:
+                    product *= float(factor)
+            except ValueError:
+                raise KitError(f"cap_carea of {name!r} is not a product of numbers: {value.group(1)}") from None
+            return product
+
+        return area(section) / area("cap_typ")
+
     def model_lines(self, corner, mismatch=False, thick=False):
         """.lib lines of a corner; thick adds the thick-oxide devices of cornerMOShv."""
         if corner.process not in PROCESSES:

@@ -1,10 +1,13 @@
 # ==============================================================================
 # test_loop_bench.py    loop bench reader, picks and discharge law
 # ==============================================================================
+import math
+
 import numpy as np
 import pytest
 
 from tarn_sizer import render
+from tarn_sizer.kit import KitError
 from tarn_sizer.benches import loop
 from tarn_sizer.runner import SimulationError
 from tarn_sizer.sizing import discharge, loop_cells
@@ -202,3 +205,46 @@ def test_gate_weight_rises_to_one_at_the_supply():
     assert weight(np.array([0.0, 0.2, 0.4, 0.8, VDD])) == pytest.approx([0.0, 0.0, 0.0, 0.5, 1.0])
     with pytest.raises(SimulationError, match="no current"):
         loop.gate_weight(lambda *arguments: 0.0, sizing, VDD, 0.05)
+
+
+def test_settled_subtraction_by_hand():
+    # 1 uA for 1 ns out of Cix takes 1 fC; a third of it stays off each of the 1 pF plates
+    stop = discharge.settled_subtraction(0.9, 0.6, lambda level: 1e-6, lambda level: 4e-6, 1.0, 1.0, 2, 2.0,
+                                         1e-12, 1e-12, 1e-12)
+    vcin, vcrb = discharge.passive_state(0.9, 0.6)
+    assert vcrb == pytest.approx(0.1)
+    # two pulses of 1/3 mV, then pulses of 4/3 mV until Crb is empty
+    expected = 2 + math.ceil((0.1 - 2e-3 / 3) / (4e-3 / 3))
+    assert stop.pulses == expected
+    assert stop.time_ns == pytest.approx(2.0 * expected)
+    assert stop.last_step_v == pytest.approx(4e-3 / 3)
+    assert -4e-3 / 3 < stop.overshoot_v <= 0
+
+
+def test_settled_subtraction_that_never_stops_is_a_time_out():
+    with pytest.raises(discharge.DischargeTimeout, match="time-out"):
+        discharge.settled_subtraction(0.9, 0.6, lambda level: 1e-12, lambda level: 1e-12, 0.1, 0.1, 80, 2.0,
+                                      1e-12, 1e-12, 1e-12, limit=1000)
+    with pytest.raises(discharge.DischargeError, match="no charge"):
+        discharge.settled_subtraction(0.9, 0.6, lambda level: 0.0, lambda level: 0.0, 0.1, 0.1, 80, 2.0,
+                                      1e-12, 1e-12, 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Capacitor corner
+# ------------------------------------------------------------------------------
+def test_capacitor_corner_of_a_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.lib /kit/cornerMOSlv.lib mos_ff\n.lib /kit/cornerCAP.lib cap_bcs_mismatch\n")
+    assert loop.capacitor_section(header) == "cap_bcs"
+    header.write_text("* no capacitor corner\n.lib /kit/cornerMOSlv.lib mos_ff\n")
+    with pytest.raises(SimulationError, match="0 capacitor corners"):
+        loop.capacitor_section(header)
+
+
+def test_capacitor_scale_of_the_kit(kit):
+    assert kit.cap_scale("cap_bcs") == pytest.approx(0.9)
+    assert kit.cap_scale("cap_wcs") == pytest.approx(1.1)
+    assert kit.cap_scale("cap_typ") == 1.0
+    with pytest.raises(KitError, match="cap_carea"):
+        kit.cap_scale("cap_nokit")

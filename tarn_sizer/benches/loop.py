@@ -2,8 +2,10 @@
 # loop.py    active subtraction through the drawn loop cells
 # ==============================================================================
 import math
+import re
 import sys
 import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -161,20 +163,22 @@ LV_NMOS = "sg13_lv_nmos"
 # the last that count in their on-times
 LOWEST_GATE_V = 0.3
 GATE_POINTS   = 46
+DROP_STEP_V   = 0.005
+DROP_POINTS   = 240
 LEAD_NS       = 0.3
 TAIL_NS       = 1.0
 
 
-def resistances(lookup, spec, sizing, drop):
-    """Large-signal resistance of the drawn S6, and of S6 beside the S7 pair, their gates
-    at the supply, with drop across."""
+def currents(lookup, sizing, vdd):
+    """S6's current, and S6's with the S7 pair beside it, against the drop across them,
+    their gates at the supply; each device of the pair takes half the drop."""
     driver = sizing["discharge_driver"]
-    s6 = lookup("id", driver["s6_l_um"], driver["s6_w_um"], spec.vdd, drop, 0.0)
-    # each device of the series pair takes about half the drop
-    s7 = lookup("id", driver["s6_l_um"], driver["s7_w_um"], spec.vdd, drop / 2, 0.0)
-    if not (s6 > 0 and s7 > 0):
+    drops = np.linspace(DROP_STEP_V, vdd, DROP_POINTS)
+    s6 = np.array([lookup("id", driver["s6_l_um"], driver["s6_w_um"], vdd, drop, 0.0) for drop in drops])
+    s7 = np.array([lookup("id", driver["s6_l_um"], driver["s7_w_um"], vdd, drop / 2, 0.0) for drop in drops])
+    if not (np.all(s6 > 0) and np.all(s7 > 0)):
         raise runner.SimulationError("loop: S6 or S7 conducts no current in the tables")
-    return drop / s6, drop / (s6 + s7)
+    return (lambda drop: float(np.interp(drop, drops, s6))), (lambda drop: float(np.interp(drop, drops, s6 + s7)))
 
 
 def gate_weight(lookup, sizing, vdd, drop):
@@ -208,27 +212,25 @@ def effective_on(table, vdd, loop_start_ns, accelerated_at, weight):
     return float(pulses[:count].mean()), (float(pulses[count:].mean()) if count < len(rises) else None)
 
 
-def law(spec, sizing, array, lookup, result, table, loop_start_ns, vi, vr):
+def law(spec, sizing, array, lookup, result, table, loop_start_ns, vi, vr, scale=1.0):
     """Pulses and time of the subtraction by the settled law, at the run's soft start and
-    mean cycle and the loop design's threshold. S6 discharges Cix from Vcin + Vcrb, which
-    falls from the passive share's level to the residue, so its resistance is read with
-    the mean of the two across it, and its on-time is the run's gate waveform weighed by
-    its conductance at each gate level, because the slow edges of vcom leave it conducting
-    for less than the time at half the supply."""
-    cin, crb, cix = (array[key] * 1e-15 for key in ("cin_ff", "crb_closed_ff", "cix_ff"))
+    mean cycle and the loop design's threshold. Each pulse takes S6's current from the
+    tables at Vcin + Vcrb, and its on-time is the run's gate waveform weighed by S6's
+    conductance at each gate level, because the slow edges of vcom leave it conducting
+    for less than the time at half the supply. The plates are the extracted array's,
+    times scale, the area capacitance of the run's capacitor corner over the typical."""
+    cin, crb, cix = (array[key] * 1e-15 * scale for key in ("cin_ff", "crb_closed_ff", "cix_ff"))
     vcin, vcrb = discharge.passive_state(vi, vr, array["cp_ff"] / array["cin_ff"])
     drop = (vcin + vcrb + vi - vr) / 2
-    r_s6, r_accelerated = resistances(lookup, spec, sizing, drop)
     on_ns, accelerated_ns = effective_on(table, spec.vdd, loop_start_ns, result["accelerated_at"],
                                          gate_weight(lookup, sizing, spec.vdd, drop))
-    step = discharge.fraction_settled(on_ns, r_s6, cin, crb, cix)
-    accelerated_ns = accelerated_ns or on_ns
-    strength = discharge.fraction_settled(accelerated_ns, r_accelerated, cin, crb, cix) / step
+    current, accelerated_current = currents(lookup, sizing, spec.vdd)
     ratio = (array["cin_ff"] + array["cp_ff"]) / array["crb_closed_ff"]
-    stop = discharge.subtraction(vi, vr, step, strength, int(sizing["loop"]["threshold"]), result["mean_cycle_ns"],
-                                 ratio=ratio, parasitic=array["cp_ff"] / array["cin_ff"])
-    return {"pulses": stop.pulses, "time_ns": result["soft_start_ns"] + stop.time_ns, "fraction": step,
-            "strength": strength, "on_ns": on_ns}
+    stop = discharge.settled_subtraction(vi, vr, current, accelerated_current, on_ns, accelerated_ns or on_ns,
+                                         int(sizing["loop"]["threshold"]), result["mean_cycle_ns"], cin, crb, cix,
+                                         ratio=ratio, parasitic=array["cp_ff"] / array["cin_ff"])
+    return {"pulses": stop.pulses, "time_ns": result["soft_start_ns"] + stop.time_ns, "on_ns": on_ns,
+            "accelerated_on_ns": accelerated_ns}
 
 
 def prediction_error(predicted, result):
@@ -236,6 +238,14 @@ def prediction_error(predicted, result):
     if result["timed_out"]:
         raise runner.SimulationError("loop: a run that timed out has no pulse count to compare")
     return max(error_pct(predicted["pulses"], result["pulses"]), error_pct(predicted["time_ns"], result["time_ns"]))
+
+
+def capacitor_section(header):
+    """The cornerCAP section that a signoff header takes, without its mismatch suffix."""
+    found = re.findall(r"(?im)^\.lib\s+\S*cornerCAP\.lib\s+(\w+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise runner.SimulationError(f"loop: {header} takes {len(found)} capacitor corners, not one")
+    return found[0].removesuffix("_mismatch")
 
 
 def read_array(path=model_inputs.INPUTS):
@@ -294,11 +304,13 @@ def main(environment=None):
 
     # the law at this corner against every run that stopped
     lookup = tables.Lookup(tables.load(LV_NMOS, setup.process, setup.temp))
+    scale = kit.cap_scale(capacitor_section(setup.header))
     array = read_array()
     errors = []
     for name, ratio in CASES:
         if not results[name]["timed_out"]:
-            predicted = law(spec, sizing, array, lookup, results[name], waveforms[name], loop_start, ratio * vr, vr)
+            predicted = law(spec, sizing, array, lookup, results[name], waveforms[name], loop_start, ratio * vr, vr,
+                            scale)
             errors.append(prediction_error(predicted, results[name]))
             print(f"loop: {name}: law {predicted}", file=sys.stderr)
     if errors:

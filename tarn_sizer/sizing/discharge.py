@@ -175,6 +175,37 @@ def stop_ratio(array):
     return 1 - ends[0] / (ends[1] - ends[0])
 
 
+def settled_subtraction(vi, vr, current, accelerated_current, on_ns, accelerated_on_ns, threshold, cycle_ns,
+                        cin_f, crb_f, cix_f, ratio=1.0, parasitic=0.0, limit=LIMIT):
+    """The active subtraction with S6 drawn by its current: each pulse takes current(Vcin +
+    Vcrb) for on_ns out of Cix, accelerated_current for accelerated_on_ns from pulse
+    threshold on, and Cin keeps its share once the plates have settled, as in
+    fraction_settled. The pulse must be short against R_S6 Cix. A subtraction still
+    running after limit pulses is a time-out."""
+    _positive(vr=vr, vi=vi, on_ns=on_ns, accelerated_on_ns=accelerated_on_ns, cycle_ns=cycle_ns, cin_f=cin_f,
+              crb_f=crb_f, cix_f=cix_f, ratio=ratio)
+    if not vr < vi <= 2 * vr:
+        raise DischargeError(f"discharge: a subtraction needs Vr < Vi <= 2 Vr, not Vi {vi!r} V and Vr {vr!r} V")
+    if isinstance(threshold, bool) or not isinstance(threshold, int) or threshold < 0:
+        raise DischargeError(f"discharge: the threshold is a whole count of pulses, not {threshold!r}")
+    chain = cin_f * crb_f / (cin_f + crb_f)
+    share = chain / ((chain + cix_f) * cin_f)
+    vcin, vcrb = passive_state(vi, vr, parasitic)
+    pulses, drop = 0, 0.0
+    while vcrb > 0:
+        if pulses >= limit:
+            raise DischargeTimeout(f"discharge: time-out, Crb not empty after {limit} pulses")
+        level = vcin + vcrb
+        taken = (current(level) * on_ns if pulses < threshold else accelerated_current(level) * accelerated_on_ns)
+        drop = taken * 1e-9 * share
+        if not drop > 0:
+            raise DischargeError(f"discharge: S6 takes no charge at {level:g} V")
+        vcin -= drop
+        vcrb -= drop * ratio
+        pulses += 1
+    return Stop(pulses, pulses * cycle_ns, float(drop), float(vcrb))
+
+
 # ------------------------------------------------------------------------------
 # Phase-two budget
 # ------------------------------------------------------------------------------
