@@ -681,9 +681,11 @@ Section 8).
        closed form of the decay). The model on the ideal array at a fraction of 0.0035 without
        noise gives 1656 pulses at the worst ramp input and 2050 at the worst input of the sine
        (model note, Section 5). The loop design of ``tarn-sizer size`` times the ramp and the
-       slowest inputs at every corner (sizing note, Section 8: 754.8 ns at ss and 85 C);
-       ``test_design_just_past_one_line_misses_that_line_only``. The discharge_prediction and
-       conversion_time rows are not yet built.
+       slowest inputs at every corner (sizing note, Section 8: 754.8 ns at ss and 85 C with the
+       fractions of eq. 15, 682.0 ns with the settled law of Section 9.2);
+       ``test_design_just_past_one_line_misses_that_line_only``. The discharge_prediction row
+       holds the settled law within 15 % of the loop bench at every corner (sizing note, Section
+       9.4); the conversion_time row is not yet built.
    * - E2
      - Near the end of a subtraction the step is a fraction of the residue, so comparator noise
        stops it early. With 1.0 mV a decision the reviewer's estimate gives |DNL| 0.53 LSB.

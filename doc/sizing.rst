@@ -827,22 +827,26 @@ LSB (ramp of 64 points a code, because at 16 the counts of a noisy comparator al
 by about 0.2 LSB), the same over the 40-seed Monte Carlo of the capacitor ratios at tt and 27 C,
 and 40 uW of analog power at tt and 27 C.
 
-The fraction a pulse follows eq. 15, 0.5 dt^2 / (tau1 tau2), with tau1 = R_S2 Cin and tau2 = R_S6
-Cix. R_S6 is read off the tables for a 1 um by 0.13 um sg13_lv_nmos with its gate at the supply,
-and R_S2, which is not drawn yet, for the drawn S1 with its boosted gate, each with 50 mV across at
-0.3 V. A candidate names its fraction at tt and 27 C; the on-time that gives it is held, and the
-fraction at every other corner follows from the resistances, from 0.59 times the typical fraction
-at ss and 85 C to 1.77 times at ff and -40 C. The array is taken ideal, because the extracted
-array's own error (``tarn:miss:cin_crb_charge``) is no line of the loop; the switch steps and
-droop are the hold bench's. The comparator's noise and memory are requirements that the design
-sets, tried loosest first, and the memory is taken with the sign that eases a flip, as the bench
-measures it. Within one requirement the candidates that hold every line at the slowest, typical
-and fastest fraction are checked in full, ordered by the dynamic energy a decision that the power
-line leaves and then by the slowest conversion, and the first that holds everywhere is taken. Each
-step's time-out is 1.5 times the most loop cycles the step took at the slowest fraction. The power
-line counts the comparator's 8.95 uA over the whole period, its dynamic energy for each decision
-of the worst conversion at tt and 27 C, and 20 uW for the delay lines and S6 driver, the switch
-gate drive, the capacitor charge and the margin of the plan's Section 7.
+The fraction a pulse follows the settled law of Section 9.2, (1 - exp(-dt / tau2)) / 3 on equal
+plates, with tau2 = R_S6 Cix. R_S6 is read off the tables for a 1 um by 0.13 um sg13_lv_nmos with
+its gate at the supply, with 50 mV across at 0.3 V; R_S2 (the drawn S1 with its boosted gate, as S2
+is not drawn yet) sets only how fast the plates share the step and is recorded beside it. A
+candidate names its fraction at tt and 27 C; the on-time that gives it is held, and the fraction at
+every other corner follows from R_S6, from 0.85 times the typical fraction at ss and 85 C to 1.13
+times at ff and -40 C. The first form of the design took eq. 15 instead, which spreads the fraction
+from 0.59 to 1.77 times over the corners; the stops bench below showed that eq. 15 falls 2.6 times
+short of a transistor-level pulse, and the design was rerun on the settled law after commit 0ab9b25,
+with the same pick and new time-outs. The array is taken ideal, because the extracted array's own
+error (``tarn:miss:cin_crb_charge``) is no line of the loop; the switch steps and droop are the hold
+bench's. The comparator's noise and memory are requirements that the design sets, tried loosest
+first, and the memory is taken with the sign that eases a flip, as the bench measures it. Within one
+requirement the candidates that hold every line at the slowest, typical and fastest fraction are
+checked in full, ordered by the dynamic energy a decision that the power line leaves and then by the
+slowest conversion, and the first that holds everywhere is taken. Each step's time-out is 1.5 times
+the most loop cycles the step took at the slowest fraction. The power line counts the comparator's
+8.95 uA over the whole period, its dynamic energy for each decision of the worst conversion at tt
+and 27 C, and 20 uW for the delay lines and S6 driver, the switch gate drive, the capacitor charge
+and the margin of the plan's Section 7.
 
 The chosen loop is given below beside the allocation that the plan withdrew.
 
@@ -860,16 +864,16 @@ The chosen loop is given below beside the allocation that the plan withdrew.
      - 0.9 ns
      - 0.35 ns
    * - S6, on-time at tt and 27 C
-     - 1 um by 0.13 um, 0.113 ns
+     - 1 um by 0.13 um, 0.0223 ns (the drawn S6 of Section 9 is sized for the drawn loop)
      -
    * - fraction a pulse at tt and 27 C
-     - 0.01 (0.0059 to 0.0177 over the corners)
+     - 0.01 (0.0085 to 0.0113 over the corners)
      - 0.0035 in the plan's estimate
    * - acceleration
      - four times after 80 loop cycles, every step
      - four times after 40 pulses in the plan's estimate
    * - time-outs, steps 1 to 8
-     - 260, 246, 273, 212, 194, 182, 165, 170 cycles
+     - 209, 200, 188, 186, 185, 165, 149, 135 cycles
      -
    * - comparator noise a decision
      - 0.72 mV
@@ -898,11 +902,11 @@ one of the longest conversion.
      - DNL
      - INL
    * - tt -40 C
-     - 540.6 ns
-     - 0.693 V
-     - 7.61 b
-     - -0.53 LSB
-     - 0.60 LSB
+     - 607.8 ns
+     - 0.789 V
+     - 7.64 b
+     - 0.44 LSB
+     - 0.55 LSB
    * - tt 27 C
      - 656.8 ns
      - 0.683 V
@@ -910,46 +914,46 @@ one of the longest conversion.
      - 0.42 LSB
      - 0.60 LSB
    * - tt 85 C
-     - 733.8 ns
-     - 0.772 V
-     - 7.63 b
-     - -0.56 LSB
-     - 0.58 LSB
-   * - ff -40 C
-     - 533.6 ns
-     - 1.060 V
-     - 7.55 b
-     - -0.42 LSB
-     - 0.70 LSB
-   * - ff 27 C
-     - 599.4 ns
-     - 0.796 V
-     - 7.61 b
-     - 0.42 LSB
-     - 0.56 LSB
-   * - ff 85 C
-     - 714.2 ns
-     - 1.024 V
-     - 7.62 b
-     - -0.55 LSB
-     - 0.62 LSB
-   * - ss -40 C
-     - 599.4 ns
+     - 658.2 ns
      - 0.696 V
-     - 7.67 b
-     - 0.44 LSB
-     - 0.56 LSB
-   * - ss 27 C
-     - 682.0 ns
-     - 0.941 V
-     - 7.63 b
-     - -0.48 LSB
-     - 0.57 LSB
-   * - ss 85 C
-     - 754.8 ns
-     - 0.995 V
      - 7.62 b
+     - 0.47 LSB
      - 0.50 LSB
+   * - ff -40 C
+     - 609.2 ns
+     - 0.321 V
+     - 7.62 b
+     - 0.52 LSB
+     - 0.56 LSB
+   * - ff 27 C
+     - 687.6 ns
+     - 0.790 V
+     - 7.64 b
+     - 0.39 LSB
+     - 0.49 LSB
+   * - ff 85 C
+     - 647.0 ns
+     - 0.684 V
+     - 7.69 b
+     - -0.58 LSB
+     - 0.59 LSB
+   * - ss -40 C
+     - 621.8 ns
+     - 0.947 V
+     - 7.63 b
+     - -0.45 LSB
+     - 0.50 LSB
+   * - ss 27 C
+     - 661.0 ns
+     - 0.715 V
+     - 7.62 b
+     - 0.48 LSB
+     - 0.52 LSB
+   * - ss 85 C
+     - 682.0 ns
+     - 0.715 V
+     - 7.61 b
+     - -0.45 LSB
      - 0.54 LSB
 
 The Monte Carlo at tt and 27 C gives |DNL| 0.596 and |INL| 0.738 LSB at worst, with no overrun.
@@ -957,8 +961,8 @@ At tt and 27 C the worst conversion takes 272 decisions, so the power lines are 
 static current, 9.26 uW of decisions at 34.0 fJ each, and 20 uW of the other lines, 40 uW in all.
 The candidates of 1.0 mV of noise held every line at the screening corners but not in full, most
 of them on DNL in the Monte Carlo; with 0.72 mV and a memory allowance of 0.5 mV none held. The
-step took 70 s of wall time on six cores (``taskset -c 2-7 tarn-sizer size``), most of it in the
-156 candidates it weighed.
+step took 77 s of wall time on four cores (``taskset -c 4-7 tarn-sizer size`` after commit
+0ab9b25), most of it in the 156 candidates it weighed.
 
 The loop sets two new rows of the comparator bench, each read at every corner and temperature from
 84 independent first decisions and two balances without noise at the code that the search finds:
@@ -966,17 +970,18 @@ comparator_noise at 0.72 mV and comparator_memory at 0.12 mV. The rows comparato
 and comparator_energy (40 fJ a 0.7 ns cycle) keep their limits, because a limit is never eased; the
 loop needs a decision within 0.9 ns and 34.0 fJ of dynamic energy a decision, and both rows stay
 pending against their tighter limits. The loop_cycle and last_step rows come with the delay line
-and the S6 driver.
+and the S6 driver (Section 9).
 
 With the S6 driver cut to a quarter of its width, its gate edge is taken four times slower (the
 nominal edge a fifth of the on-time, S6 conducting above 0.45 V), so S6 gets 0.40 of its on-time
-and 0.16 of its fraction, and the 0.5 ns of the loop outside the comparator grows to 2.0 ns, a
-2.9 ns cycle. At ss the model then overruns the designed time-outs in 285 (-40 C), 1249 (27 C)
-and 2420 (85 C) of the 5124 conversions, and its longest conversions reach 1824 to 2448 ns, so the
-fault shows as an overrun past 900 ns through the completion events, not as a wrong code. The
-driver is not drawn, so the edge is an assumption of [loop] in design/dlsar.toml.
+and, by the settled law, 0.40 of its fraction, and the 0.5 ns of the loop outside the comparator
+grows to 2.0 ns, a 2.9 ns cycle. At ss the model then overruns the designed time-outs in 10
+(-40 C), 23 (27 C) and 67 (85 C) of the 5124 conversions, and its longest conversions reach 1401
+to 1494 ns, so the fault shows as an overrun past 900 ns through the completion events, not as a
+wrong code. The edge is still an assumption of [loop] in design/dlsar.toml; the fault on the
+drawn driver is not built (``tarn:fault:driver_quarter``).
 
-With the extracted array in place of the ideal one, the chosen loop overruns in 43 of the 17412
+With the extracted array in place of the ideal one, the chosen loop overruns in 50 of the 17412
 conversions of a 64-point ramp, the sine and the slowest inputs at tt and 27 C, through the
 charge that Cin lacks against Crb (model note, Section 5).
 
@@ -991,7 +996,8 @@ comparator repeats its last decision for inputs up to 20 mV and the loop never s
 its input from a 0.6 ns reset, so the run takes a 0.8 ns reset and a 2.4 ns cycle
 (``tarn:miss:comparator_reset``). The passive subtraction ends 8.4 mV above eq. 11, as in the
 prediction bench (``tarn:miss:passive_window``), and each pulse takes 0.079 to 0.082 of
-Vcin + Vcrb, where eq. 15 gives 0.031 for the same 0.2 ns (``tarn:miss:discharge_fraction``). The
+Vcin + Vcrb, where eq. 15 gives 0.031 for the same 0.2 ns and the settled law of Section 9.2
+0.0796. The
 model is therefore started from the run's mean state after the passive subtraction (21.44 and
 8.23 mV) with the run's fraction, the extracted array and the comparator bench's noise, memory and
 offset curve, over 4000 draws. The two are given below.
@@ -1024,3 +1030,326 @@ apart against 0.37 mV). Twice the noise in the model moves its spread to 1.12 mV
 test, and a swapped sign of its mean fails it too. Half the noise gives a spread of 0.43 mV, 1.54
 times smaller, only just past the ratio, and a mean 0.35 mV from the run's against a 0.30 mV
 allowance, so the test tells half the noise by a small margin on either figure.
+
+9 Delay line and S6 driver
+==========================
+
+9.1 Circuits
+------------
+
+The comparator becomes the subtractor through two cells after "Versatile DAC-less successive
+approximation ADC architecture for medium speed data acquisition", Sections 3.2.1 and 3.2.2. Both
+are drawn from templates/dlsar_delay_line.spice.j2 and templates/dlsar_discharge_driver.spice.j2
+with laygo2 on the project's row and track router (tarn_sizer/layout/logic.py), and both are clean
+in signoff's DRC, LVS and extraction with wire resistance. Their ports are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 58
+
+   * - port
+     - direction
+     - meaning
+   * - phi1_late, phi2_late
+     - in
+     - delayed phases that start the comparator (delay line)
+   * - vcom
+     - in (delay line), out (driver)
+     - gate of S6, high while S6 discharges Cix
+   * - en_b
+     - out (delay line), in (driver)
+     - comparator reset, high while the comparator is held
+   * - out, phi2, accelerate
+     - in (driver)
+     - comparator decision, phase two and the sequencer's acceleration
+   * - vcix
+     - inout (driver)
+     - top plate of Cix
+   * - avdd, avss
+     - supply
+     - 1.2 V and ground
+
+One gate serves both phases of the delay line. Its node ce is pulled up through two series PMOS for
+each phase (the second of phase two's on vcom) and down by the complementary NMOS network, and the
+high-skewed inverter C drives en_b from ce. The series PMOS on the input of inverter C give the soft
+start, which in the active subtraction is also the time the comparator is held in reset. S9a and
+S9b join the input and output of inverter C while their phase is high, so en_b never reaches ground.
+
+In the driver, inverter A drives vcom from out while phi2 is high. The paper's break closes S8a and
+S8b at the start of phase two; here S8a takes en_b, so vcom falls one gate after the delay line has
+started the comparator's reset, and a PMOS on en_b in series with inverter A keeps the two from
+fighting. The first drawing took S8a on out, so S6 stayed on until the comparator's output had
+recovered: in the loop bench on the extracted cells at tt and 27 C (``signoff sim`` on the working
+tree before commit 0ab9b25) its on-time was 0.86 ns and the loop cycle 3.5 ns. With the break on
+en_b the on-time is 0.28 ns and independent of the comparator's recovery. With accelerate high, S8b
+opens and a PMOS on accelerate_b bypasses the one on en_b, so vcom falls only when out rises, and
+S7a and S7b join S6. S7a's gate is vcom delayed by two inverters whose first pulls up only through
+the long M0. A first form passed vcom to S7a's gate through M0 alone, which leaves the gate at the
+PMOS threshold after vcom falls: in a run of the loop deck on the schematic at tt and 27 C, S7a then
+went on discharging Cix after the stop and the last step at Vi/Vr = 1.02 was 3.3 LSB.
+
+9.2 Discharge law
+-----------------
+
+Eqs. 13 to 15 of the paper's Section 4.3.2 give the charge that leaves Cin while S6 conducts. When
+S6 opens, Cix has lost 1 - exp(-dt / tau2) of its voltage, with tau2 = R_S6 Cix, and Cin and Crb in
+series go on sharing that deficit with Cix through S2 until the next decision. The step that the
+comparator sees is therefore of first order in the on-time::
+
+    fraction = (1 - exp(-dt / tau2)) Cix Cs / ((Cs + Cix) Cin),   Cs = Cin Crb / (Cin + Crb)
+
+It is (1 - exp(-dt / tau2)) / 3 on equal plates, and R_S2 sets only how fast the plates share it.
+This settled law (``discharge.fraction_settled``) gives 0.0796 for the stops bench's 0.2 ns pulse of
+a 1 um S6 at tt and 27 C, where that run measured 0.079 to 0.082 and eq. 15 gives 0.031 (Section 8).
+``test_settled_law_against_the_stops_bench`` holds it to the run, and the row
+``tarn:miss:discharge_fraction`` was dropped. Eq. 13 integrated over the pulse
+(``discharge.fraction``) is half of eq. 15 for short pulses, because eq. 15 multiplies the current
+at the end of the pulse by the whole on-time. The sizer records all three at every corner in
+[prediction.discharge].
+
+The loop design of Section 8 now takes its corner fractions from the settled law, and the drawn S6
+is sized by it for the drawn loop's on-time: at tt and 27 C the loop bench measures 0.28 ns with the
+break closed and 0.96 ns with it open (on_ns and accelerated_on_ns of [loop_cells] in
+design/dlsar.toml). For the loop's fraction of 0.01 S6 needs 9.2 kOhm on 1 pF, drawn 0.3 um by
+0.84 um. The longer pulse of an open break alone raises the step by more than the loop's strength
+of four, so S7a and S7b are drawn at the least width, 0.3 um.
+
+9.3 Sizes
+---------
+
+The drawn sizes are given below, from [delay_line] and [discharge_driver] of design/sizing.toml.
+All lengths are 0.13 um unless given. The cell areas are those of the CI run of commit 97f5023.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - device
+     - size
+   * - phase and acceleration inverters
+     - NMOS 0.3 um, PMOS 0.6 um
+   * - series PMOS of each phase
+     - 0.3 um by 0.25 um
+   * - pull-down NMOS of ce
+     - 0.5 um
+   * - inverter C
+     - NMOS 0.3 um, PMOS 2.0 um
+   * - S9a, S9b
+     - 0.15 um by 2.0 um
+   * - inverter A
+     - NMOS 0.5 um; PMOS 2.0 um, three in series with the phase and break devices
+   * - S8a, S8b
+     - 2.0 um each
+   * - S6
+     - 0.3 um by 0.84 um
+   * - S7a, S7b
+     - 0.3 um by 0.84 um each
+   * - M0 and the delay inverters
+     - M0 0.3 um by 0.5 um; NMOS 0.3 um, PMOS 0.6 um
+   * - dlsar_delay_line
+     - 15 devices, 146.9 um2
+   * - dlsar_discharge_driver
+     - 19 devices, 193.2 um2
+
+9.4 Loop bench
+--------------
+
+The loop bench (``tarn-sizer loop``, templates/decks/discharge_loop.sp.j2) runs one active
+subtraction at step 1 (Vr = 0.6 V) for Vi/Vr of 1.33 and 1.02 through the extracted comparator,
+delay line and S6 driver on the extracted capacitor array and switch, at every corner and
+temperature. S0 and S1 stand in for S2, as in the prediction bench, and the passive share runs
+first, from plates held by bench switches while the boosters toggle. The comparator takes trim code
+68, the code that the comparator bench finds for the extracted cell at tt and 27 C, at every corner.
+An XSPICE ripple counter of S6's pulses stands in for the sequencer: it raises accelerate at pulse
+80, the loop design's threshold, and ends the run at step 1's time-out of 209 pulses, which is
+reported as a time-out and gives no step. A run ends on a stop when vcom has stayed low for 8 ns in
+phase two. The loop forms a ring whose operating point ngspice does not find at ff and ss at -40 C,
+so every run starts from the reset state (en_b and out high, vcom low) with the other nodes at
+ground, and the comparator's bias settles during the 150 ns of booster toggles; at tt and 27 C the
+figures of a run so started and of one from an operating point agree to the printed digits.
+
+The bench reads the waveform and gives, over both ratios, the longest loop cycle from one rise of
+vcom to the next (loop_cycle), the largest drop of Crb in the last pulse before the stop
+(last_step), the soft start from phi2_late to the comparator's first enable, S6's on-time at half
+the supply, the supply energy of one loop cycle of the comparator, delay line and driver with the
+comparator's bias, and where Crb stands at the stop. discharge_prediction is the larger error of
+the settled law's pulse count and time against the run, the law taking the run's soft start and
+mean cycle, the loop design's threshold, S6's and S7's resistance from the tables at the mean drop
+of the subtraction, and S6's on-time as the gate waveform weighed by S6's conductance at each gate
+level. One corner takes 100 to 125 CPU s for both runs, about 50 CPU s a subtraction window with
+the comparator, delay line and driver; in the CI run the bench took 969 CPU s over its nine runs.
+
+The results of the CI run of commit 97f5023 (``.ci/run`` on a clean clone, two cores, 2276 s) are
+given below, one line a corner; pulses are those of Vi/Vr = 1.33 and
+1.02, and the stop is the larger distance of Crb from zero when the loop stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - corner
+     - loop cycle
+     - soft start
+     - on-time
+     - pulses
+     - last step
+     - stop
+     - law error
+     - energy
+   * - tt -40 C
+     - 3.08 ns
+     - 0.93 ns
+     - 0.282 ns
+     - 52, 89
+     - 0.51 LSB
+     - 0.07 LSB
+     - 9.0 %
+     - 290 fJ
+   * - tt 27 C
+     - 3.28 ns
+     - 1.01 ns
+     - 0.283 ns
+     - 67, 96
+     - 0.40 LSB
+     - 0.23 LSB
+     - 10.5 %
+     - 288 fJ
+   * - tt 85 C
+     - 3.48 ns
+     - 1.07 ns
+     - 0.286 ns
+     - 80, 103
+     - 1.75 LSB
+     - 0.51 LSB
+     - 12.7 %
+     - 290 fJ
+   * - ff -40 C
+     - 2.48 ns
+     - 0.78 ns
+     - 0.224 ns
+     - 51, 89
+     - 0.52 LSB
+     - 0.01 LSB
+     - 10.1 %
+     - 294 fJ
+   * - ff 27 C
+     - 2.66 ns
+     - 0.84 ns
+     - 0.225 ns
+     - 66, 96
+     - 0.41 LSB
+     - 0.23 LSB
+     - 12.5 %
+     - 294 fJ
+   * - ff 85 C
+     - 2.78 ns
+     - 0.90 ns
+     - 0.227 ns
+     - 80, 102
+     - 1.71 LSB
+     - 0.75 LSB
+     - 14.8 %
+     - 298 fJ
+   * - ss -40 C
+     - 3.86 ns
+     - 1.09 ns
+     - 0.348 ns
+     - 55, 90
+     - 0.48 LSB
+     - 0.15 LSB
+     - 6.7 %
+     - 287 fJ
+   * - ss 27 C
+     - 4.01 ns
+     - 1.20 ns
+     - 0.355 ns
+     - 69, 96
+     - 0.38 LSB
+     - 0.09 LSB
+     - 9.4 %
+     - 285 fJ
+   * - ss 85 C
+     - 4.24 ns
+     - 1.27 ns
+     - 0.359 ns
+     - 80, 103
+     - 1.78 LSB
+     - 0.41 LSB
+     - 10.7 %
+     - 285 fJ
+
+The loop cycle misses 0.7 ns by a factor of 3.5 to 6. The longest cycle is the last before the
+stop, where the comparator decides on the smallest overdrive, and the rest of a cycle is the
+comparator's decision (0.98 to 1.6 ns at 0.25 LSB of overdrive, comparator_delay), the soft start
+that holds its reset, and the on-time. The soft start was drawn with the series PMOS at 0.5, 0.25
+and 0.13 um: the longest cycles were 2.79 to 4.92, 2.48 to 4.24 and 2.24 to 4.10 ns, and at 0.13 um
+the extracted comparator repeated decisions and the loop stopped up to 6.5 mV past the balance
+(``tarn:miss:comparator_reset``), so 0.25 um is drawn. The last step at -40 and 27 C is the loop's
+fraction of Vcin + Vcrb, about 0.01 of the 0.2 V residue at 1.33; at 85 C the case at 1.33 reaches
+the 80-pulse threshold just before its stop and one accelerated pulse overshoots. The energy of a
+cycle, 285 to 300 fJ, is about seven times the 40 fJ of the plan's comparator row.
+
+9.5 Phase-two budget, power and wake-up
+---------------------------------------
+
+``tarn-sizer size`` runs the settled subtraction of each step pulse by pulse at the loop design's
+fraction, strength, threshold and 1.4 ns cycle, on an ideal array with an ideal comparator, over
+Vi/Vr from 1 + 1/512 (0.25 LSB above a transition at step 1) to 2, and writes the most pulses, their
+time and the largest last step of each step into [prediction.discharge]. The pulse count depends
+only on Vi/Vr, so every step takes the same count, and the last step halves from step to step with
+Vr. The table below gives ss at -40 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - step
+     - pulses, -40 C
+     - last step, -40 C
+     - pulses, 85 C
+     - last step, 85 C
+   * - 1
+     - 130 (182.0 ns)
+     - 1.301 LSB
+     - 144 (201.6 ns)
+     - 1.082 LSB
+   * - 2
+     - 130
+     - 0.651 LSB
+     - 144
+     - 0.541 LSB
+   * - 3
+     - 130
+     - 0.325 LSB
+     - 144
+     - 0.270 LSB
+   * - 4
+     - 130
+     - 0.163 LSB
+     - 144
+     - 0.135 LSB
+   * - 5 to 8
+     - 130
+     - 0.081 to 0.010 LSB
+     - 144
+     - 0.068 to 0.008 LSB
+
+With 15.6 ns of phase one, 12.5 ns of halving and one 7.8 ns count for the passive share a step, the
+eight steps at their slowest inputs add to 1744 ns at -40 C and 1900 ns at 85 C against 900 ns. No
+input is the slowest of every step at once, and the model's slowest conversions (Section 8) take 622
+and 682 ns at the same corners; the sum stands as the bound that a step-by-step sequencer without
+completion would need. The passive share of a step settles within 0.25 LSB through S2 and its
+partner in 2 tau_S2 / 3 times ln(3 Vr / 0.25 LSB), 3.49 ns at step 1 falling to 1.18 ns at step 8 at
+ss and -40 C and 6.17 to 2.09 ns at ss and 85 C, so the one count that the budget gives it holds at
+every step; these are the delays that phi2_late must follow phi2 by, step by step, ahead of the
+delay line's own soft start. At 85 C the 144 pulses of step 8 pass its time-out of 135 cycles, and
+the last step stays above 0.15 LSB in steps 1 to 4 at -40 C and 1 to 3 at 85 C. The extracted array
+(design/model_inputs.toml) stops only above Vi/Vr = 1.0104 (``tarn:miss:cin_crb_charge``).
+
+The analog power estimate of the plan's Section 7 takes the 272 loop cycles of the worst conversion
+at tt and 27 C (Section 8) at 266 fJ a cycle, the loop bench's 295 fJ at tt and 27 C with the
+series PMOS at 0.5 um (288 fJ at 0.25 um) less the comparator's static current over its 2.7 ns
+mean cycle, 72.4 uW in all, with 10.74 uW of static
+current and 12 uW of gate drive, capacitor charge and margin: 95.1 uW against 40 uW. The wake-up
+estimate is 220 ns: 150 ns for the three booster toggles that every bench gives before its first
+phase, and 70 ns for the comparator bench's trim search.

@@ -118,3 +118,13 @@ def test_power_by_hand():
 def test_wake_up_by_hand():
     # boosters ready at 150 ns, then 7 trim bits of 5 comparisons of 2 ns
     assert discharge.wake_up(150.0, 70.0)["total_ns"] == pytest.approx(220.0)
+
+
+def test_passive_settling_by_hand():
+    # tau 2/3 of 0.9 ns, from 1.8 V to 1.171875 mV: 0.6 ns times ln(1536)
+    assert discharge.passive_settling(0.9, 0.6, 1.2 / 1024) == pytest.approx(0.6 * math.log(1536), rel=1e-12)
+    # each halving of Vr takes ln 2 of tau off
+    first, second = discharge.passive_settling(0.9, 0.6, 1.2 / 1024), discharge.passive_settling(0.9, 0.3, 1.2 / 1024)
+    assert first - second == pytest.approx(0.6 * math.log(2), rel=1e-12)
+    with pytest.raises(discharge.DischargeError):
+        discharge.passive_settling(-0.9, 0.6, 1.2 / 1024)

@@ -153,6 +153,9 @@ def test_settled_law_against_the_stops_bench():
     assert step == pytest.approx(0.07960, rel=1e-3)
     # the same pulse by eq. 13 and eq. 15 falls well short
     assert discharge.fraction(0.2, 876.0, 733.0, 1e-12, 1e-12) < 0.5 * step
+    # R_S2 (876 Ohm) in the place of R_S6 leaves the run's range, and so does twice the on-time
+    assert not 0.079 <= discharge.fraction_settled(0.2, 876.0, 1e-12, 1e-12, 1e-12) <= 0.082
+    assert not 0.079 <= discharge.fraction_settled(0.4, 733.0, 1e-12, 1e-12, 1e-12) <= 0.082
 
 
 def test_settled_resistance_inverts_the_law():

@@ -242,6 +242,14 @@ def budget(spec, fractions, strength, threshold, cycle_ns, ratio=1.0, parasitic=
     return found
 
 
+def passive_settling(tau_s2_ns, vr, tolerance):
+    """Time (ns) for the passive share of a step to settle within tolerance: Cin, Crb and
+    Cix in series through S2 and its partner, tau = 2 R_S2 C / 3 on equal plates, from the
+    whole of Vi + Vr (at most 3 Vr) across the loop."""
+    _positive(tau_s2_ns=tau_s2_ns, vr=vr, tolerance=tolerance)
+    return 2 * tau_s2_ns / 3 * math.log(max(3 * vr / tolerance, 1.0))
+
+
 def _value(row, key):
     value = row.get(key) if isinstance(row, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -310,7 +318,7 @@ def table(spec, sizing, array, wake):
     capacitance = spec.unit_pf * 1e-12
     written = {"on_ns": on_ns}
 
-    # both laws at every corner
+    # the three laws at every corner
     for process in ("tt", "ff", "ss"):
         for temp in (spec.cold, 27.0, spec.hot):
             name = corner_name((process, temp))
@@ -325,9 +333,7 @@ def table(spec, sizing, array, wake):
     corners = [("ss", spec.cold), ("ss", spec.hot)]
     designed = {corner: _loop_figure(predicted, "prediction.loop", f"fraction_{corner_name(corner)}")
                 for corner in corners}
-    by_law = {corner: written[f"fraction_eq13_{corner_name(corner)}"] for corner in corners}
     steps = budget(spec, designed, strength, int(threshold), cycle_ns)
-    steps_eq13 = budget(spec, by_law, strength, int(threshold), cycle_ns)
     timeouts = chosen.get("timeouts")
     if not isinstance(timeouts, list) or len(timeouts) != STEPS:
         raise DischargeError(f"sizing: [loop] timeouts must hold {STEPS} counts")
@@ -342,7 +348,12 @@ def table(spec, sizing, array, wake):
             written[f"step{row['step']}_time_{name}_ns"] = rounded(row["time_ns"])
             written[f"step{row['step']}_last_step_{name}_lsb"] = rounded(row["last_step_lsb"])
         written[f"total_{name}_ns"] = rounded(steps[corner]["total_ns"])
-        written[f"total_{name}_eq13_ns"] = rounded(steps_eq13[corner]["total_ns"])
+        tau_s2 = _loop_figure(predicted, "prediction.loop", f"tau_s2_{name}_ns")
+        settling = [passive_settling(tau_s2, row["vr_v"], spec.tolerance) for row in rows]
+        for row, settle in zip(rows, settling):
+            written[f"step{row['step']}_passive_{name}_ns"] = rounded(settle)
+        written[f"passive_short_{name}"] = [row["step"] for row, settle in zip(rows, settling)
+                                             if settle > steps[corner]["passive_ns"]]
         written[f"longest_step_{name}"] = longest(rows)
         written[f"last_step_over_{name}"] = check_last_step(rows)
         written[f"timeout_short_{name}"] = [row["step"] for row, limit in zip(rows, timeouts)
