@@ -19,7 +19,7 @@ from .waveform import error_pct, read_columns
 SIZING = "design/sizing.toml"
 CELLS  = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator", "dlsar_delay_line", "dlsar_discharge_driver")
 
-# step 1 (Vr = Vref / 2), where the steps are largest, at the two ratios
+# step 1 (Vr = Vref / 2), where the steps are largest, at Vi/Vr of 1.33 and 1.02
 CASES = (("wide", 1.33), ("narrow", 1.02))
 STEP  = 1
 
@@ -33,7 +33,8 @@ PASSIVE_NS  = 10.0
 # vcom low for this long in phase two ends the run as a stop; the longest cycle must
 # be well within it, or a slow cycle reads as a stop
 QUIET_NS    = 8.0
-# a loop cycle is held to this as an upper bound of the run's length
+# the run lasts this long a pulse up to the time-out; a slower loop ends it neither
+# stopped nor timed out, which fails
 CYCLE_BOUND_NS = 4.0
 
 # waveform columns: vcin, vcrb, vcom, en_b, out, accelerate, supply, quiet, timeout
@@ -284,36 +285,34 @@ def main(environment=None):
 
     figures = {}
     late = [name for name, result in results.items() if result["timed_out"]]
+    # a run that times out leaves every row of the corner without a figure, so none passes on the other run
     if late:
-        print(f"loop: {', '.join(late)} ran into the time-out of {timeout} pulses; no step is given for them",
+        print(f"loop: {', '.join(late)} ran into the time-out of {timeout} pulses; no row figure is given",
               file=sys.stderr)
-    if len(late) < len(results):
+    else:
         figures["cycle_ns"] = worst(results, "cycle_ns")[0]
         figures["last_step_lsb"] = worst(results, "last_step_lsb")[0]
         figures["soft_start_ns"] = worst(results, "soft_start_ns")[0]
         figures["on_ns"] = worst(results, "on_ns")[0]
         figures["energy_fj"] = worst(results, "energy_fj")[0]
         # where Crb stands at the stop, which an extra pulse after the balance moves by more than a step
-        figures["stop_lsb"] = max(abs(result["stop_vcrb_mv"]) for result in results.values()
-                                  if not result["timed_out"]) * 1e-3 / spec.lsb
+        figures["stop_lsb"] = max(abs(result["stop_vcrb_mv"]) for result in results.values()) * 1e-3 / spec.lsb
         for name, result in results.items():
-            if not result["timed_out"]:
-                figures[f"{name}_pulses"] = result["pulses"]
-                figures[f"{name}_time_ns"] = result["time_ns"]
+            figures[f"{name}_pulses"] = result["pulses"]
+            figures[f"{name}_time_ns"] = result["time_ns"]
     figures["timeouts"] = len(late)
 
-    # the law at this corner against every run that stopped
+    # the law at this corner against both runs
     lookup = tables.Lookup(tables.load(LV_NMOS, setup.process, setup.temp))
     scale = kit.cap_scale(capacitor_section(setup.header))
     array = read_array()
-    errors = []
-    for name, ratio in CASES:
-        if not results[name]["timed_out"]:
+    if not late:
+        errors = []
+        for name, ratio in CASES:
             predicted = law(spec, sizing, array, lookup, results[name], waveforms[name], loop_start, ratio * vr, vr,
                             scale)
             errors.append(prediction_error(predicted, results[name]))
             print(f"loop: {name}: law {predicted}", file=sys.stderr)
-    if errors:
         figures["discharge_error_pct"] = max(errors)
     if not math.isfinite(sum(figures.values())):
         raise runner.SimulationError("loop: a figure is not a number")
