@@ -1165,8 +1165,10 @@ An XSPICE ripple counter of S6's pulses stands in for the sequencer: it raises a
 reported as a time-out and gives no step. A run ends on a stop when vcom has stayed low for 8 ns in
 phase two. The loop forms a ring whose operating point ngspice does not find at ff and ss at -40 C,
 so every run starts from the reset state (en_b and out high, vcom low) with the other nodes at
-ground, and the comparator's bias settles during the 150 ns of booster toggles; at tt and 27 C the
-figures of a run so started and of one from an operating point agree to the printed digits.
+ground, and the comparator's bias settles during the 150 ns of booster toggles. At tt and 27 C,
+with the series PMOS at 0.5 um, a run so started and one from an operating point gave the same
+pulse count, longest cycle and last step to four digits, energies 0.5 fJ apart and stops 0.014 mV
+apart.
 
 The bench reads the waveform and gives, over both ratios, the longest loop cycle from one rise of
 vcom to the next (loop_cycle), the largest drop of Crb in the last pulse before the stop

@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from tarn_sizer import render
-from tarn_sizer.layout import cells, comparator, delay_line, discharge_driver, primitives, tech
+from tarn_sizer.layout import cells, comparator, delay_line, discharge_driver, primitives, rows, tech
 from tarn_sizer.layout.canvas import Canvas
 
 
@@ -313,7 +313,7 @@ def test_comparator_matched_nets_routed_alike(sizing):
 
 def test_comparator_stacked_pairs_have_no_neighbour_outside(sizing):
     plan, router = comparator_plan(sizing)
-    comparator.stack(plan)
+    rows.stack(plan)
     for zone in router.zones:
         stacked = [pair for pair in comparator.MATCHED
                    if set(pair) <= set(zone.tracks) and zone.tracks[pair[0]] != zone.tracks[pair[1]]]

@@ -4,9 +4,8 @@
 from . import primitives as p
 from . import rows
 from . import tech as t
-from .canvas import Canvas
-from .rows import (COLUMN_PITCH, DEVICE_GAP, EDGE, TRACK_GAP, Device, Rail, Row, bounds, draw_rows, drawn, fits,
-                   label_ports, length, overlaps, pack, put, stack, tap_box, width)
+from .rows import (COLUMN_PITCH, DEVICE_GAP, EDGE, TRACK_GAP, Device, Rail, Row, bounds, drawn, fits, length,
+                   overlaps, pack, put, tap_box, width)
 from .switch import up
 
 # ------------------------------------------------------------------------------
@@ -369,11 +368,4 @@ def wells(canvas, plan, taps):
 # Cell
 # ------------------------------------------------------------------------------
 def draw(sizing):
-    canvas = Canvas("dlsar_comparator")
-    plan = Plan(sizing)
-    router = Router(plan)
-    stack(plan)
-    rails, taps, tracks = draw_rows(canvas, plan, router)
-    wells(canvas, plan, taps)
-    label_ports(canvas, plan, rails, tracks)
-    return canvas
+    return rows.draw_cell("dlsar_comparator", Plan(sizing), wells, Router)

@@ -3,8 +3,7 @@
 # ==============================================================================
 from . import primitives as p
 from . import tech as t
-from .canvas import Canvas
-from .rows import EDGE, Rail, Router, Row, bounds, draw_rows, label_ports, pack, stack, tap_box, width
+from .rows import EDGE, Rail, Row, bounds, draw_cell, pack, tap_box, width
 from .switch import up
 
 # ------------------------------------------------------------------------------
@@ -64,10 +63,4 @@ def wells(canvas, plan, taps):
 
 
 def draw(plan):
-    canvas = Canvas(plan.name)
-    router = Router(plan)
-    stack(plan)
-    rails, taps, tracks = draw_rows(canvas, plan, router)
-    wells(canvas, plan, taps)
-    label_ports(canvas, plan, rails, tracks)
-    return canvas
+    return draw_cell(plan.name, plan, wells)

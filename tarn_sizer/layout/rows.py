@@ -588,3 +588,15 @@ def label_ports(canvas, plan, rails, tracks):
             canvas.label("Metal2", *tracks[net], net)
         else:
             raise ValueError(f"{plan.name}: port {net} reaches no track")
+
+
+def draw_cell(name, plan, wells, router_class=Router):
+    """A cell of stacked rows: devices, rails, strips, tracks, then the cell's wells and
+    the port labels."""
+    canvas = Canvas(name)
+    router = router_class(plan)
+    stack(plan)
+    rails, taps, tracks = draw_rows(canvas, plan, router)
+    wells(canvas, plan, taps)
+    label_ports(canvas, plan, rails, tracks)
+    return canvas
