@@ -301,8 +301,9 @@ does about it and what covers it.
      - serious
      - The pass device conducts until its half has fallen, so the gate follows the top plate
        down through the channel instead of through the junction.
-     - Not covered by a run of the drawn cell. The largest gate over top plate at the edges is
-       to be measured in a booster bench, listed as ``tarn:miss:booster_forward_bias``.
+     - Not met on the drawn cell: on the extracted dlsar_switch the pass devices' drains stand
+       more than 0.3 V above their wells at every phase edge, listed as failing in
+       ``tarn:miss:booster_forward_bias``. No bench of this repository measures it.
    * - B3
      - With empty boost capacitors the first gate reaches only 1.27 to 1.39 V, so the first S0
        samples and the first S1 halving after enable are far off until the third toggle.
@@ -731,3 +732,21 @@ Section 8).
      - Cin and Crb end at e + Voff and Voff (Section 4.1 of the paper).
      - ``test_forced_offset_leaves_crb_at_the_offset`` and
        ``test_offset_moves_the_bit_decision_by_its_sign``, each with both signs.
+
+10 Later cases
+==============
+
+The cases below were found after the reviews above, each by a run against the drawn cells. The
+table gives each case in one row of at most 40 words, with where the design carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 60 35
+
+   * - id
+     - case
+     - where carried
+   * - G1
+     - Three statements claimed more than the drawn cells give: S6's fraction in the drawn loop,
+       the booster's edges, and a monotonic trim. Each now states what the extracted cells show.
+     - Sizing note, Sections 4, 6.1, 8 and 9.2; signoff/pending

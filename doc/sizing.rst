@@ -147,9 +147,11 @@ sg13_hv_nmos (L 0.45 um, 2 um fingers) are tried on a gate booster. The booster 
 one lifting the switch gate while the phase is high and one lifting the gate of the dummies while
 it is low; each half is a NOR of its phase with the other half's bottom plate, an inverter pair,
 a cap_cmim, an sg13_hv_pmos charger and pass device and an sg13_hv_nmos pull-down, so the halves
-form a latch and never overlap. A booster is ground-referenced, because a bootstrap capacitor on
-one of S1's floating nodes would draw the gate charge from Cra and Crb. Its gate level is the
-divider VDD (2 Cb + Ct)/(Cb + Ct + Cg), with Ct the device junctions (4 fF) and wiring (6 fF) on
+form a latch and their bottom plates never overlap. The gates of switch and dummies still overlap
+at each phase edge, and at each edge the pass devices' drains are forward-biased against their
+wells (``tarn:miss:booster_forward_bias``). A booster is ground-referenced, because a bootstrap
+capacitor on one of S1's floating nodes would draw the gate charge from Cra and Crb. Its gate level
+is the divider VDD (2 Cb + Ct)/(Cb + Ct + Cg), with Ct the device junctions (4 fF) and wiring (6 fF) on
 the top plate and Cg the switch gates from the tables plus 5 fF and 3 fF on the gate. For each
 finger count the sizer takes the least booster capacitor that settles with the gate 50 mV below
 that level at 1.14 V. The step on opening counts half of the channel charge moved by the fast
@@ -330,7 +332,8 @@ The ports are listed below.
      - high while reset, low after a decision with inn above inp
    * - trim6 to trim0
      - in
-     - offset trim code, a high bit moves out towards high
+     - offset trim code, a high bit moves out towards high; not monotonic across the carry from
+       code 63 to 64 (Section 6.1)
    * - search
      - in
      - high during the trim search: one unit on da, half a step
@@ -351,6 +354,12 @@ directly. A first version steered one source per bit onto da or db through a pai
 and the node between the source and its switches, charged by a few nanoamperes, could not follow
 da within a decision. The comparator then alternated its decisions from one cycle to the next at
 ff and -40 C with the inputs balanced, and a search ended 1.9 mV off.
+
+The trim is not monotonic across its major carry. On the extracted cell code 64 balances above
+code 63, the wrong way, at tt, ff and ss, at -40, 27 and 85 C, and at 0, 0.3 and 0.6 V. The search
+of the nominal cell ends next to that carry (code 68 at tt and 27 C, the loop bench's code of
+Section 9.4), so an offset that lands there is left off by the carry's error after the successive
+approximation, and no later bit takes it back.
 
 A current trim moves the balance point by its current over gm of the pair, and gm holds at a
 fixed current. A capacitive trim moves it by (dC/C) ID/gm, which follows the pair's gate drive, and
@@ -889,7 +898,10 @@ The chosen loop is given below beside the allocation that the plan withdrew.
      - 8.95 uA
 
 The model figures of the chosen loop at every corner are given below; the slowest input is the
-one of the longest conversion.
+one of the longest conversion. These conversion times, ENOB, DNL and INL, and the time-outs above,
+are those of the designed loop (1.4 ns cycle, fraction 0.01 at tt and 27 C), which the drawn cells
+do not reach: the drawn loop's cycle is 2.48 to 4.24 ns (loop_cycle, Section 9.4), and its S6
+takes less than 0.01 a pulse (Section 9.2).
 
 .. list-table::
    :header-rows: 1
@@ -1110,9 +1122,15 @@ at the end of the pulse by the whole on-time. The sizer records all three at eve
 The loop design of Section 8 now takes its corner fractions from the settled law, and the drawn S6
 is sized by it for the drawn loop's on-time: at tt and 27 C the loop bench measures 0.28 ns with the
 break closed and 0.96 ns with it open (on_ns and accelerated_on_ns of [loop_cells] in
-design/dlsar.toml). For the loop's fraction of 0.01 S6 needs 9.2 kOhm on 1 pF, drawn 0.3 um by
-0.84 um. The longer pulse of an open break alone raises the step by more than the loop's strength
-of four, so S7a and S7b are drawn at the least width, 0.3 um.
+design/dlsar.toml). S6 is sized at full gate drive: for the loop's fraction of 0.01 with its gate
+at the supply for the whole 0.28 ns it needs 9.2 kOhm on 1 pF, drawn 0.3 um by 0.84 um. In the
+drawn loop the driver's vcom edges take much of the on-time, so S6 takes a smaller fraction than
+0.01 a pulse. The loop bench's 67 pulses at Vi/Vr = 1.33, tt and 27 C (Section 9.4), lie far above
+the 43 that the settled subtraction gives at 0.01 with the loop's acceleration on the ideal array
+(``discharge.subtraction``). The discharge_prediction row holds because its law takes the run's
+on-time weighed by S6's conductance at each gate level, not on_ns at full drive. The longer pulse
+of an open break alone raises the step by more than the loop's strength of four, so S7a and S7b
+are drawn at the least width, 0.3 um.
 
 9.3 Sizes
 ---------

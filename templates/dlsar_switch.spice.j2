@@ -5,11 +5,11 @@
 * Each switch is sg13_hv_nmos, its gate raised above the supply by a booster of
 * two halves: half A boosts the switch gate while phi is high, half B the gate of
 * the dummies while phi_b is high. Each half starts only after the other half's
-* bottom plate has fallen, so the halves never overlap whatever the edges of phi
-* and phi_b, and each pass device is held off by the other half's top plate. The
-* pull-down of a gate takes the half's first inverter, one stage ahead of its
-* bottom plate, so the gate is low before its top plate falls and the pass
-* device's drain never forward-biases its well.
+* bottom plate has fallen, so the bottom plates never overlap, and each pass
+* device is held off by the other half's top plate. The pull-down of a gate takes
+* the half's first inverter, one stage ahead of its bottom plate. The gates of
+* switch and dummies still overlap at each phase edge, and at each edge the pass
+* devices' drains are forward-biased against their wells.
 * Every node above 1.2 V (top plates, switch and dummy gates) touches thick oxide
 * only.
 .subckt dlsar_switch vin vcin vra vrbt phi0 phi0_b phi1 phi1_b avdd avss
