@@ -273,3 +273,147 @@ def test_device_prediction_on_the_slice(kit, tmp_path, cases):
     assert figures["gm_error_pct"] < 5.0
     assert figures["id_error_pct"] < 5.0
     shutil.rmtree(folder)
+
+
+# ------------------------------------------------------------------------------
+# Comparator at the bias that the sizer states
+# ------------------------------------------------------------------------------
+COMPARATOR_CELLS = {"setter_l_um": 16.0, "pair_fingers": 4}
+
+
+def comparator_text(cases):
+    return (cases / "comparator_extracted.spice").read_text()
+
+
+def test_comparator_probes_find_the_setter_and_four_fingers_a_side(cases):
+    probes = prediction.comparator_probes(comparator_text(cases), COMPARATOR_CELLS)
+    assert probes[0] == ("setter", "x5", "sg13_lv_nmos")
+    inp = [device for name, device, _ in probes if name.startswith("inp")]
+    inn = [device for name, device, _ in probes if name.startswith("inn")]
+    assert sorted(inp) == ["x11", "x4", "x7", "x8"]
+    assert sorted(inn) == ["x1", "x10", "x2", "x6"]
+    assert all(model == "sg13_lv_pmos" for name, _, model in probes if name != "setter")
+
+
+@pytest.mark.parametrize("cells, message", [
+    ({"setter_l_um": 16.0, "pair_fingers": 5}, "4 pair fingers on inp, not 5"),
+    ({"setter_l_um": 8.0, "pair_fingers": 4}, "0 setters of 8u"),
+], ids=["fingers", "setter_length"])
+def test_comparator_probes_of_another_drawing_fail(cases, cells, message):
+    with pytest.raises(prediction.NetlistError, match=message):
+        prediction.comparator_probes(comparator_text(cases), cells)
+
+
+def test_comparator_probes_with_a_second_setter_fail(cases):
+    text = comparator_text(cases).replace("C0 da avss 0.5f", "X13 vbp enable avss avss sg13_lv_nmos w=0.15u l=16u")
+    with pytest.raises(prediction.NetlistError, match="2 setters"):
+        prediction.comparator_probes(text, COMPARATOR_CELLS)
+
+
+def test_netlist_without_the_comparator_fails(cases):
+    text = comparator_text(cases).replace(".subckt dlsar_comparator", ".subckt dlsar_other")
+    with pytest.raises(prediction.NetlistError, match="no subckt dlsar_comparator"):
+        prediction.comparator_probes(text, COMPARATOR_CELLS)
+
+
+def test_garbled_device_line_fails(cases):
+    text = comparator_text(cases).replace("X12 vbn enable avss avss", "X12 vbn")
+    with pytest.raises(prediction.NetlistError, match="unreadable device line"):
+        prediction.comparator_probes(text, COMPARATOR_CELLS)
+
+
+def probes_and_values(bias=1.4e-6, finger=0.9e-6, gm=19e-6, supply=-11e-6):
+    probes = [("setter", "x5", "sg13_lv_nmos")] + [(f"{side}{index}", f"x{side}{index}", "sg13_lv_pmos")
+                                                   for side in ("inp", "inn") for index in range(4)]
+    values = {"supply_a": supply, "setter_id_a": bias, "setter_gm_s": 1e-6}
+    for name, _, _ in probes[1:]:
+        values |= {f"{name}_id_a": -finger, f"{name}_gm_s": gm}
+    return probes, values
+
+
+def test_comparator_currents_sum_the_fingers():
+    probes, values = probes_and_values()
+    values["inn0_gm_s"] = 21e-6
+    simulated = prediction.comparator_currents(values, probes)
+    assert simulated["bias_a"] == pytest.approx(1.4e-6)
+    assert simulated["tail_a"] == pytest.approx(8 * 0.9e-6)
+    assert simulated["static_a"] == pytest.approx(11e-6)
+    assert simulated["gm_inp_s"] == pytest.approx(4 * 19e-6)
+    assert simulated["gm_inn_s"] == pytest.approx(3 * 19e-6 + 21e-6)
+
+
+def test_comparator_currents_lacking_a_finger_fail():
+    probes, values = probes_and_values()
+    del values["inn3_id_a"]
+    with pytest.raises(prediction.runner.SimulationError, match="no inn3_id_a"):
+        prediction.comparator_currents(values, probes)
+
+
+PREDICTED = {"bias_ua": 1.4, "tail_ua": 7.2, "static_ua": 11.0, "pair_gm_us": 76.0}
+
+
+@pytest.mark.parametrize("tail_ua, within", [
+    (7.2 * 1.149, True), (7.2 * 1.151, False), (7.2 * 0.851, True), (7.2 * 0.849, False),
+], ids=["inside_high", "just_past_high", "inside_low", "just_past_low"])
+def test_tail_error_just_past_the_limit(tail_ua, within):
+    probes, values = probes_and_values()
+    simulated = prediction.comparator_currents(values, probes)
+    currents, _ = prediction.comparator_errors(PREDICTED | {"tail_ua": tail_ua}, simulated)
+    assert (currents["tail"] <= 15.0) == within
+
+
+def test_the_worst_error_is_taken_in_either_order():
+    assert prediction.worst_pct([3.0, -16.4], [13.2]) == pytest.approx(16.4)
+    assert prediction.worst_pct([13.2], [-16.4, 3.0]) == pytest.approx(16.4)
+    assert prediction.worst_pct([16.4], []) == pytest.approx(16.4)
+    with pytest.raises(ValueError):
+        prediction.worst_pct([], [])
+
+
+@pytest.mark.parametrize("process, temp, vdd, stated", [
+    ("tt", "27", "1.2", True), ("ff", "27", "1.2", False), ("tt", "85", "1.2", False), ("tt", "27", "1.14", False),
+], ids=["tt_27", "ff", "hot", "low_supply"])
+def test_comparator_is_compared_only_at_the_sizers_corner(tmp_path, process, temp, vdd, stated):
+    from tarn_sizer import spec as specification
+    environment = signoff_environment(tmp_path) | {"SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temp,
+                                                   "SIGNOFF_VDD": vdd}
+    assert prediction.stated_bias(prediction.Setup(environment), specification.read()) == stated
+
+
+def test_comparator_bias_on_the_schematic_against_a_lone_setter_and_the_tail_node(kit, tmp_path):
+    """The bias deck on the schematic comparator at tt 27 C: the setter's current against
+    a lone device of its size at the run's gate and drain, and the pair's sum against the
+    tail source's, which feeds the pair alone (Kirchhoff at the tail node)."""
+    from pathlib import Path
+
+    from tarn_sizer import render, runner, spec as specification
+    from tarn_sizer.kit import Corner
+    spec = specification.read()
+    sizing = render.read_sizing(prediction.SIZING)
+    cells = sizing["comparator"]
+    header = tmp_path / "models.spice"
+    header.write_text("\n".join([*kit.model_lines(Corner("tt", "tt", 1.2, 27.0)), ".temp 27", ""]))
+    netlist = Path("netlist/dlsar_comparator.spice")
+    environment = signoff_environment(tmp_path) | {"SIGNOFF_HEADER": str(header),
+                                                   "SIGNOFF_NETLIST": str(netlist.resolve())}
+    setup = prediction.Setup(environment)
+    probes = prediction.comparator_probes(netlist.read_text(), cells)
+    sources = [device["name"] for device in prediction.subckt_devices(netlist.read_text(), prediction.COMPARATOR)
+               if device["gate"] == "vbp" and {device["drain"], device["source"]} == {"tail", "avdd"}]
+    assert len(sources) == cells["tail_fingers"]
+    extra = [(f"source{index}", name, "sg13_lv_pmos") for index, name in enumerate(sources)]
+    deck = prediction.comparator_deck(setup, spec, int(cells["trim_bits"]), probes + extra)
+    deck = deck.replace(".endc", 'let vbp = v(xcomp.vbp)\necho "tarn vbp_v = $&vbp"\n.endc')
+    values = runner.run(kit, deck, tmp_path / "bias", ["supply_a", "vbp_v"])
+    simulated = prediction.comparator_currents(values, probes)
+    source = sum(abs(values[f"source{index}_id_a"]) for index in range(len(sources)))
+    assert simulated["tail_a"] == pytest.approx(source, rel=0.01)
+    assert simulated["static_a"] > simulated["bias_a"] + simulated["tail_a"]
+
+    lone = "\n".join([
+        "* lone setter at the bias run's gate and drain", f".include {header}",
+        f"xm  d g 0 0  sg13_lv_nmos w={render.um(cells['setter_w_um'])} l={render.um(cells['setter_l_um'])} ng=1",
+        f"vg  g 0 {spec.vdd:g}", f"vd  d 0 {values['vbp_v']:.6g}",
+        ".control", "op", 'echo "tarn id_a = $&i(vd)"', ".endc", ".end", ""])
+    alone = abs(runner.run(kit, lone, tmp_path / "lone", ["id_a"])["id_a"])
+    assert simulated["bias_a"] == pytest.approx(alone, rel=0.01)

@@ -1,12 +1,12 @@
 # ==============================================================================
-# prediction.py    halving and subtraction equations against ngspice
+# prediction.py    the sizer's predictions against ngspice
 # ==============================================================================
 import os
 from pathlib import Path
 
 import numpy as np
 
-from .. import decks, runner, spec as specification
+from .. import decks, render, runner, spec as specification
 from ..kit import Kit, check_temperature
 from ..sizing import capacitor, equations, tables
 from . import capacitance, report, stimulus
@@ -40,6 +40,14 @@ RELEASE_NS  = 5.0
 # the halving is timed from where a tenth of the step is done, so that the rise of
 # the booster's gate counts in neither the transient nor the equation
 BEGIN       = 0.9
+
+# the comparator at the bias that the sizer states: process, temperature (C) and
+# trim code of the operating point, the level being the search level
+SIZING            = "design/sizing.toml"
+COMPARATOR        = "dlsar_comparator"
+STATED_PROCESS    = "tt"
+STATED_TEMP       = 27.0
+STATED_CODE       = 64
 
 
 class Setup:
@@ -280,8 +288,9 @@ def device_deck(setup, points=DEVICE_POINTS):
     return decks.render("device_points", header=setup.header, points=biased, runs=list(GATE_STEPS))
 
 
-def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS):
-    """gm and ID from the tables against ngspice operating points of the same devices."""
+def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS, id_extra=(), gm_extra=()):
+    """gm and ID from the tables against ngspice operating points of the same devices,
+    the worst taken with the errors of the drawn cells' figures given beside them."""
     names = [f"{name}{index}" for name in GATE_STEPS for index in range(len(points))]
     values = runner.run(kit, device_deck(setup, points), folder / "devices", names)
     lookups = {}
@@ -294,8 +303,139 @@ def devices(kit, setup, folder, table_folder=tables.FOLDER, points=DEVICE_POINTS
         simulated_gm = abs(values[f"up{index}"] - values[f"down{index}"]) / (2 * GATE_STEP)
         id_errors.append(error_pct(lookup("id", length, width, vgs, vds, vsb), simulated_id))
         gm_errors.append(error_pct(lookup("gm", length, width, vgs, vds, vsb), simulated_gm))
-    return {"gm_error_pct": abs(capacitor.worst(gm_errors)[1]),
-            "id_error_pct": abs(capacitor.worst(id_errors)[1])}
+    return {"gm_error_pct": worst_pct(gm_errors, gm_extra), "id_error_pct": worst_pct(id_errors, id_extra)}
+
+
+def worst_pct(*groups):
+    """The largest error of every group together."""
+    return abs(capacitor.worst([value for group in groups for value in group])[1])
+
+
+# ------------------------------------------------------------------------------
+# Comparator at the bias that the sizer states
+# ------------------------------------------------------------------------------
+class NetlistError(ValueError):
+    pass
+
+
+def subckt_devices(text, cell):
+    """Name, drain, gate, source, model and parameters of every X line of one subckt."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            lines.append(line)
+    if not found:
+        raise NetlistError(f"the netlist holds no subckt {cell}")
+    devices = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or any("=" in word for word in words[1:6]) \
+                or not all("=" in word for word in words[6:]):
+            raise NetlistError(f"{cell}: unreadable device line {line!r}")
+        parameters = {}
+        for word in words[6:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                parameters[key.lower()] = value.lower()
+        devices.append({"name": words[0].lower(), "drain": words[1], "gate": words[2], "source": words[3],
+                        "model": words[5].lower(), "parameters": parameters})
+    return devices
+
+
+def comparator_probes(text, cells):
+    """The setter and the pair fingers of each side in the extracted comparator, each
+    as (probe, device, model); the counts must be those of the drawn cell."""
+    devices = subckt_devices(text, COMPARATOR)
+    setter_l = render.um(cells["setter_l_um"])
+    setter = [device for device in devices if device["model"] == "sg13_lv_nmos" and device["gate"] == "enable"
+              and {device["drain"], device["source"]} == {"vbp", "avss"}
+              and device["parameters"].get("l") == setter_l]
+    if len(setter) != 1:
+        raise NetlistError(f"{COMPARATOR}: {len(setter)} setters of {setter_l} on enable and vbp, not one")
+    probes = [("setter", setter[0]["name"], "sg13_lv_nmos")]
+    fingers = int(cells["pair_fingers"])
+    for side in ("inp", "inn"):
+        pair = [device for device in devices if device["model"] == "sg13_lv_pmos" and device["gate"] == side]
+        if len(pair) != fingers:
+            raise NetlistError(f"{COMPARATOR}: {len(pair)} pair fingers on {side}, not {fingers}")
+        probes += [(f"{side}{index}", device["name"], "sg13_lv_pmos") for index, device in enumerate(pair)]
+    return probes
+
+
+def comparator_deck(setup, spec, bits, probes):
+    return decks.render("comparator_bias", **setup.context(), level=spec.comparator["search_level_v"],
+                        code=STATED_CODE, bits=list(range(bits)),
+                        trim_ports=" ".join(f"trim{bit}" for bit in reversed(range(bits))), probes=probes)
+
+
+def stated_bias(setup, spec):
+    """Whether this run is at the corner at which the sizer states the comparator's bias."""
+    return (setup.process == STATED_PROCESS and setup.temp == STATED_TEMP
+            and abs(setup.vdd - spec.vdd) < 1e-9)
+
+
+def comparator_currents(values, probes):
+    """Setter, tail (the sum of the pair fingers), supply current and the gm of each side."""
+    def read(name):
+        if name not in values:
+            raise runner.SimulationError(f"comparator bias: no {name} in the run")
+        return abs(values[name])
+    sides = {side: [name for name, _, _ in probes if name.startswith(side)] for side in ("inp", "inn")}
+    return {"bias_a":    read("setter_id_a"),
+            "tail_a":    sum(read(f"{name}_id_a") for names in sides.values() for name in names),
+            "static_a":  read("supply_a"),
+            "gm_inp_s":  sum(read(f"{name}_gm_s") for name in sides["inp"]),
+            "gm_inn_s":  sum(read(f"{name}_gm_s") for name in sides["inn"])}
+
+
+def comparator_errors(predicted, simulated):
+    """Errors of the sizer's bias, tail and static current and of its pair gm, each
+    side against the one gm the sizer gives for a side."""
+    currents = {"bias": error_pct(predicted["bias_ua"] * 1e-6, simulated["bias_a"]),
+                "tail": error_pct(predicted["tail_ua"] * 1e-6, simulated["tail_a"]),
+                "static": error_pct(predicted["static_ua"] * 1e-6, simulated["static_a"])}
+    gms = {side: error_pct(predicted["pair_gm_us"] * 1e-6, simulated[f"gm_{side}_s"]) for side in ("inp", "inn")}
+    return currents, gms
+
+
+def comparator(kit, setup, spec, folder, sizing=None):
+    """The extracted comparator's operating point against [prediction.comparator], at
+    the sizer's corner only; elsewhere the sizer states no bias and nothing is compared."""
+    if not stated_bias(setup, spec):
+        return {}, [], []
+    sizing = render.read_sizing(SIZING) if sizing is None else sizing
+    predicted = sizing.get("prediction", {}).get("comparator")
+    if not predicted:
+        raise ValueError(f"{SIZING}: no [prediction.comparator]")
+    cells = sizing["comparator"]
+    probes = comparator_probes(setup.netlist.read_text(), cells)
+    expect = ["supply_a"] + [f"{name}_{what}" for name, _, _ in probes for what in ("id_a", "gm_s")]
+    values = runner.run(kit, comparator_deck(setup, spec, int(cells["trim_bits"]), probes), folder / "comparator",
+                        expect)
+    simulated = comparator_currents(values, probes)
+    currents, gms = comparator_errors(predicted, simulated)
+    figures = {"comparator_bias_ua":       simulated["bias_a"] * 1e6,
+               "comparator_tail_ua":       simulated["tail_a"] * 1e6,
+               "comparator_static_ua":     simulated["static_a"] * 1e6,
+               "comparator_gm_inp_us":     simulated["gm_inp_s"] * 1e6,
+               "comparator_gm_inn_us":     simulated["gm_inn_s"] * 1e6,
+               "comparator_bias_error_pct":   currents["bias"],
+               "comparator_tail_error_pct":   currents["tail"],
+               "comparator_static_error_pct": currents["static"],
+               "comparator_gm_error_pct":     max(gms.values())}
+    return figures, list(currents.values()), list(gms.values())
 
 
 # ------------------------------------------------------------------------------
@@ -307,6 +447,7 @@ def main(environment=None):
     kit = Kit(spec.kit)
     folder = setup.folder / "prediction"
     folder.mkdir(parents=True, exist_ok=True)
-    figures = (devices(kit, setup, folder) | halving(kit, setup, spec, folder)
-               | subtraction(kit, setup, spec, folder))
+    cell, id_errors, gm_errors = comparator(kit, setup, spec, folder)
+    figures = (devices(kit, setup, folder, id_extra=id_errors, gm_extra=gm_errors) | cell
+               | halving(kit, setup, spec, folder) | subtraction(kit, setup, spec, folder))
     report(figures)
