@@ -701,7 +701,7 @@ Section 8).
      - The comparator's static current was counted only during its cycles.
      - serious
      - The static current counts over the whole period.
-     - The loop design's power line (sizing note, Section 8: 10.74 uW static, 9.26 uW of
+     - The loop design's power line (sizing note, Section 8: 12.0 uW static, 8.0 uW of
        decisions, 20 uW of other lines), ``test_power_by_hand`` and
        ``test_power_just_past_its_line_misses``. The analog_power row of the conversion deck is not
        yet built.
@@ -750,3 +750,7 @@ table gives each case in one row of at most 40 words, with where the design carr
      - Three statements claimed more than the drawn cells give: S6's fraction in the drawn loop,
        the booster's edges, and a monotonic trim. Each now states what the extracted cells show.
      - Sizing note, Sections 4, 6.1, 8 and 9.2; signoff/pending
+   * - G2
+     - The sizer read the 16 um bias setter at the tables' 2 um, scaled by length, and gave the
+       comparator's static current 18 % below the extracted cell. The tables now reach 16 um.
+     - Sizing note, Sections 2 and 6.2; prediction bench, id_prediction

@@ -35,9 +35,10 @@ gm, gds, cgg and fT are interpolated in their logarithm, and W and VDS on a loga
      - points
      - note
    * - L
-     - 0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0 um
-     - 14 points; sg13_hv_nmos 0.45, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0 um, from its least drawn
-       length
+     - 0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0,
+       16.0 um
+     - 18 points, up to the comparator's 16 um bias setter; sg13_hv_nmos 0.45, 0.5, 0.6, 0.75,
+       1.0, 1.5, 2.0 um, from its least drawn length
    * - W
      - 0.3, 0.5, 1, 2, 5, 10 um
      - one finger
@@ -389,17 +390,17 @@ The candidates are given in the table below, from design/sizing.toml.
      - 0.26 um2
      - residual
    * - current
-     - 2.80 / 2.31 / 2.37 %
-     - 1.23
-     - 0.634 mV
-     - 8.95 uA
-     - 32.3 um2
+     - 2.47 / 2.02 / 2.54 %
+     - 1.20
+     - 0.589 mV
+     - 10.0 uA
+     - 31.7 um2
      - residual
    * - well
-     - 7.12 / 7.02 / 6.06 %
+     - 7.11 / 7.01 / 6.29 %
      - 1.09
      - 1.38 mV
-     - 8.23 uA
+     - 9.11 uA
      - 400 um2 (assumed DAC)
      - residual
 
@@ -407,7 +408,7 @@ No candidate meets the 0.47 mV residual, so the sizer draws the current trim, wh
 and records that choice and its reason. Its drift comes from the tail source, which loses its
 headroom as the pair's source rises above 1 V at a 0.6 V input. The static current of the well
 trim assumes a 1 uA voltage DAC and its area a 400 um2 one, both given in design/dlsar.toml, since
-no such DAC is drawn. A code carried from -40 C to 85 C gives 1.23 times its correction, so the
+no such DAC is drawn. A code carried from -40 C to 85 C gives 1.20 times its correction, so the
 search runs at every enable.
 
 6.2 Sizes
@@ -426,28 +427,31 @@ below.
      - predicted
      - note
    * - bias current
-     - 1.29 uA
-     - setter read at 2 um and scaled by length
+     - 1.45 uA
+     - setter read at its drawn 16 um
    * - tail current
-     - 5.94 uA
+     - 6.66 uA
      - at a 0.3 V input
    * - pair gm
-     - 65.6 uS
+     - 72.0 uS
      - at a 0.3 V input
    * - pair gate capacitance
-     - 0.89 fF
+     - 0.92 fF
      - budget 5 fF; the load of the replica on Cra
    * - offset sigma before trim
      - 4.32 mV
      - pair and first-stage latch only
    * - trim step and range
      - 0.301 mV, +-19.1 mV
-     - 7 bits
+     - 7 bits, unit 0.21 um
+   * - static current
+     - 10.0 uA
+     - setter, tail, trim taps and trim units
    * - input-referred noise
-     - 717 uV
-     - .noise weighted over a 502 ps integration
+     - 725 uV
+     - .noise weighted over a 449 ps integration
    * - trnoise source
-     - 1.88 mV at 73 ps
+     - 1.80 mV at 73 ps
      - for the benches
 
 The noise figure is the .noise density of the pair and its tail at the decision point (first-stage
@@ -458,8 +462,43 @@ from the run's seed. The source is checked against independent decisions with it
 Section 6.4.
 
 The trim step of the sizer is compared with the bench in ``test_trim_step_against_the_sizer``,
-from the balance points at codes 56 and 72 at 0.3 V, tt and 27 C. The bench gave 0.246 mV a code
-against the predicted 0.301 mV.
+from the balance points at codes 56 and 72 at 0.3 V, tt and 27 C. The same two balances on the
+schematic of the working tree after commit b767b30 gave 0.354 mV a code against the predicted
+0.301 mV, and 0.359 mV with the 0.215 um unit drawn before.
+
+The setter, 0.15 um by 16 um, is read off the tables at its drawn length. The prediction bench
+holds the bias, tail and static current and the pair gm of the table above against one operating
+point of the extracted comparator at tt and 27 C, inputs at 0.3 V, enable and en_b high and code
+64; the tail is the sum of the eight pair fingers. The signoff run of the working tree after commit
+b767b30 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - predicted
+     - extracted cell
+     - error
+   * - bias current
+     - 1.451 uA
+     - 1.416 uA
+     - 2.4 %
+   * - tail current
+     - 6.659 uA
+     - 7.102 uA
+     - 6.2 %
+   * - static current
+     - 10.00 uA
+     - 10.91 uA
+     - 8.4 %
+   * - pair gm, one side
+     - 71.96 uS
+     - 75.57 uS
+     - 4.8 %
+
+The tail source mirrors the bias with its own error in the same direction, and the static current
+adds the trim taps and units, which the sizer reads at the same bias.
 
 6.3 Bench and results
 ---------------------
@@ -601,7 +640,7 @@ comparator_decision deck (``comparator.decision_noise``). A run settles the rese
 at a fixed code and input difference with the noise source of Section 6.2 on, drawn from the
 run's own ``.option seed``, and reads out 20 ps before the end of its first 1.6 ns enable. The
 input differences are the balance of a first decision, found without noise as in the table above,
-and 1, 2 and 3 times the sizer's 717 uV on either side of it. Each difference is run at 12 seeds,
+and 1, 2 and 3 times the sizer's noise figure (Section 6.2) on either side of it. Each difference is run at 12 seeds,
 and no seed is used at two differences, because a seed draws the same noise at every difference.
 A cumulative normal is fitted to the counts of high decisions by binomial maximum likelihood, with
 its centre free. The 90 % interval of sigma is the profile likelihood: every sigma whose
@@ -630,7 +669,7 @@ the same decks and seeds.
      - 1.520 mV
    * - noise of one decision, 90 % interval
      - 0.937 mV, 0.711 to 1.279 mV
-   * - against the sizer's 716.9 uV
+   * - against the sizer's 716.9 uV of that commit
      - 1.31, 0.99 to 1.78
    * - cost
      - 84 runs in 48.2 CPU s, and 8.3 CPU s for the two balances
@@ -638,16 +677,16 @@ the same decks and seeds.
 The interval is 1.8 times as high at its top as at its bottom, so it tells a sigma from twice
 that sigma, and it lies within the factor of two that the test holds. The test passes. The
 fitted noise is larger than the sizer's figure because the second stage decides well before the
-502 ps of the sizer's integration. An earlier fit took 24 decisions at each difference from one
+502 ps of the sizer's integration at that commit (449 ps now). An earlier fit took 24 decisions at each difference from one
 long transient and gave 2.66 mV, 3.7 times the sizer's figure. Its decisions were not
 independent: each balance moved with the decision before, as the table above shows.
 
 The noise of one decision is bounded by the pair's transconductance and the time the comparator
 integrates before it commits. The input-referred density of the pair and tail at the decision
-point is 5.2e-16 V2/Hz at 5.94 uA (the 717 uV of Section 6.2 over 502 ps), and an average of
+point is 4.7e-16 V2/Hz at 6.66 uA (the 725 uV of Section 6.2 over 449 ps), and an average of
 white noise over a window T has a variance of that density over 2T. At the 0.35 ns of the
-comparator_delay row the noise is therefore at least 0.86 mV, and 0.2 mV would take a window of
-6.5 ns or a tail 18 times larger, near 110 uA, against the 16 uW that the plan gives the
+comparator_delay row the noise is therefore at least 0.82 mV, and 0.2 mV would take a window of
+5.9 ns or a tail 17 times larger, near 112 uA, against the 16 uW that the plan gives the
 comparator. A revision worked out on the schematic (cascoded trim, a completion output and
 clamps that hold the decision) gave 0.95 to 1.16 mV on the one-transient fit and is described,
 with the three reviews that stopped it, in Section 8 of the design review. In 40 mismatch samples
@@ -688,6 +727,10 @@ tt and 27 C, ss and -40 C, ff and -40 C and ss and 85 C, in that order. None mee
 ``make benchmark`` built all 27 tables into a scratch folder on the 8-core machine. The 135 sweeps
 kept 6.7 cores busy on average; reading the sweeps and writing the tables runs one process a
 table. The earlier build of the 18 low-voltage tables took 455.9 s of CPU and 67.0 s of wall time.
+The thin-oxide length axis was extended from 2 um to 16 um after these runs. One build of all 27
+tables with it (``taskset -c 0,1 tarn-sizer tables`` beside a signoff run on six other cores) took
+745.0 s of ngspice CPU and 440.9 s of wall time; the build before the extension, at the start of
+the same session on six cores alone, took 497.3 s and 103.2 s.
 
 .. list-table::
    :header-rows: 1
@@ -853,7 +896,7 @@ requirement the candidates that hold every line at the slowest, typical and fast
 checked in full, ordered by the dynamic energy a decision that the power line leaves and then by the
 slowest conversion, and the first that holds everywhere is taken. Each step's time-out is 1.5 times
 the most loop cycles the step took at the slowest fraction. The power line counts the comparator's
-8.95 uA over the whole period, its dynamic energy for each decision of the worst conversion at tt
+10.0 uA over the whole period, its dynamic energy for each decision of the worst conversion at tt
 and 27 C, and 20 uW for the delay lines and S6 driver, the switch gate drive, the capacitor charge
 and the margin of the plan's Section 7.
 
@@ -891,11 +934,11 @@ The chosen loop is given below beside the allocation that the plan withdrew.
      - 0.12 mV
      - 0.12 mV
    * - comparator dynamic energy a decision
-     - 34.0 fJ
+     - 29.4 fJ
      - 40 fJ a 0.7 ns cycle, bias included
    * - comparator static current
-     - 8.95 uA
-     - 8.95 uA
+     - 10.0 uA, the sizer's figure
+     - 8.95 uA, the sizer's figure of the plan's revision
 
 The model figures of the chosen loop at every corner are given below; the slowest input is the
 one of the longest conversion. These conversion times, ENOB, DNL and INL, and the time-outs above,
@@ -969,8 +1012,8 @@ takes less than 0.01 a pulse (Section 9.2).
      - 0.54 LSB
 
 The Monte Carlo at tt and 27 C gives |DNL| 0.596 and |INL| 0.738 LSB at worst, with no overrun.
-At tt and 27 C the worst conversion takes 272 decisions, so the power lines are 10.74 uW of
-static current, 9.26 uW of decisions at 34.0 fJ each, and 20 uW of the other lines, 40 uW in all.
+At tt and 27 C the worst conversion takes 272 decisions, so the power lines are 12.0 uW of
+static current, 8.0 uW of decisions at 29.4 fJ each, and 20 uW of the other lines, 40 uW in all.
 The candidates of 1.0 mV of noise held every line at the screening corners but not in full, most
 of them on DNL in the Monte Carlo; with 0.72 mV and a memory allowance of 0.5 mV none held. The
 step took 77 s of wall time on four cores (``taskset -c 4-7 tarn-sizer size`` after commit
@@ -980,7 +1023,7 @@ The loop sets two new rows of the comparator bench, each read at every corner an
 84 independent first decisions and two balances without noise at the code that the search finds:
 comparator_noise at 0.72 mV and comparator_memory at 0.12 mV. The rows comparator_delay (0.35 ns)
 and comparator_energy (40 fJ a 0.7 ns cycle) keep their limits, because a limit is never eased; the
-loop needs a decision within 0.9 ns and 34.0 fJ of dynamic energy a decision, and both rows stay
+loop needs a decision within 0.9 ns and 29.4 fJ of dynamic energy a decision, and both rows stay
 pending against their tighter limits. The loop_cycle and last_step rows come with the delay line
 and the S6 driver (Section 9).
 
@@ -1367,9 +1410,9 @@ the last step stays above 0.15 LSB in steps 1 to 4 at -40 C and 1 to 3 at 85 C. 
 (design/model_inputs.toml) stops only above Vi/Vr = 1.0104 (``tarn:miss:cin_crb_charge``).
 
 The analog power estimate of the plan's Section 7 takes the 272 loop cycles of the worst conversion
-at tt and 27 C (Section 8) at 266 fJ a cycle, the loop bench's 295 fJ at tt and 27 C with the
-series PMOS at 0.5 um (288 fJ at 0.25 um) less the comparator's static current over its 2.7 ns
-mean cycle, 72.4 uW in all, with 10.74 uW of static
-current and 12 uW of gate drive, capacitor charge and margin: 95.1 uW against 40 uW. The wake-up
+at tt and 27 C (Section 8) at 262.6 fJ a cycle, the loop bench's 295 fJ at tt and 27 C with the
+series PMOS at 0.5 um (288 fJ at 0.25 um) less the sizer's 10.0 uA of static current over its
+2.7 ns mean cycle, 71.4 uW in all, with 12.0 uW of static current and 12 uW of gate drive,
+capacitor charge and margin: 95.4 uW against 40 uW. The wake-up
 estimate is 220 ns: 150 ns for the three booster toggles that every bench gives before its first
 phase, and 70 ns for the comparator bench's trim search.

@@ -156,7 +156,7 @@ def loop_design(table):
 LOOP_CELL_NUMBERS = ("gate_nmos_um", "gate_pmos_um", "l_um", "series_w_um", "series_l_um", "pull_w_um", "c_nmos_um",
                      "c_l_um", "c_pmos_um", "s9_w_um", "s9_l_um", "a_pmos_um", "a_nmos_um", "break_ratio",
                      "m0_w_um", "m0_l_um", "on_ns", "accelerated_on_ns", "s6_least_w_um",
-                     "cycle_energy_fj")
+                     "cycle_energy_fj", "cycle_ns")
 
 
 def loop_cells(table):

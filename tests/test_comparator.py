@@ -239,6 +239,33 @@ def test_no_candidate_meeting_draws_the_current_trim():
     assert kind == "current" and reason.startswith("no candidate")
 
 
+def square_law(threshold_v, k_a_v2, shortening_um):
+    """A lookup of a square-law device whose threshold falls with length, so that a
+    current scaled from another length by length alone comes out wrong."""
+    def lookup(quantity, l, w, vgs, vds, vsb=0.0):
+        assert quantity == "id"
+        overdrive = max(vgs - threshold_v - shortening_um / l, 0.0)
+        return k_a_v2 * w / l * overdrive ** 2
+    return lookup
+
+
+def test_bias_reads_the_setter_at_its_drawn_length_by_hand():
+    nmos, pmos = square_law(0.4, 100e-6, 0.05), square_law(0.35, 40e-6, 0.0)
+    cells = {"setter_w_um": 0.15, "setter_l_um": 16.0, "tail_w_um": 1.0, "tail_l_um": 1.0, "mirror_fingers": 2}
+    found = comparator.bias({comparator.NMOS: nmos, comparator.PMOS: pmos}, cells, 1.2)
+    setter = 100e-6 * 0.15 / 16 * (1.2 - 0.4 - 0.05 / 16) ** 2
+    assert found["bias_a"] == pytest.approx(setter, rel=1e-9)
+    assert found["vsg_v"] == pytest.approx(0.35 + (setter / (40e-6 * 2)) ** 0.5, rel=1e-9)
+    # the same device read at 2 um and scaled by length is 5.4 % low
+    scaled = 100e-6 * 0.15 / 2 * (1.2 - 0.4 - 0.05 / 2) ** 2 * 2 / 16
+    assert scaled / setter == pytest.approx(0.9459, abs=1e-3)
+
+
+def test_drawn_setter_lies_on_the_tables_length_axis(sizing):
+    from tarn_sizer.sizing import tables
+    assert sizing["comparator"]["setter_l_um"] in tables.LENGTHS
+
+
 def test_pair_sigma_by_hand():
     # two devices of 0.52 um2 at 2.2 mV um: 2.2 x sqrt(2 / 0.52) = 4.31 mV
     assert comparator.pelgrom_mv(comparator.PMOS, 4.0, 0.13) == pytest.approx(4.315, abs=1e-3)
@@ -371,7 +398,8 @@ def test_decision_deck_carries_its_seed_and_difference(spec, sizing):
     assert ".option seed=7\n" in text
     assert f"vlevel  level  0  dc {level + 0.4e-3:.9g}\n" in text
     assert f"vinn    inn  0  dc {level - 0.4e-3:.9g}\n" in text
-    assert "trrandom(2 73p 0 1.880000000e-03 0)" in text and "tarn decision_v" in text
+    source = sizing["prediction"]["comparator"]["source_rms_uv"] * 1e-6
+    assert f"trrandom(2 73p 0 {source:.9e} 0)" in text and "tarn decision_v" in text
 
 
 def test_two_seeds_give_two_seed_lines(spec, sizing):

@@ -115,6 +115,19 @@ def test_power_by_hand():
     assert discharge.power(SPEC, 272, 60.0, 8.95)["total_uw"] == pytest.approx(16.32 + 10.74 + 12.0, rel=1e-12)
 
 
+def test_cycle_energy_without_the_static_current_by_hand():
+    # the loop bench's 295 fJ over 2.7 ns less 10 uA at 1.2 V over it, 32.4 fJ
+    assert SPEC.loop_cells["cycle_energy_fj"] == 295.0 and SPEC.loop_cells["cycle_ns"] == 2.7
+    assert discharge.cycle_energy(SPEC, 10.0) == pytest.approx(262.6, rel=1e-12)
+
+
+@pytest.mark.parametrize("static_ua", [92.0, 0.0, -1.0], ids=["past_the_cycle", "none", "negative"])
+def test_cycle_energy_of_an_impossible_static_current_fails(static_ua):
+    # 295 fJ over 2.7 ns at 1.2 V holds 91.05 uA at most
+    with pytest.raises(discharge.DischargeError):
+        discharge.cycle_energy(SPEC, static_ua)
+
+
 def test_wake_up_by_hand():
     # boosters ready at 150 ns, then 7 trim bits of 5 comparisons of 2 ns
     assert discharge.wake_up(150.0, 70.0)["total_ns"] == pytest.approx(220.0)

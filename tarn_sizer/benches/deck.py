@@ -74,6 +74,12 @@ def device_points(point):
     return prediction.device_deck(point.setup())
 
 
+def comparator_bias(point):
+    setup, cells = point.setup(), point.sizing["comparator"]
+    probes = prediction.comparator_probes(Path(setup.netlist).read_text(), cells)
+    return prediction.comparator_deck(setup, point.spec, int(cells["trim_bits"]), probes)
+
+
 def phase_capacitance(point):
     return prediction.capacitance_deck(point.setup(), point.spec, "halving", prediction.HALVING_PORTS[0])
 
@@ -143,6 +149,7 @@ BUILDERS = {
     "hold_s1":             hold_s1,
     "s0_leakage":          s0_leakage,
     "device_points":       device_points,
+    "comparator_bias":     comparator_bias,
     "phase_capacitance":   phase_capacitance,
     "halving_current":     halving_current,
     "halving_window":      halving_window,

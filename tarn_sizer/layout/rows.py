@@ -170,7 +170,7 @@ def shapes(narrow, *params):
 def drawn(value_um):
     """A device size in nm on the kit's 5 nm grid.
 
-    Sizes keep 5 nm steps, because the 10 nm placement grid would draw the 0.215 um unit 2% wide and LVS allows 1%.
+    Sizes keep 5 nm steps, because the 10 nm placement grid would draw a 0.215 um unit 2% wide and LVS allows 1%.
     """
     return 5 * round(value_um * 200)
 

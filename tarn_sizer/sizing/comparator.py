@@ -56,21 +56,18 @@ def current(lookup, l, w, vgs, vds, vsb=0.0):
 
 
 def bias(lookups, cells, vdd):
-    """Setter current, diode gate and tail current with the pair at rest.
-
-    The setter is longer than the tables reach, so its current is read at the
-    longest length and scaled by length, as for a long channel."""
+    """Setter current and diode gate with the pair at rest, the setter read at its drawn length."""
     nmos, pmos = lookups[NMOS], lookups[PMOS]
-    longest = tables.LENGTHS[-1]
     diode_w = cells["tail_w_um"] * cells["mirror_fingers"]
 
+    def setter(vsg):
+        return current(nmos, cells["setter_l_um"], cells["setter_w_um"], vdd, vdd - vsg)
+
     def mismatch(vsg):
-        setter = current(nmos, longest, cells["setter_w_um"], vdd, vdd - vsg) * longest / cells["setter_l_um"]
-        return current(pmos, cells["tail_l_um"], diode_w, vsg, vsg) - setter
+        return current(pmos, cells["tail_l_um"], diode_w, vsg, vsg) - setter(vsg)
 
     vsg = root(mismatch, 0.2, 1.1, "the bias branch has no operating point inside the tables")
-    setter = current(nmos, longest, cells["setter_w_um"], vdd, vdd - vsg) * longest / cells["setter_l_um"]
-    return {"bias_a": setter, "vsg_v": vsg}
+    return {"bias_a": setter(vsg), "vsg_v": vsg}
 
 
 def pair_point(lookups, cells, vdd, level, vsg_bias):

@@ -288,6 +288,18 @@ def power(spec, cycles, cycle_energy_fj, static_ua):
     return lines | {"total_uw": sum(lines.values())}
 
 
+def cycle_energy(spec, static_ua):
+    """Energy (fJ) of one loop cycle without the comparator's static current: the loop
+    bench's measured cycle less the sizer's static current over its mean length."""
+    measured, length = spec.loop_cells["cycle_energy_fj"], spec.loop_cells["cycle_ns"]
+    _positive(cycle_energy_fj=measured, cycle_ns=length, static_ua=static_ua)
+    energy = measured - static_ua * spec.vdd * length
+    if energy <= 0:
+        raise DischargeError(f"discharge: the comparator's static current over a {length:g} ns cycle exceeds "
+                             f"the cycle's {measured:g} fJ")
+    return energy
+
+
 def wake_up(boost_ns, trim_ns):
     """Time (ns) from enable to the first sample: the boosters' start-up toggles, then the trim search."""
     _positive(boost_ns=boost_ns, trim_ns=trim_ns)
@@ -362,12 +374,13 @@ def table(spec, sizing, array, wake):
 
     # power and wake-up
     cycles = int(_loop_figure(predicted, "prediction.loop", "decisions_tt_27"))
-    energy = spec.loop_cells["cycle_energy_fj"]
-    lines = power(spec, cycles, energy, _loop_figure(chosen, "loop", "static_ua"))
+    static_ua = _loop_figure(chosen, "loop", "static_ua")
+    energy = cycle_energy(spec, static_ua)
+    lines = power(spec, cycles, energy, static_ua)
     start = wake_up(*wake)
     written |= {
         "power_cycles_tt_27":     cycles,
-        "power_cycle_energy_fj":  energy,
+        "power_cycle_energy_fj":  rounded(energy),
         "power_loop_uw":          rounded(lines["loop_uw"]),
         "power_static_uw":        rounded(lines["static_uw"]),
         "power_gate_drive_uw":    lines["gate_drive_uw"],

@@ -20,9 +20,10 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 THICK   = ("sg13_hv_nmos",)
 TEMPS   = (-40.0, 27.0, 85.0)
 
-# swept axes (um and V); thick oxide from its least drawn length, and its gate
-# up to twice the supply for the boosted switches
-LENGTHS    = (0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
+# swept axes (um and V); thin oxide up to the comparator's 16 um bias setter,
+# thick oxide from its least drawn length, and its gate up to twice the supply
+# for the boosted switches
+LENGTHS    = (0.13, 0.15, 0.17, 0.2, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0, 16.0)
 HV_LENGTHS = (0.45, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
 WIDTHS     = (0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
 VGS        = tuple(np.round(np.arange(-0.7, 1.2001, 0.025), 4))

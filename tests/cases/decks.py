@@ -59,6 +59,10 @@ def snapshots(kit=None):
                                             netlist=Path("netlist/dlsar_switch.spice"), temp=85.0, vdd=1.2,
                                             held=1.2, vin=0.0, probe=0.015),
         "device_points":       prediction.device_deck(setup),
+        "comparator_bias":     prediction.comparator_deck(setup, spec, sizing["comparator"]["trim_bits"],
+                                                          prediction.comparator_probes(
+                                                              (CASES / "comparator_extracted.spice").read_text(),
+                                                              sizing["comparator"])),
         "phase_capacitance":   prediction.capacitance_deck(setup, spec, "subtraction", "vrbt"),
         "halving_current":     prediction.current_plan(setup, spec, CRA_F, CRB_F)[1],
         "halving_window":      prediction.window_deck(setup, spec, S1_OHMS, CRA_F, CRB_F),
