@@ -69,6 +69,13 @@ class Kit:
     def environment(self):
         return {"PDK_ROOT": str(self.root), "PDK": self.name}
 
+    def standard_cells(self):
+        """The kit's SPICE netlist of its standard cells, which benches take as drivers."""
+        path = self.folder / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+        if not path.is_file():
+            raise KitError(f"kit {self.name!r} lacks {path}")
+        return path
+
     def sections(self, library):
         path = self.models / library
         if not path.is_file():

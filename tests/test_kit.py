@@ -43,6 +43,21 @@ def test_kit_lacking_capacitor_library_fails(tmp_path):
         Kit("ihp-sg13g2", root=tmp_path)
 
 
+def test_kit_gives_its_standard_cells(kit):
+    path = kit.standard_cells()
+    assert path.is_file() and ".subckt sg13g2_inv_2 " in path.read_text()
+
+
+def test_kit_lacking_its_standard_cells_fails(tmp_path):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / "models").mkdir(parents=True)
+    for name in ("cornerMOSlv.lib", "cornerCAP.lib"):
+        (folder / "models" / name).write_text("* placeholder\n")
+    (folder / ".spiceinit").write_text("* placeholder\n")
+    with pytest.raises(KitError, match="sg13g2_stdcell.spice"):
+        Kit("ihp-sg13g2", root=tmp_path).standard_cells()
+
+
 def test_kit_finds_corner_libraries(kit):
     assert (kit.models / "cornerMOSlv.lib").is_file()
     assert (kit.models / "cornerCAP.lib").is_file()

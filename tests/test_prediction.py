@@ -417,3 +417,100 @@ def test_comparator_bias_on_the_schematic_against_a_lone_setter_and_the_tail_nod
         ".control", "op", 'echo "tarn id_a = $&i(vd)"', ".endc", ".end", ""])
     alone = abs(runner.run(kit, lone, tmp_path / "lone", ["id_a"])["id_a"])
     assert simulated["bias_a"] == pytest.approx(alone, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# The sizer's halving of S1, from the phase edge
+# ------------------------------------------------------------------------------
+def edge_table(edges_ns, tau_ns=1.0, stop_ns=40.0, vdd=1.2, final=0.6):
+    """phi1 rising through half the supply at each edge, and vrbt settling as an RC
+    from the last edge."""
+    times = np.arange(0, round(stop_ns / 1e-3) + 1) * 1e-12
+    phi = np.zeros_like(times)
+    for edge in edges_ns:
+        phi = np.where(times >= (edge - 0.02) * NS, np.clip((times - (edge - 0.02) * NS) / (0.04 * NS), 0, 1) * vdd,
+                       phi)
+    start = edges_ns[-1] * NS
+    vrbt = np.where(times < start, 0.0, final * (1 - np.exp(-(times - start) / (tau_ns * NS))))
+    return np.column_stack([times, phi, vrbt])
+
+
+def test_edge_settling_of_an_exponential_from_the_phase_edge():
+    tolerance = 1.2 / 1024
+    settled = prediction.edge_settling(edge_table([10.0]), 1.2, 10.0, tolerance)
+    assert settled == pytest.approx(1 * NS * math.log(0.6 / tolerance), rel=0.01)
+
+
+def test_an_edge_before_the_timed_phase_is_not_taken():
+    tolerance = 1.2 / 1024
+    table = edge_table([5.0, 12.0])
+    table[:, 1] = np.where(table[:, 0] > 6 * NS, np.where(table[:, 0] > 11.98 * NS, table[:, 1], 0.0), table[:, 1])
+    settled = prediction.edge_settling(table, 1.2, 12.0, tolerance)
+    assert settled == pytest.approx(1 * NS * math.log(0.6 / tolerance), rel=0.01)
+
+
+def test_no_edge_at_the_timed_phase_fails():
+    with pytest.raises(prediction.runner.SimulationError, match="never rises"):
+        prediction.edge_settling(edge_table([5.0]), 1.2, 20.0, 1e-3)
+
+
+def test_a_waveform_without_vrbt_fails():
+    with pytest.raises(prediction.runner.SimulationError, match="lacks"):
+        prediction.edge_settling(edge_table([10.0])[:, :2], 1.2, 10.0, 1e-3)
+
+
+@pytest.mark.parametrize("process, temp, supplies, keys", [
+    ("ss", "-40", [1.2, 1.14], ["ss_m40", "ss_m40_low_supply"]),
+    ("ss", "85", [1.2], ["ss_85"]),
+    ("tt", "-40", [1.2], ["tt_m40"]),
+], ids=["slow_cold", "slow_hot", "typical_cold"])
+def test_edge_supplies_and_keys(tmp_path, process, temp, supplies, keys):
+    from tarn_sizer import spec as specification
+    spec = specification.read()
+    setup = prediction.Setup(signoff_environment(tmp_path) | {"SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temp})
+    assert prediction.edge_supplies(setup, spec) == supplies
+    assert [prediction.edge_key(setup, spec, vdd) for vdd in supplies] == keys
+
+
+@pytest.mark.parametrize("sizing, message", [
+    ({"prediction": {}}, "no \\[prediction.halving\\]"),
+    ({"prediction": {"halving": {"ss_m40_ns": 5.0}}}, "no gate_ss_m40_v"),
+    ({"prediction": {"halving": {"gate_ss_m40_v": 1.9}}}, "no ss_m40_ns"),
+], ids=["no_table", "no_gate", "no_time"])
+def test_missing_prediction_of_the_halving_fails(sizing, message):
+    with pytest.raises(ValueError, match=message):
+        prediction.edge_prediction(sizing, "ss_m40")
+
+
+def test_halving_table_holds_the_design_point_of_s1():
+    """[prediction.halving] at ss and the cold end gives the settling and gate levels that
+    the sizer designs S1 to, at both supplies."""
+    import tomllib
+
+    from tarn_sizer import ROOT
+    written = tomllib.loads((ROOT / "design" / "sizing.toml").read_text())["prediction"]
+    halving, s1 = written["halving"], written["s1"]
+    assert halving["ss_m40_ns"] == s1["settle_nominal_ns"] and halving["gate_ss_m40_v"] == s1["gate_v"]
+    assert halving["ss_m40_low_supply_ns"] == s1["settle_ns"]
+    assert halving["gate_ss_m40_low_supply_v"] == s1["gate_low_supply_v"]
+    assert len([key for key in halving if key.endswith("_ns")]) == 10
+
+
+def test_edge_halving_against_the_hold_bench_on_the_schematic(kit, tmp_path):
+    """The halving from the phase edge through kit inverters against the hold bench's
+    halving from an ideal phase edge, on the schematic at tt 27 C: both time the same
+    first halving of S1, so they agree well inside a factor of two."""
+    import tomllib
+
+    from tarn_sizer import ROOT, runner, spec as specification
+    from tarn_sizer.benches import hold, stimulus, switch as switch_benches
+    from tarn_sizer.kit import Corner
+    spec = specification.read()
+    sizing = tomllib.loads((ROOT / "design" / "sizing.toml").read_text())
+    setup = switch_benches.Schematic(kit, sizing, Corner("tt", "tt", 1.2, 27.0), tmp_path / "cells")
+    runner.run(kit, prediction.edge_deck(kit, setup, spec, 1.2), tmp_path / "edge", ["gate_v", "done"])
+    table = prediction.read_columns(tmp_path / "edge" / "halving_edge.txt", 2)[:, [0, 1, 3]]
+    edge = prediction.edge_settling(table, 1.2, stimulus.ready(), spec.tolerance)
+    runner.run(kit, hold.s1_deck(setup, spec, spec.vref, 0.0, 0.0), tmp_path / "hold")
+    ideal = hold.s1_settling(tmp_path / "hold" / "halving.txt", spec)
+    assert edge == pytest.approx(ideal, rel=0.05)

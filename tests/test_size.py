@@ -56,7 +56,9 @@ def lookups():
             for process, temp in (("ss", -40.0), ("ff", 85.0))}
     typical = {(device, "tt", temp): SquareLaw(1e-12) for device in ("sg13_lv_nmos", "sg13_lv_pmos")
                for temp in (-40.0, 27.0, 85.0)}
-    return ends | typical
+    thick = {("sg13_hv_nmos", process, temp): SquareLaw(0.0) for process in ("tt", "ff", "ss")
+             for temp in (-40.0, 27.0, 85.0)}
+    return thick | ends | typical
 
 
 # ------------------------------------------------------------------------------

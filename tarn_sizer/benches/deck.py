@@ -99,6 +99,10 @@ def halving_window(point):
     return prediction.window_deck(setup, point.spec, differences[0] / currents[0], cra, crb)
 
 
+def halving_edge(point):
+    return prediction.edge_deck(point.kit, point.setup(), point.spec, point.corner.vdd)
+
+
 def subtraction_window(point):
     return prediction.subtraction_deck(point.setup())
 
@@ -153,6 +157,7 @@ BUILDERS = {
     "phase_capacitance":   phase_capacitance,
     "halving_current":     halving_current,
     "halving_window":      halving_window,
+    "halving_edge":        halving_edge,
     "subtraction_window":  subtraction_window,
     "comparator_search":   comparator_search,
     "comparator_decision": comparator_decision,

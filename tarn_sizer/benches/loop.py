@@ -14,7 +14,7 @@ from ..kit import Kit
 from ..model import inputs as model_inputs
 from ..sizing import discharge, tables
 from . import comparator, prediction, report, stimulus
-from .waveform import error_pct, read_columns
+from .waveform import crossings, error_pct, read_columns
 
 SIZING = "design/sizing.toml"
 CELLS  = ("dlsar_capacitors", "dlsar_switch", "dlsar_comparator", "dlsar_delay_line", "dlsar_discharge_driver")
@@ -80,15 +80,6 @@ def deck(header, netlists, sizing, vdd, vi, vr, threshold, timeout, code=CODE, a
 # ------------------------------------------------------------------------------
 # Reading the waveform
 # ------------------------------------------------------------------------------
-def crossings(times, values, level, rising):
-    """Interpolated times at which values cross level in the given sense."""
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
-
-
 def analyse(table, vdd, lsb, loop_start_ns):
     """Pulses, cycle, on-time, soft start, last step, time and energy of one run.
 

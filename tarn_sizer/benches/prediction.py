@@ -10,7 +10,7 @@ from .. import decks, render, runner, spec as specification
 from ..kit import Kit, check_temperature
 from ..sizing import capacitor, equations, tables
 from . import capacitance, report, stimulus
-from .waveform import error_pct, read_columns, settling_time
+from .waveform import crossings, error_pct, read_columns, settling_time
 
 # ports of the wrapper of each phase
 HALVING_PORTS     = ["vra", "vrbt", "vrbb", "vcix", "vcin", "vin", "phi0", "phi0_b", "phi1", "phi1_b", "avdd", "avss"]
@@ -37,9 +37,17 @@ SUBTRACTION = (0.9, 0.6)
 WINDOW_NS   = 40.0
 RELEASE_NS  = 5.0
 
-# the halving is timed from where a tenth of the step is done, so that the rise of
-# the booster's gate counts in neither the transient nor the equation
+# the halving equation is timed from where a tenth of the step is done, so that the
+# rise of the booster's gate counts in neither the transient nor the equation
 BEGIN       = 0.9
+
+# the sizer's halving, timed from the phase edge: the comparator's gates on vcin
+# and vrbt (fF), the bench switches that fill Cra and empty Crb (ohm), the window
+# after the edge (ns), and how early an edge may come (ns)
+EDGE_LOAD_FF   = 2.0
+EDGE_BENCH_OHM = 50.0
+EDGE_WINDOW_NS = 40.0
+EDGE_EARLY_NS  = 1.0
 
 # the comparator at the bias that the sizer states: process, temperature (C) and
 # trim code of the operating point, the level being the search level
@@ -207,9 +215,9 @@ def halving(kit, setup, spec, folder):
     start = begin_time(table[:, 0], table[:, 1], equations.halving_final(vr0, cra, crb))
     simulated, final = settling_time(table[:, 0], table[:, 1], start, tolerance)
     return {
-        "halving_time_error_pct":      error_pct(predicted, simulated),
-        "halving_time_ns":             simulated * 1e9,
-        "halving_time_predicted_ns":   predicted * 1e9,
+        "halving_equation_error_pct":  error_pct(predicted, simulated),
+        "halving_window_ns":           simulated * 1e9,
+        "halving_equation_ns":         predicted * 1e9,
         "halving_final_v":             final,
         "halving_final_predicted_v":   equations.halving_final(vr0, cra, crb),
         "switch_resistance_ohm":       resistance,
@@ -218,6 +226,80 @@ def halving(kit, setup, spec, folder):
         "cra_crb_mismatch_pct":        mismatch_pct(cra, crb),
         "halving_cpu_s":               cpu,
     }
+
+
+# ------------------------------------------------------------------------------
+# The sizer's halving of S1, from the phase edge
+# ------------------------------------------------------------------------------
+def edge_supplies(setup, spec):
+    """Supplies at which the sizer predicts the halving at this corner: the run's, and
+    the low end of the supply at ss and the cold end."""
+    supplies = [setup.vdd]
+    if setup.process == "ss" and setup.temp == spec.cold:
+        supplies.append(spec.vdd_min)
+    return supplies
+
+
+def edge_key(setup, spec, vdd):
+    """Name of the sizer's halving time at this corner and supply in [prediction.halving]."""
+    name = f"{setup.process}_{setup.temp:g}".replace("-", "m")
+    return name + ("_low_supply" if vdd != setup.vdd else "")
+
+
+def edge_prediction(sizing, key):
+    """The sizer's halving time (s) and gate level (V) under one key."""
+    predicted = sizing.get("prediction", {}).get("halving")
+    if not predicted:
+        raise ValueError(f"{SIZING}: no [prediction.halving]")
+    for name in (f"{key}_ns", f"gate_{key}_v"):
+        if name not in predicted:
+            raise ValueError(f"{SIZING}: [prediction.halving] has no {name}")
+    return predicted[f"{key}_ns"] * 1e-9, predicted[f"gate_{key}_v"]
+
+
+def edge_deck(kit, setup, spec, vdd):
+    begin = stimulus.ready()
+    stop = begin + EDGE_WINDOW_NS
+    phase, _ = stimulus.phases(vdd, begin, EDGE_WINDOW_NS, stop)
+    return decks.render("halving_edge", header=setup.header, netlist=setup.netlist,
+                        standard_cells=kit.standard_cells(), vdd=vdd, vr0=spec.vref, hold_vcin=HOLD_VCIN,
+                        load_ff=EDGE_LOAD_FF, bench_ohm=EDGE_BENCH_OHM, phase=phase,
+                        force=stimulus.held(begin - RELEASE_NS, stop, vdd), phase_start=begin, stop_ns=stop,
+                        step_ps=STEP_PS, max_step_ps=MAX_STEP_PS)
+
+
+def edge_settling(table, vdd, begin_ns, tolerance):
+    """Time (s) from phi1 rising through half the supply at the timed phase until vrbt
+    stays within tolerance of its final value."""
+    if table.ndim != 2 or table.shape[1] < 3:
+        raise runner.SimulationError("halving edge: the waveform lacks phi1 or vrbt")
+    times, phi, vrbt = table[:, 0], table[:, 1], table[:, 2]
+    edges = [edge for edge in crossings(times, phi, vdd / 2, True) if edge >= (begin_ns - EDGE_EARLY_NS) * 1e-9]
+    if not edges:
+        raise runner.SimulationError("halving edge: phi1 never rises at the timed phase")
+    return settling_time(times, vrbt, edges[0], tolerance)[0]
+
+
+def edge_halving(kit, setup, spec, folder, sizing=None):
+    """The extracted S1's halving from the phase edge against the sizer's, at each supply
+    at which the sizer predicts it here."""
+    sizing = render.read_sizing(SIZING) if sizing is None else sizing
+    figures, errors = {}, []
+    for vdd in edge_supplies(setup, spec):
+        key = edge_key(setup, spec, vdd)
+        predicted, gate = edge_prediction(sizing, key)
+        suffix = "" if vdd == setup.vdd else "_low_supply"
+        work = folder / f"halving_edge{suffix}"
+        values, cpu = runner.run_timed(kit, edge_deck(kit, setup, spec, vdd), work, ["gate_v", "done"])
+        table = read_columns(work / "halving_edge.txt", 2)[:, [0, 1, 3]]
+        simulated = edge_settling(table, vdd, stimulus.ready(), spec.tolerance)
+        errors.append(error_pct(predicted, simulated))
+        figures |= {f"halving_edge{suffix}_ns":           simulated * 1e9,
+                    f"halving_edge{suffix}_predicted_ns": predicted * 1e9,
+                    f"halving_gate{suffix}_v":            values["gate_v"],
+                    f"halving_gate{suffix}_predicted_v":  gate,
+                    f"halving_edge{suffix}_cpu_s":        cpu}
+    return {"halving_time_error_pct": worst_pct(errors)} | figures
 
 
 # ------------------------------------------------------------------------------
@@ -449,5 +531,6 @@ def main(environment=None):
     folder.mkdir(parents=True, exist_ok=True)
     cell, id_errors, gm_errors = comparator(kit, setup, spec, folder)
     figures = (devices(kit, setup, folder, id_extra=id_errors, gm_extra=gm_errors) | cell
-               | halving(kit, setup, spec, folder) | subtraction(kit, setup, spec, folder))
+               | edge_halving(kit, setup, spec, folder) | halving(kit, setup, spec, folder)
+               | subtraction(kit, setup, spec, folder))
     report(figures)

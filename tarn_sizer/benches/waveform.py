@@ -25,6 +25,15 @@ def read_columns(path, columns):
     return table
 
 
+def crossings(times, values, level, rising):
+    """Interpolated times at which values cross level in the given sense."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
 def settling_time(times, values, start, tolerance):
     """Time from start until values stay within tolerance of their last value.
 

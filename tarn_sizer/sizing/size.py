@@ -10,6 +10,7 @@ import tomllib
 from pathlib import Path
 
 from .. import render
+from ..kit import read_corners
 from ..model import inputs as model_inputs
 from . import boost, capacitor, comparator, discharge, loop, loop_cells, switch, tables
 
@@ -18,11 +19,15 @@ DEVICES   = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos")
 
 
 def load_lookups(spec, folder):
-    """Lookups of both devices at the two ends of the corner range."""
+    """Lookups of both devices at the two ends of the corner range, and of the thick
+    oxide at every corner for the halving of S1."""
     lookups = {}
     for device in DEVICES:
         for process, temp in (("ss", spec.cold), ("ff", spec.hot)):
             lookups[(device, process, temp)] = tables.Lookup(tables.load(device, process, temp, folder))
+    for process, temp in loop.corners(spec):
+        if (switch.HV, process, temp) not in lookups:
+            lookups[(switch.HV, process, temp)] = tables.Lookup(tables.load(switch.HV, process, temp, folder))
     # the comparator at the typical corner over the temperature range
     for device in (comparator.NMOS, comparator.PMOS):
         for temp in (spec.cold, 27.0, spec.hot):
@@ -49,6 +54,27 @@ def switch_tables(spec, name, record):
     drawn = {"cap_side_um": record["cap_side_um"]}
     drawn |= {key: spec.boost[key] for key in render.BOOST_KEYS if key != "cap_side_um"}
     return table, drawn
+
+
+def halving_table(spec, lookups, side_um, drawn, limits=tables.LIMITS):
+    """S1's predicted halving time and gate level at every corner of the specification
+    at the nominal supply, and at the low end of the supply at ss and the cold end."""
+    _, corners = read_corners(limits)
+    caps = {corner.process: corner.cap for corner in corners}
+    missing = [process for process in loop.PROCESSES if process not in caps]
+    if missing:
+        raise ValueError(f"{limits}: no corner of process {missing[0]}")
+    table = {}
+    points = [(process, temp, spec.vdd, "") for process, temp in loop.corners(spec)]
+    points.append(("ss", spec.cold, spec.vdd_min, "_low_supply"))
+    for process, temp, vdd, suffix in points:
+        cap = caps[process]
+        time, gate = switch.halving_at(spec, lookups[(switch.HV, process, temp)], drawn["fingers"],
+                                       drawn["cap_side_um"], switch.corner_capacitance(side_um, cap), cap, vdd)
+        name = loop.corner_name((process, temp)) + suffix
+        table[f"{name}_ns"] = figure(time * 1e9)
+        table[f"gate_{name}_v"] = figure(gate)
+    return table
 
 
 def oxide(spec, result, levels, device=None):
@@ -160,6 +186,7 @@ def sizing(spec, lookups, kit=None, work=Path("build/size"), loop_setup=None, wa
             "dummy_gate_v":         figure(drawn["dummy_gate_v"]),
         }
         result["candidate"][name] = {kind: candidate_table(spec, candidates[name][kind]) for kind in switch.KINDS}
+    result["prediction"]["halving"] = halving_table(spec, lookups, side, candidates["s1"]["hv_boosted"])
 
     cells, predicted, curve, trims, choice = comparator.size(spec, lookups, list(render.COMPARATOR_KEYS),
                                                              spec.comparator_limit_mv)
@@ -212,6 +239,9 @@ HEADER = [
     "# opening (worst over the held range at each end of the corner range, and at",
     "# ss and temp_min_c with the node held at the low and the high end of its",
     "# range), and the booster's gate levels at vdd_v and at the low end.",
+    "# [prediction.halving] gives S1's halving settling time from the phase edge",
+    "# and its gate level at every corner at vdd_v, each with the capacitor corner",
+    "# of the specification's corner, and at ss and temp_min_c at the low end.",
     "# [comparator] is read by its template and layout. [prediction.comparator]",
     "# gives its bias, pair, offset sigma before trim, trim step and range, and",
     "# input-referred noise at tt and 27 C, and [prediction.comparator_correction]",

@@ -293,6 +293,16 @@ def hv_levels(name, spec, lookup, fingers, side_um, cap, vdd):
     return gate, dummy_level, vdd * cb / (cb + top + load)
 
 
+def halving_at(spec, lookup, fingers, side_um, capacitance, cap, vdd):
+    """S1's predicted halving settling time (s) and gate level (V) at one corner: the
+    booster's level at that capacitor corner and supply, Cra and Crb of capacitance
+    each, and the booster's delay."""
+    gate = hv_levels("s1", spec, lookup, fingers, side_um, cap, vdd)[0]
+    switch = Boosted(lookup, fingers, spec.finger_um, spec.hv_l_um, gate)
+    time = worst(halving_times(switch, spec, capacitance, capacitance))[1] + spec.boost["delay_ns"] * 1e-9
+    return time, gate
+
+
 def hv_injection_steps(name, spec, lookup, fingers, gate, dummy_level, drop, capacitance):
     """Step of a held node on opening, in LSB, at each level of its range.
 

@@ -66,6 +66,7 @@ def snapshots(kit=None):
         "phase_capacitance":   prediction.capacitance_deck(setup, spec, "subtraction", "vrbt"),
         "halving_current":     prediction.current_plan(setup, spec, CRA_F, CRB_F)[1],
         "halving_window":      prediction.window_deck(setup, spec, S1_OHMS, CRA_F, CRB_F),
+        "halving_edge":        prediction.edge_deck(kit, setup, spec, 1.2),
         "subtraction_window":  prediction.subtraction_deck(setup),
         "comparator_search":   comparator.deck(setup, spec, sizing, spec.comparator["levels_v"], delay=True,
                                                energy=True, carried_temp=85.0),

@@ -33,8 +33,10 @@ The steps of the main job can be run alone, each through make or the `tarn-sizer
 `tarn-sizer prediction`, `tarn-sizer hold`, `tarn-sizer comparator` and `tarn-sizer loop` are
 benches that signoff starts; they need signoff's environment. The prediction bench holds the gm/ID
 tables at six device points off their grid, and at tt and 27 C the sizer's bias, tail and static
-current and pair gm of the comparator against an operating point of the extracted cell, and gives
-the rows gm_prediction and id_prediction with halving_time_prediction and vcin_prediction. The hold bench samples and holds through S0 and S1 and
+current and pair gm of the comparator against an operating point of the extracted cell, and the
+sizer's S1 halving time ([prediction.halving]) against the extracted switch and array, timed from
+phi1 driven through two kit inverters, at every corner and at 1.14 V at ss and -40 C. It gives the
+rows gm_prediction, id_prediction, halving_time_prediction and vcin_prediction. The hold bench samples and holds through S0 and S1 and
 their gate boosters on the extracted cells, and gives the rows hold_droop_s0, hold_droop_s1,
 switch_settling_s0 and switch_settling_s1. The comparator bench runs the trim search on the
 extracted dlsar_comparator with its noise source on, then measures the residual offset at every
