@@ -754,3 +754,8 @@ table gives each case in one row of at most 40 words, with where the design carr
      - The sizer read the 16 um bias setter at the tables' 2 um, scaled by length, and gave the
        comparator's static current 18 % below the extracted cell. The tables now reach 16 um.
      - Sizing note, Sections 2 and 6.2; prediction bench, id_prediction
+   * - G3
+     - The sizer's booster divider assumed 10 and 8 fF of parasitics and the switch gates' cgg at
+       the supply, and put S1's halving 23 to 47 % above the extracted cells. It now takes the drawn
+       parasitics and the gates' charge.
+     - Sizing note, Sections 4 and 4.1; prediction bench, halving_time_prediction

@@ -26,6 +26,11 @@ mos_tt, mos_ff and mos_ss, and sg13_hv_nmos with the cornerMOShv sections of the
 process and temperature, with gm, ID, gds, cgg, vth and fT over the axes below. gm/ID is the
 ratio of two looked-up values. A lookup outside an axis is an error; between points, current,
 gm, gds, cgg and fT are interpolated in their logarithm, and W and VDS on a logarithmic axis.
+cgg is PSP's intrinsic gate capacitance of the operating point, without the overlap (cgsol, cgdol
+and the gate-bulk overlap): by AC at tt and 27 C a 1 um by 0.13 um sg13_lv_nmos has 1.92 fF of
+gate against a cgg of 0.64 fF. The booster's gate level takes the thick-oxide switch's overlap
+from design/dlsar.toml (Section 4); every other figure that reads a gate capacitance off the
+tables is low (``tarn:miss:table_gate_capacitance``).
 
 .. list-table::
    :header-rows: 1
@@ -151,16 +156,33 @@ a cap_cmim, an sg13_hv_pmos charger and pass device and an sg13_hv_nmos pull-dow
 form a latch and their bottom plates never overlap. The gates of switch and dummies still overlap
 at each phase edge, and at each edge the pass devices' drains are forward-biased against their
 wells (``tarn:miss:booster_forward_bias``). A booster is ground-referenced, because a bootstrap
-capacitor on one of S1's floating nodes would draw the gate charge from Cra and Crb. Its gate level
-is the divider VDD (2 Cb + Ct)/(Cb + Ct + Cg), with Ct the device junctions (4 fF) and wiring (6 fF) on
-the top plate and Cg the switch gates from the tables plus 5 fF and 3 fF on the gate. For each
-finger count the sizer takes the least booster capacitor that settles with the gate 50 mV below
-that level at 1.14 V. The step on opening counts half of the channel charge moved by the fast
+capacitor on one of S1's floating nodes would draw the gate charge from Cra and Crb.
+
+The gate level follows from charge. The top plate, charged to VDD with the bottom plate low, is
+lifted by VDD and joined to the gate, so that
+
+    Cb (V - VDD) + Ct (V - VDD) + Cp V + Q(V) = Cb VDD
+
+with Ct the top plate's capacitance to fixed nodes, Cp the gate's beyond the switch fingers, and
+Q(V) the charge that the fingers take as the gate rises from ground to V with their channel where
+the switch's settling ends: Vr/2 for S1, the middle of the input range for S0. Q is the integral
+of the tables' cgg over that swing, and 0.884 fF a micron of gate width times V for the overlap
+that the tables' cgg leaves out (PSP's cgsol and cgdol and the gate-bulk overlap; one 2 um finger
+at tt and 27 C gives 4.83 fF by AC against a cgg of 3.07 fF). The parasitics in [boost] of
+design/dlsar.toml are read off the drawn S1 booster: 2.57 fF of devices and 2.46 fF of wiring on
+the top plate, and 2.94 fF of devices and 1.93 fF of wiring on the gate. The devices come from AC
+runs of the schematic dlsar_switch at tt and 27 C with half A boosted to the sizer's level there,
+which ``test_booster_device_capacitance_of_the_drawn_s1`` and
+``test_overlap_that_the_tables_leave_out`` hold within 5 %; the wiring is the sum of the C elements
+that Magic extracts on each net to every net but the capacitor's other plate and the gate, which
+the prediction bench reports at every corner (booster_top_wiring_ff and booster_gate_wiring_ff).
+For each finger count the sizer takes the least booster capacitor that settles with the gate 50 mV
+below that level at 1.14 V. The step on opening counts half of the channel charge moved by the fast
 fall of the gate as the bottom plate drops, and, where the far side is a stiff input (S0), only
 the part below threshold of the slow fall after it; the dummies take their whole channel charge.
 Every node of the rendered dlsar_switch is then checked against the oxide of each device on it:
 no thin-oxide device may see more than 1.2 V between two terminals. The low-voltage NMOS on the
-booster fails that check (2.31 V between vin and the gate of S0), and ``tarn-sizer size`` would
+booster fails that check (2.30 V between vin and the gate of S0), and ``tarn-sizer size`` would
 fail if the drawn switch did.
 
 The table below gives the candidates as ``tarn-sizer size`` recorded them in design/sizing.toml,
@@ -190,9 +212,9 @@ with what each misses.
      - oxide
    * - S0
      - hv_boosted
-     - 3 fingers, booster 18 um
+     - 3 fingers, booster 15.7 um
      - 0.013 LSB
-     - 0.41 LSB
+     - 0.44 LSB
      - step
    * - S1
      - lv_gate
@@ -208,9 +230,9 @@ with what each misses.
      - oxide
    * - S1
      - hv_boosted
-     - 2 fingers, booster 5.3 um
+     - 2 fingers, booster 4.3 um
      - 0.0068 LSB
-     - 0.011 LSB
+     - 0.012 LSB
      - nothing
 
 No candidate of S0 meets all three, and the drawn one is the thick-oxide switch, the only one that
@@ -219,11 +241,12 @@ dummy is drawn at 0.45 of the switch width, because the stiff input takes back p
 charge and half-width dummies left 0.35 to 0.43 LSB at 0 V held (hold bench on the schematic).
 
 ``tarn-sizer benches`` runs the hold bench's four cases on the schematic with the drawn boosters
-and the assumed wiring added on the top plates and gates, at ss and -40 C with cap_wcs at 1.14 V
-and 1.2 V and at ff and 85 C with cap_bcs. The signoff run of the same bench on the Magic-extracted
-cells in ``.ci/run`` on the clean clone of ca5aff6 gave the last column at 1.2 V, and
-``signoff sim signoff/dlsar.toml hold --corner ss --at vdd=1.14`` on that clone gave it at
-1.14 V. The step is given with the node held at the low end of its range, at ss and -40 C.
+and the wiring of [boost] added from the top plates and gates to ground, at ss and -40 C with
+cap_wcs at 1.14 V and 1.2 V and at ff and 85 C with cap_bcs (``taskset -c 0,1 tarn-sizer
+benches`` on the working tree after commit 3bbb264). The signoff run of the same bench on the
+Magic-extracted cells of that working tree gave the last column at 1.2 V, and ``signoff sim
+signoff/dlsar.toml hold --corner ss --at vdd=1.14`` on it gave it at 1.14 V. The step is given
+with the node held at the low end of its range, at ss and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -236,55 +259,144 @@ cells in ``.ci/run`` on the clean clone of ca5aff6 gave the last column at 1.2 V
      - limit
    * - S0 settling, ss -40 C, 1.14 V
      - 27.8 ns
-     - 24.0 ns
-     - 20.4 ns
+     - 25.3 ns
+     - 23.2 ns
      - 80 ns
    * - S0 settling, ss -40 C, 1.2 V
-     - 11.4 ns
-     - 10.8 ns
-     - 10.2 ns
+     - 11.5 ns
+     - 11.2 ns
+     - 10.9 ns
      - 80 ns
    * - S1 settling, ss -40 C, 1.14 V
-     - 7.58 ns
-     - 7.17 ns
-     - 5.18 ns
+     - 7.87 ns
+     - 11.57 ns
+     - 7.49 ns
      - 12.5 ns
    * - S1 settling, ss -40 C, 1.2 V
-     - 5.73 ns
-     - 5.62 ns
-     - 4.39 ns
+     - 6.01 ns
+     - 8.10 ns
+     - 5.94 ns
      - 12.5 ns
    * - S0 droop, ff 85 C
      - 0.0131 LSB
-     - 0.0132 LSB
+     - 0.0130 LSB
      - 0.0128 LSB
      - 0.05 LSB
    * - S1 droop, ff 85 C
      - 0.0068 LSB
-     - 0.0071 LSB
+     - 0.0072 LSB
      - 0.0068 LSB
      - 0.05 LSB
    * - S0 step, 0 V held
-     - 0.169 LSB
-     - 0.100 LSB
-     - 0.249 LSB
+     - 0.183 LSB
+     - 0.092 LSB
+     - 0.235 LSB
      - 0.1 LSB
    * - S1 step, 0 V held
-     - -0.011 LSB
+     - -0.012 LSB
      - -0.019 LSB
-     - -0.044 LSB
+     - -0.053 LSB
      - 0.1 LSB
 
-Over all nine corners and temperatures of the signoff run, the longest settling is 16.4 ns (S0)
-and 7.06 ns (S1), both at ss and 85 C, and at 1.14 V 27.9 ns and 8.37 ns at ss and 85 C; the sizer
-sizes at ss and -40 C only. The largest droop is 0.0128 LSB (S0) and 0.0068 LSB (S1) at ff and
-85 C. ``test_switch_sizing.py`` holds every predicted settling, droop and step at the low end
-within a factor of two of the schematic bench. The step at the high end of S0's range and at ff
-and 85 C misses its bench by more than that (``tarn:miss:injection_model``). The bench also
-reports what a far side that moves after the switch has opened couples onto the held node: 0.11
-to 0.14 LSB on Cin for a 1.2 V swing of vin, and 0.29 to 0.36 LSB on Cra when Crb is emptied
-from 0.6 V, through 2.3 fF between vra and vrbt in the extracted cells
-(``tarn:miss:hold_feedthrough_s0``, ``tarn:miss:cra_crb_coupling``).
+The schematic with the wiring loads settles S1 slower than the extracted cell: on the schematic
+alone at ss and -40 C the boosted gate reaches 1.758 V and the halving takes 5.78 ns, with the
+loads 1.658 V and 7.99 ns (single runs of the halving_edge deck), and the extracted cell 1.770 V
+and 5.91 ns. Loads to ground stand in for the wiring only roughly; part of the extracted wiring
+couples the top plate to its bottom plate and to nodes that move with the boost.
+
+Over all nine corners and temperatures of the signoff run, the longest settling is 17.3 ns (S0)
+and 9.75 ns (S1), both at ss and 85 C, and at 1.14 V 30.4 ns and 12.21 ns at ss and 85 C. The
+sizer sizes at ss and -40 C only, and at ss, 85 C and 1.14 V the drawn S1 settles in 12.21 ns of
+its 12.5 ns; the specification's rows hold it at 1.2 V. The largest droop is 0.0128 LSB (S0) and
+0.0068 LSB (S1) at ff and 85 C. ``test_switch_sizing.py`` holds every predicted settling, droop
+and step at the low end within a factor of two of the schematic bench. The step at the high end
+of S0's range and at ff and 85 C misses its bench by more than that (``tarn:miss:injection_model``).
+The bench also reports what a far side that moves after the switch has opened couples onto the
+held node: 0.11 to 0.14 LSB on Cin for a 1.2 V swing of vin, and 0.29 to 0.37 LSB on Cra when Crb
+is emptied from 0.6 V (``tarn:miss:hold_feedthrough_s0``, ``tarn:miss:cra_crb_coupling``).
+
+4.1 Halving against the extracted cells
+---------------------------------------
+
+The prediction bench times the halving that the sizer predicts in [prediction.halving]: Cra at
+1.2 V shared into the empty Crb through the extracted dlsar_switch and dlsar_capacitors, phi1 and
+phi1_b from two kit sg13g2_inv_2 in series, 2 fF on vcin and vrbt for the comparator's gates,
+from phi1 rising through half the supply until vrbt stays within 0.25 LSB of its final value. The
+table below gives the signoff run of the working tree after commit 3bbb264, which the
+halving_time_prediction row holds within 15 %. ``test_edge_halving_against_the_hold_bench_on_the_schematic``
+holds the bench within 5 % of the hold bench's halving from an ideal phase edge on the schematic
+(the extracted runs gave 6.68 against 6.74 ns at tt and 27 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - predicted
+     - extracted
+     - error
+     - gate, predicted
+     - gate, extracted
+   * - tt -40 C
+     - 4.934 ns
+     - 4.973 ns
+     - 0.8 %
+     - 1.690 V
+     - 1.711 V
+   * - tt 27 C
+     - 6.525 ns
+     - 6.682 ns
+     - 2.4 %
+     - 1.687 V
+     - 1.702 V
+   * - tt 85 C
+     - 7.946 ns
+     - 8.286 ns
+     - 4.1 %
+     - 1.683 V
+     - 1.692 V
+   * - ff -40 C
+     - 4.117 ns
+     - 4.268 ns
+     - 3.5 %
+     - 1.636 V
+     - 1.640 V
+   * - ff 27 C
+     - 5.437 ns
+     - 5.782 ns
+     - 6.0 %
+     - 1.633 V
+     - 1.630 V
+   * - ff 85 C
+     - 6.629 ns
+     - 7.200 ns
+     - 7.9 %
+     - 1.629 V
+     - 1.619 V
+   * - ss -40 C
+     - 6.007 ns
+     - 5.912 ns
+     - 1.6 %
+     - 1.737 V
+     - 1.770 V
+   * - ss -40 C, 1.14 V
+     - 7.873 ns
+     - 7.504 ns
+     - 4.9 %
+     - 1.657 V
+     - 1.691 V
+   * - ss 27 C
+     - 7.928 ns
+     - 7.892 ns
+     - 0.5 %
+     - 1.734 V
+     - 1.762 V
+   * - ss 85 C
+     - 9.619 ns
+     - 9.729 ns
+     - 1.1 %
+     - 1.731 V
+     - 1.753 V
 
 5 Trims of the extracted cells
 ==============================
@@ -1402,8 +1514,8 @@ eight steps at their slowest inputs add to 1744 ns at -40 C and 1900 ns at 85 C 
 input is the slowest of every step at once, and the model's slowest conversions (Section 8) take 622
 and 682 ns at the same corners; the sum stands as the bound that a step-by-step sequencer without
 completion would need. The passive share of a step settles within 0.25 LSB through S2 and its
-partner in 2 tau_S2 / 3 times ln(3 Vr / 0.25 LSB), 3.49 ns at step 1 falling to 1.18 ns at step 8 at
-ss and -40 C and 6.17 to 2.09 ns at ss and 85 C, so the one count that the budget gives it holds at
+partner in 2 tau_S2 / 3 times ln(3 Vr / 0.25 LSB), 3.58 ns at step 1 falling to 1.21 ns at step 8 at
+ss and -40 C and 6.32 to 2.14 ns at ss and 85 C, so the one count that the budget gives it holds at
 every step; these are the delays that phi2_late must follow phi2 by, step by step, ahead of the
 delay line's own soft start. At 85 C the 144 pulses of step 8 pass its time-out of 135 cycles, and
 the last step stays above 0.15 LSB in steps 1 to 4 at -40 C and 1 to 3 at 85 C. The extracted array

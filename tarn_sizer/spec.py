@@ -13,7 +13,7 @@ KELVIN   = 273.15
 SWITCHES = ("s0", "s1")
 BOOST    = ("hv_l_um", "lv_l_um", "charge_w_um", "pass_w_um", "pull_w_um", "first_nmos_um", "first_pmos_um",
             "second_nmos_um", "second_pmos_um", "top_devices_ff", "top_wiring_ff", "gate_devices_ff",
-            "gate_wiring_ff", "level_margin_v", "delay_ns",
+            "gate_wiring_ff", "gate_overlap_ff_per_um", "level_margin_v", "delay_ns",
             "cap_min_um",
             "cap_max_um")
 

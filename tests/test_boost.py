@@ -23,21 +23,38 @@ def sizing(cases):
 # ------------------------------------------------------------------------------
 # Level and gate charge against hand calculations
 # ------------------------------------------------------------------------------
-def test_level_of_the_booster_by_hand():
-    # 100 fF lifted by 1.2 V with 10 fF on the plate, shared with a 20 fF gate:
-    # 1.2 x (200 + 10) / (100 + 10 + 20) = 1.938 V
-    assert boost.level(1.2, 100e-15, 10e-15, 20e-15) == pytest.approx(1.2 * 210 / 130)
+def test_charged_level_of_a_linear_gate_is_the_divider():
+    # 100 fF lifted by 1.2 V with 10 fF on the plate, shared with a gate whose charge is
+    # 20 fF times its level: 1.2 x (200 + 10) / (100 + 10 + 20) = 1.938 V
+    level = boost.charged_level(1.2, 100e-15, 10e-15, 0.0, lambda volts: 20e-15 * volts)
+    assert level == pytest.approx(1.2 * 210 / 130, abs=1e-5)
 
 
-def test_level_without_parasitics_is_twice_the_supply():
-    assert boost.level(1.14, 1e-12, 0.0, 0.0) == pytest.approx(2.28)
+def test_charged_level_without_parasitics_is_twice_the_supply():
+    assert boost.charged_level(1.14, 1e-12, 0.0, 0.0, lambda volts: 0.0) == pytest.approx(2.28, abs=1e-5)
+
+
+def test_charged_level_of_a_gate_that_takes_its_charge_above_threshold_by_hand():
+    # 100 fF and 10 fF on the plate, 5 fF fixed on the gate, and devices that take 20 fF
+    # only above 0.5 V: 110 (V - 1.2) + 5 V + 20 (V - 0.5) = 120, so V = 262 / 135
+    def devices(volts):
+        return 20e-15 * max(volts - 0.5, 0.0)
+    level = boost.charged_level(1.2, 100e-15, 10e-15, 5e-15, devices)
+    assert level == pytest.approx(262 / 135, abs=1e-5)
+    # taken as linear from zero the same devices would give 1.2 x 210 / 135 = 1.867 V
+    assert level - 1.2 * 210 / 135 > 0.07
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 1e-13, 0.0, 0.0), (1.2, 0.0, 0.0, 0.0), (1.2, 1e-13, -1e-15, 0.0),
                                        (1.2, 1e-13, 0.0, float("nan"))])
-def test_level_of_a_garbled_booster_fails(arguments):
+def test_charged_level_of_a_garbled_booster_fails(arguments):
     with pytest.raises(ValueError):
-        boost.level(*arguments)
+        boost.charged_level(*arguments, lambda volts: 0.0)
+
+
+def test_charged_level_that_a_negative_gate_charge_keeps_from_rising_fails():
+    with pytest.raises(ValueError, match="twice the supply"):
+        boost.charged_level(1.2, 100e-15, 10e-15, 0.0, lambda volts: -1e-12)
 
 
 class Flat:
@@ -50,13 +67,13 @@ class Flat:
 
 def test_gate_charge_of_a_flat_gate_by_hand():
     # three gates of 4 fF swung by 1.5 V: 18 fC, and back the other sign
-    assert boost.gate_charge(Flat(), 3, 2.0, 0.45, 0.0, 1.5, 0.0) == pytest.approx(18e-15)
-    assert boost.gate_charge(Flat(), 3, 2.0, 0.45, 1.5, 0.0, 0.0) == pytest.approx(-18e-15)
+    assert boost.gate_charge(Flat(), 3, 2.0, 0.45, 0.0, 1.5, 0.0) == pytest.approx(18e-15, abs=1e-20)
+    assert boost.gate_charge(Flat(), 3, 2.0, 0.45, 1.5, 0.0, 0.0) == pytest.approx(-18e-15, abs=1e-20)
 
 
 def test_gate_charge_below_the_table_counts_from_its_floor():
     # from -1.2 V the swing counts from -0.7 V only
-    assert boost.gate_charge(Flat(), 1, 2.0, 0.45, -1.2, 0.3, 0.0) == pytest.approx(4e-15)
+    assert boost.gate_charge(Flat(), 1, 2.0, 0.45, -1.2, 0.3, 0.0) == pytest.approx(4e-15, abs=1e-20)
 
 
 # ------------------------------------------------------------------------------

@@ -55,7 +55,7 @@ def test_halving_chain_with_unequal_pair_carries_kt_over_crb():
 
 def test_least_capacitance_for_a_tenth_of_an_lsb():
     # 4.1440e-21 / (0.1 * 4.6875e-3)^2 = 18.86 fF
-    assert cs.least_capacitance_for_noise(0.1, LSB, 27.0) == pytest.approx(18.860e-15, rel=1e-3)
+    assert cs.least_capacitance_for_noise(0.1, LSB, 27.0) == pytest.approx(18.860e-15, rel=1e-3, abs=1e-20)
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +63,7 @@ def test_least_capacitance_for_a_tenth_of_an_lsb():
 # ------------------------------------------------------------------------------
 def test_drawn_unit_is_one_picofarad():
     # 1.5 fF/um2 * 664.09 um2 + 40 aF/um * 103.08 um = 996.14 + 4.12 fF
-    assert cs.cmim_capacitance(SIDE, SIDE) == pytest.approx(1000.26e-15, rel=1e-5)
+    assert cs.cmim_capacitance(SIDE, SIDE) == pytest.approx(1000.26e-15, rel=1e-5, abs=1e-20)
     assert cs.side_for_capacitance(1 * PF) == 25.77
 
 

@@ -255,7 +255,7 @@ def test_inputs_written_and_read_back(tmp_path):
     assert read.comparator.balance_at(0.45) == pytest.approx(0.05e-3)
     assert read.comparator.noise == pytest.approx(0.9e-3)
     assert read.hold.s0_step(0.6) == pytest.approx(0.0)
-    assert read.array.cp == pytest.approx(6e-15)
+    assert read.array.cp == pytest.approx(6e-15, abs=1e-20)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -136,8 +136,8 @@ def test_pair_halving(to_ground_vra, to_ground_vrbt):
         [-to_ground_vra,      -to_ground_vrbt,      to_ground_vra + to_ground_vrbt],
     ])
     cra, crb = prediction.pair_halving(table)
-    assert cra == pytest.approx(to_ground_vra * FF, rel=1e-12)
-    assert crb == pytest.approx(to_ground_vrbt * FF, rel=1e-12)
+    assert cra == pytest.approx(to_ground_vra * FF, rel=1e-12, abs=0)
+    assert crb == pytest.approx(to_ground_vrbt * FF, rel=1e-12, abs=0)
 
 
 def test_pair_subtraction():
@@ -150,9 +150,9 @@ def test_pair_subtraction():
         [-1000, -100,  0,     -800,  1900],
     ])
     cin, crb, cix = prediction.pair_subtraction(table)
-    assert cin == pytest.approx(1100 * FF, rel=1e-12)
-    assert crb == pytest.approx(1200 * FF, rel=1e-12)
-    assert cix == pytest.approx(800 * FF, rel=1e-12)
+    assert cin == pytest.approx(1100 * FF, rel=1e-12, abs=0)
+    assert crb == pytest.approx(1200 * FF, rel=1e-12, abs=0)
+    assert cix == pytest.approx(800 * FF, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("bottom, top", [(6, 12), (12, 6)])
@@ -165,7 +165,7 @@ def test_plate_parasitics(bottom, top):
         [0,     0,               -15,                  815,    -800],
         [-1000, -bottom,         -top,                 -800,   1800 + bottom + top],
     ])
-    assert prediction.plate_parasitics(table) == pytest.approx((bottom * FF, top * FF), rel=1e-12)
+    assert prediction.plate_parasitics(table) == pytest.approx((bottom * FF, top * FF), rel=1e-12, abs=0)
 
 
 def test_pair_halving_without_node_fails():
@@ -514,3 +514,30 @@ def test_edge_halving_against_the_hold_bench_on_the_schematic(kit, tmp_path):
     runner.run(kit, hold.s1_deck(setup, spec, spec.vref, 0.0, 0.0), tmp_path / "hold")
     ideal = hold.s1_settling(tmp_path / "hold" / "halving.txt", spec)
     assert edge == pytest.approx(ideal, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Extracted wiring of S1's booster
+# ------------------------------------------------------------------------------
+def test_booster_wiring_by_hand(cases):
+    figures = prediction.booster_wiring((cases / "switch_extracted.spice").read_text())
+    assert figures["booster_top_wiring_ff"] == pytest.approx(1.5)
+    assert figures["booster_gate_wiring_ff"] == pytest.approx(1.1)
+
+
+def test_booster_wiring_without_the_switch_fails(cases):
+    text = (cases / "switch_extracted.spice").read_text().replace(".subckt dlsar_switch", ".subckt dlsar_other")
+    with pytest.raises(prediction.NetlistError, match="no subckt dlsar_switch"):
+        prediction.booster_wiring(text)
+
+
+def test_booster_wiring_of_a_netlist_without_its_nets_fails(cases):
+    text = (cases / "switch_extracted.spice").read_text().replace("s1_", "s9_")
+    with pytest.raises(prediction.NetlistError, match="no extracted capacitance"):
+        prediction.booster_wiring(text)
+
+
+def test_garbled_capacitor_line_fails(cases):
+    text = (cases / "switch_extracted.spice").read_text().replace("Cw6 avss s1_g__a_9482_1156n1 9e-16", "Cw6 avss")
+    with pytest.raises(prediction.NetlistError, match="unreadable capacitor line"):
+        prediction.booster_wiring(text)

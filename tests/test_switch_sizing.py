@@ -303,3 +303,52 @@ def test_injection_prediction_at_the_high_end_and_hot(measured, name, figure):
     prediction, bench = measured
     ratio = bench[name][figure] / prediction[name][figure]
     assert 0.5 <= ratio <= 2.0
+
+
+# ------------------------------------------------------------------------------
+# Booster parasitics of design/dlsar.toml against AC runs
+# ------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def booster_runs(kit, tmp_path_factory):
+    """At tt and 27 C with S1's gate at the sizer's level there and its channel at Vr/2:
+    one finger's gate by AC and its cgg, and the capacitance matrix of half A of S1 on
+    the schematic dlsar_switch."""
+    from tarn_sizer.kit import Corner
+    spec = Specification.from_table(tomllib.loads((ROOT / "design" / "dlsar.toml").read_text()))
+    sizing = tomllib.loads((ROOT / "design" / "sizing.toml").read_text())
+    folder = tmp_path_factory.mktemp("booster")
+    corner = Corner("tt", "tt", spec.vdd, 27.0)
+    gate = sizing["prediction"]["halving"]["gate_tt_27_v"]
+    finger = benches.finger_capacitance(kit, corner, ss.HV, spec.finger_um, spec.hv_l_um, gate, ss.channel_level(
+        "s1", spec), folder / "finger")
+    matrix = benches.booster_matrix(kit, spec, sizing, corner, "s1", gate, folder / "booster")
+    return spec, sizing, finger, matrix
+
+
+def test_overlap_that_the_tables_leave_out(booster_runs):
+    spec, _, (ac, cgg), _ = booster_runs
+    assert (ac - cgg) / spec.finger_um * 1e15 == pytest.approx(spec.boost["gate_overlap_ff_per_um"], rel=0.05)
+    assert ac / cgg > 1.3
+
+
+def test_booster_device_capacitance_of_the_drawn_s1(booster_runs):
+    spec, sizing, (ac, _), matrix = booster_runs
+    top, gate = benches.booster_devices(matrix, "s1", sizing["switch"]["s1"]["fingers"], ac)
+    assert top * 1e15 == pytest.approx(spec.boost["top_devices_ff"], rel=0.05)
+    assert gate * 1e15 == pytest.approx(spec.boost["gate_devices_ff"], rel=0.05)
+
+
+def test_booster_netlist_without_the_switch_fails(spec):
+    with pytest.raises(ValueError, match="no dlsar_switch"):
+        benches.booster_netlist(".subckt dlsar_other a b\n.ends dlsar_other\n", spec, "s1", 1.7, "s1_g")
+
+
+def test_booster_devices_by_hand():
+    import pandas as pd
+    nodes = ["s1_ta", "s1_ba", "s1_g"]
+    # top 40 fF in all, 30 to its bottom plate and 2 to its gate; gate 15 fF in all
+    matrix = pd.DataFrame([[40e-15, -30e-15, -2e-15], [-30e-15, 31e-15, 0.0], [-2e-15, 0.0, 15e-15]],
+                          index=nodes, columns=nodes)
+    top, gate = benches.booster_devices(matrix, "s1", 2, 5e-15)
+    assert top == pytest.approx(8e-15, rel=1e-12, abs=0)
+    assert gate == pytest.approx(3e-15, rel=1e-12, abs=0)

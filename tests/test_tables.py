@@ -275,3 +275,22 @@ def test_garbled_sweep_fails(tmp_path, text, message):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(tables.TableError, match="no sweep output"):
         tables.read_sweep(tmp_path / "sweep.txt", NMOS, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Gate capacitance that the tables record
+# ------------------------------------------------------------------------------
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed as tarn:miss:table_gate_capacitance: the cgg that the tables record is PSP's "
+                          "intrinsic gate capacitance, without the overlap")
+@pytest.mark.parametrize("device, w_um, l_um, gate_v, source_v", [
+    ("sg13_lv_nmos", 1.0, 0.13, 1.0, 0.2),
+    ("sg13_hv_nmos", 2.0, 0.45, 1.687, 0.6),
+], ids=["thin", "thick"])
+def test_tables_cgg_against_the_gate_capacitance_by_ac(kit, tmp_path, device, w_um, l_um, gate_v, source_v):
+    """The operating point's cgg, which the sweep records, against the gate's capacitance
+    by AC on the same device at tt and 27 C, source and drain at one level."""
+    from tarn_sizer.benches import switch as switch_benches
+    ac, cgg = switch_benches.finger_capacitance(kit, Corner("tt", "tt", 1.2, 27.0), device, w_um, l_um, gate_v,
+                                                source_v, tmp_path)
+    assert abs(cgg / ac - 1) <= 0.15, f"cgg {cgg:.4g} F against {ac:.4g} F by AC"

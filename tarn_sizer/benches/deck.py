@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import ROOT, decks, render
 from ..kit import Kit, read_corners
-from ..sizing import comparator as comparator_sizing, tables
+from ..sizing import comparator as comparator_sizing, switch as switch_sizing, tables
 from . import comparator, hold, loop, prediction, share, stops, switch
 
 LIMITS     = "signoff/dlsar.limits.toml"
@@ -103,6 +103,21 @@ def halving_edge(point):
     return prediction.edge_deck(point.kit, point.setup(), point.spec, point.corner.vdd)
 
 
+def booster_capacitance(point):
+    """The schematic dlsar_switch with half A of S1 boosted to the sizer's level, its gate driven."""
+    setup = switch.Schematic(point.kit, point.sizing, point.corner, point.folder / "cells")
+    gate = point.sizing["prediction"]["s1"]["gate_v"]
+    netlist = (point.folder / "cells_s1_g.spice").resolve()
+    netlist.write_text(switch.booster_netlist(setup.netlist.read_text(), point.spec, "s1", gate, "s1_g"))
+    return switch.booster_deck(setup.header, netlist, point.spec, "s1", gate, "s1_g")
+
+
+def finger_capacitance(point):
+    spec = point.spec
+    return switch.finger_deck(point.kit, point.corner, switch_sizing.HV, spec.finger_um, spec.hv_l_um,
+                              point.sizing["prediction"]["s1"]["gate_v"], switch_sizing.channel_level("s1", spec))
+
+
 def subtraction_window(point):
     return prediction.subtraction_deck(point.setup())
 
@@ -158,6 +173,8 @@ BUILDERS = {
     "halving_current":     halving_current,
     "halving_window":      halving_window,
     "halving_edge":        halving_edge,
+    "booster_capacitance": booster_capacitance,
+    "finger_capacitance":  finger_capacitance,
     "subtraction_window":  subtraction_window,
     "comparator_search":   comparator_search,
     "comparator_decision": comparator_decision,

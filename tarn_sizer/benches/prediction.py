@@ -53,6 +53,7 @@ EDGE_EARLY_NS  = 1.0
 # trim code of the operating point, the level being the search level
 SIZING            = "design/sizing.toml"
 COMPARATOR        = "dlsar_comparator"
+SWITCH            = "dlsar_switch"
 STATED_PROCESS    = "tt"
 STATED_TEMP       = 27.0
 STATED_CODE       = 64
@@ -436,6 +437,47 @@ def subckt_devices(text, cell):
     return devices
 
 
+def subckt_capacitors(text, cell):
+    """(first net, second net, farads) of every C line of one subckt, each net named
+    without the piece that extraction gives it."""
+    inside, found, capacitors = False, False, []
+    for raw in text.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC":
+            try:
+                farads = float(words[3])
+            except (IndexError, ValueError):
+                raise NetlistError(f"{cell}: unreadable capacitor line {raw.strip()!r}") from None
+            capacitors.append((words[1].split("__")[0], words[2].split("__")[0], farads))
+    if not found:
+        raise NetlistError(f"the netlist holds no subckt {cell}")
+    return capacitors
+
+
+def wiring(capacitors, net, leave_out):
+    """Capacitance (farads) of a net's wiring to every other net but those left out."""
+    return sum(farads for first, second, farads in capacitors
+               for this, other in ((first, second), (second, first))
+               if this == net and other != net and other not in leave_out)
+
+
+def booster_wiring(text):
+    """The extracted wiring of S1's booster: its top plate to all but its capacitor's
+    bottom plate and its gate, and its gate to all but its top plate."""
+    capacitors = subckt_capacitors(text, SWITCH)
+    if not any(net in (first, second) for first, second, _ in capacitors for net in ("s1_ta", "s1_g")):
+        raise NetlistError(f"{SWITCH}: no extracted capacitance on s1_ta or s1_g")
+    return {"booster_top_wiring_ff":  wiring(capacitors, "s1_ta", ("s1_ba", "s1_g")) * 1e15,
+            "booster_gate_wiring_ff": wiring(capacitors, "s1_g", ("s1_ta",)) * 1e15}
+
+
 def comparator_probes(text, cells):
     """The setter and the pair fingers of each side in the extracted comparator, each
     as (probe, device, model); the counts must be those of the drawn cell."""
@@ -531,6 +573,7 @@ def main(environment=None):
     folder.mkdir(parents=True, exist_ok=True)
     cell, id_errors, gm_errors = comparator(kit, setup, spec, folder)
     figures = (devices(kit, setup, folder, id_extra=id_errors, gm_extra=gm_errors) | cell
-               | edge_halving(kit, setup, spec, folder) | halving(kit, setup, spec, folder)
+               | edge_halving(kit, setup, spec, folder) | booster_wiring(setup.netlist.read_text())
+               | halving(kit, setup, spec, folder)
                | subtraction(kit, setup, spec, folder))
     report(figures)

@@ -16,19 +16,30 @@ VGS_FLOOR    = -0.7
 # ------------------------------------------------------------------------------
 # Booster level
 # ------------------------------------------------------------------------------
-def level(vdd, cb, c_top, c_gate):
-    """Gate level of one booster half.
+def charged_level(vdd, cb, c_top, c_gate, gate_charge_of, tolerance=1e-6):
+    """Gate level of one booster half by charge, where the gate's devices are not linear.
 
-    The top plate is charged to vdd with the bottom plate low. The bottom plate then
-    rises by vdd and the top plate is joined to the discharged gate, so the charge
-    vdd (cb + c_top) is shared over cb, c_top and c_gate."""
+    The top plate is charged to vdd with the bottom plate low and the gate at ground.
+    The bottom plate then rises by vdd and the top plate is joined to the gate, so
+    cb (V - vdd) + c_top (V - vdd) + c_gate V + Q(V) = cb vdd, with Q(V) the charge that
+    gate_charge_of(V) gives the devices' gates as the gate rises from ground to V."""
     for name, value in (("vdd", vdd), ("cb", cb)):
         if not np.isfinite(value) or value <= 0:
             raise ValueError(f"{name} must be a positive number, not {value!r}")
     for name, value in (("c_top", c_top), ("c_gate", c_gate)):
         if not np.isfinite(value) or value < 0:
             raise ValueError(f"{name} must not be negative, not {value!r}")
-    return vdd * (2 * cb + c_top) / (cb + c_top + c_gate)
+
+    def excess(volts):
+        return (cb + c_top) * (volts - vdd) + c_gate * volts + gate_charge_of(volts) - cb * vdd
+
+    low, high = 0.0, 2 * vdd
+    if excess(high) < 0:
+        raise ValueError("the booster cannot charge its gate to twice the supply; the gate's charge is negative")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return (low + high) / 2
 
 
 def gate_charge(lookup, fingers, w_um, l_um, vgs_from, vgs_to, vsb, points=64):

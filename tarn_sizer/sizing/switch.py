@@ -276,20 +276,47 @@ def lv_gate(name, spec, setting):
 def gate_load(spec, lookup, fingers, w_um, l_um):
     """Capacitance on a boosted gate: the devices' gates in inversion and the booster's
     own devices and wiring."""
-    cgg = float(lookup("cgg", l_um, w_um, spec.vdd, 0.001, 0.0))
-    return fingers * cgg + (spec.boost["gate_devices_ff"] + spec.boost["gate_wiring_ff"]) * 1e-15
+    cgg = float(lookup("cgg", l_um, w_um, spec.vdd, 0.001, 0.0)) + overlap(spec, w_um)
+    return fingers * cgg + gate_parasitic(spec)
+
+
+def overlap(spec, w_um):
+    """Overlap capacitance of one thick-oxide finger that the tables' cgg leaves out."""
+    return spec.boost["gate_overlap_ff_per_um"] * w_um * 1e-15
+
+
+def top_parasitic(spec):
+    """Capacitance of a booster's top plate to fixed nodes, beside its capacitor and gate."""
+    return (spec.boost["top_devices_ff"] + spec.boost["top_wiring_ff"]) * 1e-15
+
+
+def gate_parasitic(spec):
+    """Capacitance of a boosted gate beside the gates of the devices it drives."""
+    return (spec.boost["gate_devices_ff"] + spec.boost["gate_wiring_ff"]) * 1e-15
+
+
+def channel_level(name, spec):
+    """Level of the channel under a boosted gate where its settling ends: Vr/2 after the
+    first halving (S1), the middle of the input range (S0)."""
+    return spec.vref / 2 if name == "s1" else (spec.input_min + spec.input_max) / 2
 
 
 def hv_levels(name, spec, lookup, fingers, side_um, cap, vdd):
     """Switch gate level, dummy gate level, and the step by which the switch gate falls
-    at once when its bottom plate drops, for the booster at a capacitor corner."""
+    at once when its bottom plate drops, for the booster at a capacitor corner. The
+    levels follow from the charge of the devices' gates over their swing, the channel
+    at the level where the switch's settling ends."""
     cb = corner_capacitance(side_um, cap)
-    top = (spec.boost["top_devices_ff"] + spec.boost["top_wiring_ff"]) * 1e-15
+    top, extra, channel = top_parasitic(spec), gate_parasitic(spec), channel_level(name, spec)
     finger, dummy = spec.finger_um, spec.finger_um * spec.dummy_ratios[name]
+
+    def charge(count, width):
+        return lambda volts: count * (boost.gate_charge(lookup, 1, width, spec.hv_l_um, -channel, volts - channel,
+                                                        channel) + overlap(spec, width) * volts)
+
+    gate = boost.charged_level(vdd, cb, top, extra, charge(fingers, finger))
+    dummy_level = boost.charged_level(vdd, cb, top, extra, charge(fingers * dummy_sides(name, spec), dummy))
     load = gate_load(spec, lookup, fingers, finger, spec.hv_l_um)
-    gate = boost.level(vdd, cb, top, load)
-    gates_of_dummies = fingers * dummy_sides(name, spec)
-    dummy_level = boost.level(vdd, cb, top, gate_load(spec, lookup, gates_of_dummies, dummy, spec.hv_l_um))
     return gate, dummy_level, vdd * cb / (cb + top + load)
 
 

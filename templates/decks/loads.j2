@@ -1,4 +1,4 @@
-* wiring that the sizer assumes on each booster, for its own bench only
+* wiring of each booster read off the drawn cell, for the sizer's own benches
 {% for name in switches %}
 {% for node in ("ta", "tb") %}
 cload_{{ name }}_{{ node }}  {{ name }}_{{ node }}  avss  {{ top|g }}f

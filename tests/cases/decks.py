@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from tarn_sizer import ROOT, decks, render, spec as specification
-from tarn_sizer.benches import comparator, hold, loop, prediction, share, stops
+from tarn_sizer.benches import comparator, hold, loop, prediction, share, stops, switch
 from tarn_sizer.kit import Corner, Kit
 from tarn_sizer.sizing import comparator as comparator_sizing, tables
 
@@ -68,6 +68,9 @@ def snapshots(kit=None):
         "halving_window":      prediction.window_deck(setup, spec, S1_OHMS, CRA_F, CRB_F),
         "halving_edge":        prediction.edge_deck(kit, setup, spec, 1.2),
         "subtraction_window":  prediction.subtraction_deck(setup),
+        "booster_capacitance": switch.booster_deck(setup.header, SIGNOFF / "cells_s1_g.spice", spec, "s1", 1.7,
+                                                   "s1_g"),
+        "finger_capacitance":  switch.finger_deck(kit, typical, "sg13_hv_nmos", 2.0, 0.45, 1.7, 0.6),
         "comparator_search":   comparator.deck(setup, spec, sizing, spec.comparator["levels_v"], delay=True,
                                                energy=True, carried_temp=85.0),
         "comparator_decision": comparator.decision_deck(setup, spec, sizing, 64, 0.7e-3, 7),
