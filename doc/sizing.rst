@@ -159,7 +159,7 @@ wells (``tarn:miss:booster_forward_bias``). A booster is ground-referenced, beca
 capacitor on one of S1's floating nodes would draw the gate charge from Cra and Crb.
 
 The gate level follows from charge. The top plate, charged to VDD with the bottom plate low, is
-lifted by VDD and joined to the gate, so that
+lifted by VDD and joined to the gate, so that::
 
     Cb (V - VDD) + Ct (V - VDD) + Cp V + Q(V) = Cb VDD
 
@@ -977,6 +977,13 @@ verdict SIGNOFF OPEN and the same rows met and pending as before. A bench figure
 the search of a noisy comparator moved (Section 6.3). On two cores signoff is 71 % of the wall
 time, and the comparator's 120 mismatch runs, about 11 CPU s each, are most of it.
 
+The clean-clone run of commit 9c1e3b9 on two cores (``taskset -c 0,1``, empty HOME) took 3235 s
+in all: tables 362 s (712 CPU s, with the length axis reaching 16 um), size 173 s, tests 219 s
+and signoff 2431 s (4831 CPU s). Of the benches, prediction took 389, hold 495, comparator 2178
+and loop 1419 CPU s. The loop bench took 969 CPU s in the CI run of commit 97f5023; since the
+boosters were redrawn (Section 4) one corner takes 160 CPU s at tt and 27 C, where it took 100 to
+125 CPU s. The cause was not traced.
+
 8 Subtraction loop
 ==================
 
@@ -1055,7 +1062,7 @@ The chosen loop is given below beside the allocation that the plan withdrew.
 The model figures of the chosen loop at every corner are given below; the slowest input is the
 one of the longest conversion. These conversion times, ENOB, DNL and INL, and the time-outs above,
 are those of the designed loop (1.4 ns cycle, fraction 0.01 at tt and 27 C), which the drawn cells
-do not reach: the drawn loop's cycle is 2.48 to 4.24 ns (loop_cycle, Section 9.4), and its S6
+do not reach: the drawn loop's cycle is 2.47 to 4.23 ns (loop_cycle, Section 9.4), and its S6
 takes less than 0.01 a pulse (Section 9.2).
 
 .. list-table::
@@ -1351,12 +1358,13 @@ comparator's bias, and where Crb stands at the stop. discharge_prediction is the
 the settled law's pulse count and time against the run, the law taking the run's soft start and
 mean cycle, the loop design's threshold, S6's and S7's resistance from the tables at the mean drop
 of the subtraction, and S6's on-time as the gate waveform weighed by S6's conductance at each gate
-level. One corner takes 100 to 125 CPU s for both runs, about 50 CPU s a subtraction window with
-the comparator, delay line and driver; in the CI run the bench took 969 CPU s over its nine runs.
+level. In the CI run of commit 97f5023 one corner took 100 to 125 CPU s for both runs, about 50
+CPU s a subtraction window with the comparator, delay line and driver, and the bench 969 CPU s over
+its nine runs; in that of 9c1e3b9 the bench took 1419 CPU s (Section 7).
 
-The results of the CI run of commit 97f5023 (``.ci/run`` on a clean clone, two cores, 2276 s) are
-given below, one line a corner; pulses are those of Vi/Vr = 1.33 and
-1.02, and the stop is the larger distance of Crb from zero when the loop stopped.
+The results of the CI run of commit 9c1e3b9 (``.ci/run`` on a clean clone, two cores, 3235 s), with
+the boosters of Section 4, are given below, one line a corner; pulses are those of Vi/Vr = 1.33
+and 1.02, and the stop is the larger distance of Crb from zero when the loop stopped.
 
 .. list-table::
    :header-rows: 1
@@ -1377,79 +1385,79 @@ given below, one line a corner; pulses are those of Vi/Vr = 1.33 and
      - 0.282 ns
      - 52, 89
      - 0.51 LSB
-     - 0.07 LSB
+     - 0.10 LSB
      - 9.0 %
-     - 290 fJ
+     - 289 fJ
    * - tt 27 C
-     - 3.28 ns
+     - 3.27 ns
      - 1.01 ns
      - 0.283 ns
      - 67, 96
-     - 0.40 LSB
-     - 0.23 LSB
+     - 0.41 LSB
+     - 0.24 LSB
      - 10.5 %
-     - 288 fJ
+     - 287 fJ
    * - tt 85 C
-     - 3.48 ns
+     - 3.46 ns
      - 1.07 ns
      - 0.286 ns
      - 80, 103
-     - 1.75 LSB
-     - 0.51 LSB
+     - 1.76 LSB
+     - 0.49 LSB
      - 12.7 %
-     - 290 fJ
+     - 289 fJ
    * - ff -40 C
-     - 2.48 ns
+     - 2.47 ns
      - 0.78 ns
      - 0.224 ns
      - 51, 89
-     - 0.52 LSB
-     - 0.01 LSB
+     - 0.53 LSB
+     - 0.05 LSB
      - 10.1 %
      - 294 fJ
    * - ff 27 C
-     - 2.66 ns
+     - 2.64 ns
      - 0.84 ns
      - 0.225 ns
      - 66, 96
-     - 0.41 LSB
-     - 0.23 LSB
+     - 0.42 LSB
+     - 0.26 LSB
      - 12.5 %
-     - 294 fJ
+     - 293 fJ
    * - ff 85 C
-     - 2.78 ns
+     - 3.03 ns
      - 0.90 ns
      - 0.227 ns
-     - 80, 102
-     - 1.71 LSB
-     - 0.75 LSB
-     - 14.8 %
-     - 298 fJ
+     - 80, 103
+     - 1.72 LSB
+     - 0.72 LSB
+     - 13.7 %
+     - 299 fJ
    * - ss -40 C
-     - 3.86 ns
+     - 3.84 ns
      - 1.09 ns
      - 0.348 ns
      - 55, 90
-     - 0.48 LSB
-     - 0.15 LSB
+     - 0.49 LSB
+     - 0.16 LSB
      - 6.7 %
      - 287 fJ
    * - ss 27 C
      - 4.01 ns
      - 1.20 ns
-     - 0.355 ns
+     - 0.354 ns
      - 69, 96
-     - 0.38 LSB
-     - 0.09 LSB
+     - 0.39 LSB
+     - 0.10 LSB
      - 9.4 %
      - 285 fJ
    * - ss 85 C
-     - 4.24 ns
+     - 4.23 ns
      - 1.27 ns
      - 0.359 ns
      - 80, 103
-     - 1.78 LSB
-     - 0.41 LSB
+     - 1.79 LSB
+     - 0.40 LSB
      - 10.7 %
      - 285 fJ
 
@@ -1457,12 +1465,13 @@ The loop cycle misses 0.7 ns by a factor of 3.5 to 6. The longest cycle is the l
 stop, where the comparator decides on the smallest overdrive, and the rest of a cycle is the
 comparator's decision (0.98 to 1.6 ns at 0.25 LSB of overdrive, comparator_delay), the soft start
 that holds its reset, and the on-time. The soft start was drawn with the series PMOS at 0.5, 0.25
-and 0.13 um: the longest cycles were 2.79 to 4.92, 2.48 to 4.24 and 2.24 to 4.10 ns, and at 0.13 um
+and 0.13 um (before the boosters of Section 4 were redrawn): the longest cycles were 2.79 to 4.92,
+2.48 to 4.24 and 2.24 to 4.10 ns, and at 0.13 um
 the extracted comparator repeated decisions and the loop stopped up to 6.5 mV past the balance
 (``tarn:miss:comparator_reset``), so 0.25 um is drawn. The last step at -40 and 27 C is the loop's
 fraction of Vcin + Vcrb, about 0.01 of the 0.2 V residue at 1.33; at 85 C the case at 1.33 reaches
 the 80-pulse threshold just before its stop and one accelerated pulse overshoots. The energy of a
-cycle, 285 to 300 fJ, is about seven times the 40 fJ of the plan's comparator row.
+cycle, 285 to 299 fJ, is about seven times the 40 fJ of the plan's comparator row.
 
 9.5 Phase-two budget, power and wake-up
 ---------------------------------------
