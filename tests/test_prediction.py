@@ -541,3 +541,32 @@ def test_garbled_capacitor_line_fails(cases):
     text = (cases / "switch_extracted.spice").read_text().replace("Cw6 avss s1_g__a_9482_1156n1 9e-16", "Cw6 avss")
     with pytest.raises(prediction.NetlistError, match="unreadable capacitor line"):
         prediction.booster_wiring(text)
+
+
+def test_garbled_booster_wiring_missing_one_net_fails(cases):
+    text = (cases / "switch_extracted.spice").read_text().replace("s1_g", "s9_g")
+    with pytest.raises(prediction.NetlistError, match="no extracted capacitance on s1_g"):
+        prediction.booster_wiring(text)
+
+
+def test_a_continued_device_line_outside_the_cell_is_left_out(cases):
+    text = (cases / "comparator_extracted.spice").read_text().replace(
+        "X0 vcin inp vin avss sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u",
+        "X0 vcin inp vin avss sg13_lv_pmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u\n+ l=0.13u")
+    assert len(prediction.comparator_probes(text, COMPARATOR_CELLS)) == 9
+
+
+def test_some_corner_of_the_specification_runs_the_comparator_at_the_sizers_bias(tmp_path):
+    """The drawn cell's bias, tail and static current are compared only where the sizer
+    states them; a specification without that corner would never compare them."""
+    from tarn_sizer import spec as specification
+    from tarn_sizer.kit import read_corners
+    spec = specification.read()
+    _, corners = read_corners("signoff/dlsar.limits.toml")
+    stated = []
+    for corner in corners:
+        for temp in (spec.cold, 27.0, spec.hot):
+            environment = signoff_environment(tmp_path) | {"SIGNOFF_PROCESS": corner.process,
+                                                           "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_VDD": f"{corner.vdd:g}"}
+            stated.append(prediction.stated_bias(prediction.Setup(environment), spec))
+    assert stated.count(True) == 1

@@ -9,6 +9,7 @@ import numpy as np
 from .. import decks, render, runner, spec as specification
 from ..kit import Kit, check_temperature
 from ..sizing import capacitor, equations, tables
+from ..sizing.loop import corner_name
 from . import capacitance, report, stimulus
 from .waveform import crossings, error_pct, read_columns, settling_time
 
@@ -243,8 +244,7 @@ def edge_supplies(setup, spec):
 
 def edge_key(setup, spec, vdd):
     """Name of the sizer's halving time at this corner and supply in [prediction.halving]."""
-    name = f"{setup.process}_{setup.temp:g}".replace("-", "m")
-    return name + ("_low_supply" if vdd != setup.vdd else "")
+    return corner_name((setup.process, setup.temp)) + ("_low_supply" if vdd != setup.vdd else "")
 
 
 def edge_prediction(sizing, key):
@@ -401,13 +401,15 @@ class NetlistError(ValueError):
     pass
 
 
-def subckt_devices(text, cell):
-    """Name, drain, gate, source, model and parameters of every X line of one subckt."""
+def subckt_lines(text, cell, kinds):
+    """The element lines of one subckt whose names start with one of kinds, each with
+    its continuation lines joined."""
     lines, inside, found = [], False, False
     for raw in text.splitlines():
         line = raw.strip()
-        if line.startswith("+") and lines and inside:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+") and inside:
+            if lines:
+                lines[-1] += " " + line[1:]
             continue
         words = line.split()
         if not words:
@@ -417,21 +419,25 @@ def subckt_devices(text, cell):
             found = found or inside
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xX":
+        elif inside and words[0][0].lower() in kinds:
             lines.append(line)
     if not found:
         raise NetlistError(f"the netlist holds no subckt {cell}")
+    return lines
+
+
+def subckt_devices(text, cell):
+    """Name, drain, gate, source, model and parameters of every X line of one subckt."""
     devices = []
-    for line in lines:
+    for line in subckt_lines(text, cell, "x"):
         words = line.split()
         if len(words) < 6 or any("=" in word for word in words[1:6]) \
                 or not all("=" in word for word in words[6:]):
             raise NetlistError(f"{cell}: unreadable device line {line!r}")
         parameters = {}
         for word in words[6:]:
-            key, equals, value = word.partition("=")
-            if equals:
-                parameters[key.lower()] = value.lower()
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value.lower()
         devices.append({"name": words[0].lower(), "drain": words[1], "gate": words[2], "source": words[3],
                         "model": words[5].lower(), "parameters": parameters})
     return devices
@@ -440,24 +446,14 @@ def subckt_devices(text, cell):
 def subckt_capacitors(text, cell):
     """(first net, second net, farads) of every C line of one subckt, each net named
     without the piece that extraction gives it."""
-    inside, found, capacitors = False, False, []
-    for raw in text.splitlines():
-        words = raw.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "cC":
-            try:
-                farads = float(words[3])
-            except (IndexError, ValueError):
-                raise NetlistError(f"{cell}: unreadable capacitor line {raw.strip()!r}") from None
-            capacitors.append((words[1].split("__")[0], words[2].split("__")[0], farads))
-    if not found:
-        raise NetlistError(f"the netlist holds no subckt {cell}")
+    capacitors = []
+    for line in subckt_lines(text, cell, "c"):
+        words = line.split()
+        try:
+            farads = float(words[3])
+        except (IndexError, ValueError):
+            raise NetlistError(f"{cell}: unreadable capacitor line {line!r}") from None
+        capacitors.append((words[1].split("__")[0], words[2].split("__")[0], farads))
     return capacitors
 
 
@@ -472,8 +468,9 @@ def booster_wiring(text):
     """The extracted wiring of S1's booster: its top plate to all but its capacitor's
     bottom plate and its gate, and its gate to all but its top plate."""
     capacitors = subckt_capacitors(text, SWITCH)
-    if not any(net in (first, second) for first, second, _ in capacitors for net in ("s1_ta", "s1_g")):
-        raise NetlistError(f"{SWITCH}: no extracted capacitance on s1_ta or s1_g")
+    for net in ("s1_ta", "s1_g"):
+        if not any(net in (first, second) for first, second, _ in capacitors):
+            raise NetlistError(f"{SWITCH}: no extracted capacitance on {net}")
     return {"booster_top_wiring_ff":  wiring(capacitors, "s1_ta", ("s1_ba", "s1_g")) * 1e15,
             "booster_gate_wiring_ff": wiring(capacitors, "s1_g", ("s1_ta",)) * 1e15}
 

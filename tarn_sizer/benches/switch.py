@@ -78,10 +78,6 @@ def benches(kit, spec, sizing, folder):
 # ------------------------------------------------------------------------------
 # Capacitance of a booster's nodes, and of one switch finger
 # ------------------------------------------------------------------------------
-# top plate, bottom plate and gate of half A of a switch
-BOOSTER_NODES = ("ta", "ba", "g")
-
-
 def booster_levels(spec, name, gate_v):
     """Levels of the schematic switch with half A of name boosted to gate_v: its phase
     high, its top plate joined to the gate, its bottom plate at the supply; the other
